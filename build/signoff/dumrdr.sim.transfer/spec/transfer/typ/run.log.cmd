@@ -1,0 +1,1 @@
+cd /work/main/build/signoff/dumrdr.sim.transfer/spec/transfer/typ && stdbuf -oL ngspice -b /work/main/build/signoff/dumrdr.sim.transfer/spec/transfer/typ/run.sp
