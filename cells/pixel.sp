@@ -1,6 +1,14 @@
-* pixel.sp
+* ---------------------------------------------------------------------------
+* pixel.sp    3T lin-log pixel, reset drain driven per row
+* ---------------------------------------------------------------------------
+* The select switch sits between the follower's source and COL. In M2's
+* drain it left an unselected follower's channel on to COL, which coupled the
+* pseudo-flash swing of the row above into this sense node (35 mV at 1 nA).
+
 .subckt pixel RST RDR SEL COL SN VDD VSS
-xm1 RDR RST SN VSS sg13_hv_nmos w=4u l=2.5u
-xm2 mid SN COL VSS sg13_hv_nmos w=2u l=0.5u
-xm3 VDD SEL mid VSS sg13_hv_nmos w=2u l=0.45u
-.ends
+
+xm1  RDR  RST  SN   VSS  sg13_hv_nmos  w=4u l=4u      $ 16 um2, its Vth and slope spread is the FPN left after CDS
+xm2  VDD  SN   src  VSS  sg13_hv_nmos  w=4u l=0.6u    $ gm/ID near 12 at 10 uA, settles the column in 20 ns
+xm3  src  SEL  COL  VSS  sg13_hv_nmos  w=12u l=0.45u  $ wide, so its drop moves little between the two samples
+
+.ends pixel

@@ -1,0 +1,150 @@
+read noise of the column after the pixel node
+* ---------------------------------------------------------------------------
+* noise.sp    read and reset noise estimate
+* ---------------------------------------------------------------------------
+
+.param vcm_level = 1.0
+.param sn_level  = 2.0
+.param col_dc    = 1.0
+.csparam tsample = 2.5e-6
+.csparam refbus  = 80e-6
+.csparam csense  = 25e-15
+
+vdd    vdd 0 {vdd}
+
+* temperature for the kT/C terms
+btemp  kelvin 0 v=temper+273.15
+
+* ---------------------------------------------------------------------------
+* Pixel follower and column sink
+* ---------------------------------------------------------------------------
+* SN is held by an ideal source, so only the readout after the pixel node
+* contributes. C1 hangs on the line towards the OTA's virtual ground.
+vsn    sn 0 dc {sn_level} ac 1
+vrst   rst 0 {vdd-0.5}
+xpix   rst vdd vdd col sn vdd 0 pixel
+xload  col ibload 0 colload
+iload  vdd ibload 5u
+rload  vdd ibload 100meg
+ccol   col 0 2p
+xcl1a  col vcm_pix cap_cmim w=12.9u l=12.9u
+xcl1b  col vcm_pix cap_cmim w=12.9u l=12.9u
+vvcmp  vcm_pix 0 {vcm_level}
+
+* ---------------------------------------------------------------------------
+* OTA in the amplify state
+* ---------------------------------------------------------------------------
+* PHIN and PHIA closed, PHIR and PHIC open. The inductor sets the charge on X
+* for the operating point and is open at every frequency of interest.
+vcola  col_a 0 dc {col_dc} ac 1
+xsa    col_a x_a out_a vcm_a sw_on sw_off sw_off sw_on sw_off sw_on sw_on sw_off vdd 0 dssample
+xota   vcm_a x_a out_a ibota vdd 0 dsota
+lhold  out_a x_a 1g
+cout   out_a 0 1p
+vvcma  vcm_s 0 {vcm_level}
+rvcma  vcm_s vcm_a 100
+ibota  vdd ibota 5u
+rbota  vdd ibota 100meg
+von    on_s 0 {vdd}
+voff   off_s 0 0
+ron    on_s sw_on 1k
+roff   off_s sw_off 1k
+
+* ---------------------------------------------------------------------------
+* Capacitance probe
+* ---------------------------------------------------------------------------
+* One C1 unit pair on its own, to take the kT/C terms at the corner's value.
+vprobe probe 0 dc 0 ac 1
+xcpa   probe 0 cap_cmim w=12.9u l=12.9u
+xcpb   probe 0 cap_cmim w=12.9u l=12.9u
+
+.control
+* ---------------------------------------------------------------------------
+* Operating point and small-signal figures
+* ---------------------------------------------------------------------------
+op
+let tk = v(kelvin)
+set tkelvin = "$&tk"
+echo "col_dc_v = $&v(col)"
+
+ac lin 1 10k 10k
+let cunit = imag(i(vprobe))/(2*pi*10e3)
+let c1 = abs(cunit)
+let c2 = c1
+let follower_gain = abs(v(col))
+
+* ---------------------------------------------------------------------------
+* Follower and sink
+* ---------------------------------------------------------------------------
+noise v(col) vsn dec 50 1 200k
+setplot noise1
+let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample)^2)
+let flicker_pix = weighted[length(weighted)-1]
+
+noise v(col) vsn dec 20 200k 1g
+setplot noise4
+let total = onoise_total
+set follower_hi = "$&total"
+
+* ---------------------------------------------------------------------------
+* OTA with its noise gain
+* ---------------------------------------------------------------------------
+noise v(out_a) vcola dec 50 1 200k
+setplot noise5
+let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample)^2)
+let flicker_ota = weighted[length(weighted)-1]
+
+noise v(out_a) vcola dec 20 200k 1g
+setplot noise8
+let total = onoise_total
+set ota_hi = "$&total"
+
+* ---------------------------------------------------------------------------
+* Terms at the output
+* ---------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the read noise is the root sum
+* of squares of these terms, each referred to OUT:
+*   reset_x    formula   kT/(C1 + C2) frozen on X when PHIR opens, times (C1 + C2)/C2
+*   phin       formula   kT on C1 in series with the 2 pF line when PHIN opens, over C2
+*   ota        .noise    OTA with its noise gain of 2, above the corner
+*   follower   .noise    pixel follower and column sink, sampled twice, above the corner
+*   flicker    .noise    both paths below the corner, weighted by 4 sin^2(pi f T)
+*   refbus     budget    REFBUS noise, a budget figure and not simulated
+* The corner is 1/(2 T) with T = 2.5 us between the two samples, above which
+* the two samples are uncorrelated. The flicker term therefore holds the
+* white noise below the corner too. The OTA term contains the closed PHIN and
+* PHIA switches, so it counts part of the phin term twice and errs high.
+setplot ac1
+let gain_ratio = c1/c2
+let kt         = 1.380649e-23*$tkelvin
+let reset_x    = sqrt(kt/(c1 + c2))*(c1 + c2)/c2
+let cseries    = c1*2e-12/(c1 + 2e-12)
+let phin       = sqrt(kt*cseries)/c2
+let ota        = $ota_hi
+let follower   = sqrt(2)*$follower_hi*gain_ratio
+let flicker    = sqrt(noise1.flicker_pix*gain_ratio^2 + noise5.flicker_ota)
+let read       = sqrt(reset_x^2 + phin^2 + ota^2 + follower^2 + flicker^2 + refbus^2)
+let reset_pix  = sqrt(kt/csense)*follower_gain*gain_ratio
+
+let reset_x_uv  = reset_x*1e6
+let phin_uv     = phin*1e6
+let ota_uv      = ota*1e6
+let follower_uv = follower*1e6
+let flicker_uv  = flicker*1e6
+let refbus_uv   = refbus*1e6
+let read_uv     = read*1e6
+let reset_uv    = reset_pix*1e6
+let c1_pf       = c1*1e12
+
+echo "c1_pf = $&c1_pf"
+echo "follower_gain = $&follower_gain"
+echo "reset_x_uv = $&reset_x_uv"
+echo "phin_uv = $&phin_uv"
+echo "ota_uv = $&ota_uv"
+echo "follower_uv = $&follower_uv"
+echo "flicker_uv = $&flicker_uv"
+echo "refbus_uv = $&refbus_uv"
+echo "read_uv = $&read_uv"
+echo "reset_uv = $&reset_uv"
+.endc
+.end

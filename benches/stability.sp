@@ -1,0 +1,156 @@
+stability of the column amplifiers
+* ---------------------------------------------------------------------------
+* stability.sp    loop gain of the column amplifiers
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Sampling-stage OTA
+* ---------------------------------------------------------------------------
+* The loop is broken at the OTA output by Middlebrook's double injection. Each
+* feedback state is built twice, once with the series voltage injection and
+* once with the shunt current injection, and the two are combined below.
+* Switches are transistors set by DC levels on their gates through 1 k.
+
+.param vcm_level = 1.0
+.param col_level = 1.0
+
+.subckt otaloop VDD phin=1 phir=0 phic=0 phia=1 cload=1p vout=1.0 acv=0 aci=0
+xota   VCM X oa ibota VDD 0 dsota
+xs     col X out VCM phin_g phinb_g phir_g phirb_g phic_g phicb_g phia_g phiab_g VDD 0 dssample
+
+* injection
+vinj   out oa dc 0 ac {acv}
+iinj   0 out dc 0 ac {aci}
+
+* bias and reference, own per copy so that the copies never couple
+vvcm   vcm_s 0 {vcm_level}
+rvcm   vcm_s VCM 100
+ibias  VDD ibota 5u
+rbias  VDD ibota 100meg
+
+* switch levels
+vphin  phin_s  0 {phin*vdd}
+vphinb phinb_s 0 {(1-phin)*vdd}
+vphir  phir_s  0 {phir*vdd}
+vphirb phirb_s 0 {(1-phir)*vdd}
+vphic  phic_s  0 {phic*vdd}
+vphicb phicb_s 0 {(1-phic)*vdd}
+vphia  phia_s  0 {phia*vdd}
+vphiab phiab_s 0 {(1-phia)*vdd}
+rphin  phin_s  phin_g  1k
+rphinb phinb_s phinb_g 1k
+rphir  phir_s  phir_g  1k
+rphirb phirb_s phirb_g 1k
+rphic  phic_s  phic_g  1k
+rphicb phicb_s phicb_g 1k
+rphia  phia_s  phia_g  1k
+rphiab phiab_s phiab_g 1k
+
+* column line and next stage
+vcol   col_s 0 {col_level}
+rcol   col_s col 1k
+ccol   col 0 2p
+cout   out 0 {cload}
+
+* X has no DC path while PHIR is open. A 1 GH inductor from OUT, shifted by
+* the wanted output level, stands in for the charge that the sequence leaves
+* on X, and is an open circuit at the loop's crossover.
+vshift out shifted dc {vout-vcm_level}
+lhold  shifted X 1g
+.ends otaloop
+
+* C1's column plate floats in hold, and the off switch alone leaves the
+* operating point singular. A 1 T shunt on every node removes that and is far
+* below any impedance of the loop.
+.options rshunt=1e12
+
+* supply
+vdd    vdd    0 {vdd}
+
+* reset: unity feedback through PHIR
+xresv  vdd otaloop phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0 acv=1
+xresi  vdd otaloop phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0 aci=1
+
+* amplify: C2 feedback, C1 to the column, both ends of the swing
+xamplv vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8 acv=1
+xampli vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8 aci=1
+xamphv vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3 acv=1
+xamphi vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3 aci=1
+
+* hold: C1 floating, 1 pF next stage
+xholv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8 acv=1
+xholi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8 aci=1
+xhohv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3 acv=1
+xhohi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3 aci=1
+
+* hold at 0.5 pF, the smallest OUT load that the IP supports
+xhmlv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=0.8 acv=1
+xhmli  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=0.8 aci=1
+xhmhv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 acv=1
+xhmhi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 aci=1
+
+
+.control
+save v(xresv.oa) v(xresv.out) i(v.xresi.vinj)
+save v(xamplv.oa) v(xamplv.out) i(v.xampli.vinj) v(xamphv.oa) v(xamphv.out) i(v.xamphi.vinj)
+save v(xholv.oa) v(xholv.out) i(v.xholi.vinj) v(xhohv.oa) v(xhohv.out) i(v.xhohi.vinj)
+save v(xhmlv.oa) v(xhmlv.out) i(v.xhmli.vinj) v(xhmhv.oa) v(xhmhv.out) i(v.xhmhi.vinj)
+
+ac dec 40 1k 1g
+
+* ---------------------------------------------------------------------------
+* Sampling-stage OTA loop gain
+* ---------------------------------------------------------------------------
+* Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+foreach state res ampl amph hol hoh hml hmh
+  let tv = -v(x{$state}v.oa)/v(x{$state}v.out)
+  let iret = i(v.x{$state}i.vinj)
+  let ti = iret/(1-iret)
+  let loop_{$state} = (tv*ti-1)/(tv+ti+2)
+  let mag_{$state} = db(loop_{$state})
+  let phase_{$state} = 180/pi*cph(loop_{$state})
+  meas ac ota_ugf_{$state}_hz when mag_{$state}=0 fall=1
+  meas ac ota_phase_{$state}_deg find phase_{$state} when mag_{$state}=0 fall=1
+  let pm_{$state} = 180 + ota_phase_{$state}_deg
+end
+
+* worst of each state over the output swing
+let pm_reset    = pm_res
+let pm_amplify  = pm_ampl
+let pm_hold     = pm_hol
+let pm_holdmin  = pm_hml
+if pm_amph < pm_amplify
+  let pm_amplify = pm_amph
+end
+if pm_hoh < pm_hold
+  let pm_hold = pm_hoh
+end
+if pm_hmh < pm_holdmin
+  let pm_holdmin = pm_hmh
+end
+let pm_ota = pm_reset
+if pm_amplify < pm_ota
+  let pm_ota = pm_amplify
+end
+if pm_hold < pm_ota
+  let pm_ota = pm_hold
+end
+if pm_holdmin < pm_ota
+  let pm_ota = pm_holdmin
+end
+
+echo "ota_pm_reset_deg = $&pm_reset"
+echo "ota_pm_amplify_deg = $&pm_amplify"
+echo "ota_pm_hold_deg = $&pm_hold"
+echo "ota_pm_hold_min_load_deg = $&pm_holdmin"
+echo "ota_pm_deg = $&pm_ota"
+let ugf_reset   = ota_ugf_res_hz/1e6
+let ugf_amplify = ota_ugf_ampl_hz/1e6
+let ugf_hold    = ota_ugf_hol_hz/1e6
+let ugf_holdmin = ota_ugf_hml_hz/1e6
+echo "ota_ugf_reset_mhz = $&ugf_reset"
+echo "ota_ugf_amplify_mhz = $&ugf_amplify"
+echo "ota_ugf_hold_mhz = $&ugf_hold"
+echo "ota_ugf_hold_min_load_mhz = $&ugf_holdmin"
+.endc
+.end
