@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# test_tester.py    tester fit against known gain and offset
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from dumrdr import tester
+
+VREF, VCM = 1.4, 1.0
+LEVELS = np.array([0.47, 0.52, 0.57]) * 3.3
+
+
+def outputs(gain, offset):
+    return VCM + offset + gain * (LEVELS - VREF)
+
+
+@pytest.mark.parametrize("gain, offset", [(0.83, 0.004), (0.83, -0.004), (0.415, 0.0)])
+def test_known_fit(gain, offset):
+    fitted_gain, fitted_offset = tester.fit(LEVELS, outputs(gain, offset), VREF, VCM)
+    assert fitted_gain == pytest.approx(gain, rel=1e-6)
+    assert fitted_offset == pytest.approx(offset, abs=1e-9)
+
+
+def test_printed_figures(tmp_path, capsys):
+    np.savetxt(tmp_path / "points.txt", np.column_stack([LEVELS, outputs(0.83, 0.002)]))
+    assert tester.main([str(tmp_path / "points.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain"]) == pytest.approx(0.83, rel=1e-4)
+    assert float(printed["offset_mv"]) == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["tester_two_points.txt", "tester_equal_levels.txt", "garbled_waveform.txt", "absent.txt"])
+def test_bad_input_fails(cases, capsys, name):
+    assert tester.main([str(cases / name)]) == 1
+    assert "tester:" in capsys.readouterr().err
