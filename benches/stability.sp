@@ -1,4 +1,4 @@
-stability of the column amplifiers
+stability of the column amplifiers and the reset-drain buffer
 * ---------------------------------------------------------------------------
 * stability.sp    loop gain of the column amplifiers
 * ---------------------------------------------------------------------------
@@ -89,8 +89,52 @@ xhmli  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=0.8 aci=1
 xhmhv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 acv=1
 xhmhi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 aci=1
 
+* ---------------------------------------------------------------------------
+* Reset-drain buffer
+* ---------------------------------------------------------------------------
+* The feedback wire runs inside rdrbuf, from its output to the gate of its
+* inverting input, so no source can be put in series with it. Because that
+* feedback is a plain wire into a gate, the loaded loop gain equals
+* REFBUS / (vin - REFBUS) with vin probed at the non-inverting gate. The DC
+* point is the closed loop's own. One copy drives REFBUS with a row line
+* through a closed rdrsw, the other REFBUS alone.
+
+.subckt drvloop VDD rowline=1
+ibdrv    ibdrv    0        5u
+rbdrv    ibdrv    0        100meg
+vvref    vrefsrc  0        dc 1.4 ac 1
+rvref    vrefsrc  vref     100
+
+* test select held at VREF
+vtsel    tsel     0        0
+rtsel0   tsel     tsel0    1k
+rtsel1   tsel     tsel1    1k
+rten     tsel     ten      1k
+
+xbuf     vref tsel0 tsel1 ten refbus ibdrv VDD 0 rdrbuf
+
+* code 01 closes the REFBUS gate, code 00 leaves REFBUS alone
+vc0      c0src    0        {rowline*vdd}
+rc0      c0src    c0       1k
+vc1      c1src    0        0
+rc1      c1src    c1       1k
+xsw      refbus rdr c0 c1 VDD 0 rdrsw
+crdr     rdr      0        4p
+
+* pixel on the row, reset gate high so M1 loads RDR
+xpix     VDD rdr 0 col sn VDD 0 pixel
+csn      sn       0        20f
+ccol     col      0        2p
+icol     col      0        10u
+rcol     col      0        100meg
+.ends drvloop
+
+xdrvline  vdd drvloop rowline=1
+xdrvalone vdd drvloop rowline=0
+
 
 .control
+save v(xdrvline.refbus) v(xdrvline.xbuf.vin) v(xdrvalone.refbus) v(xdrvalone.xbuf.vin)
 save v(xresv.oa) v(xresv.out) i(v.xresi.vinj)
 save v(xamplv.oa) v(xamplv.out) i(v.xampli.vinj) v(xamphv.oa) v(xamphv.out) i(v.xamphi.vinj)
 save v(xholv.oa) v(xholv.out) i(v.xholi.vinj) v(xhohv.oa) v(xhohv.out) i(v.xhohi.vinj)
@@ -152,5 +196,28 @@ echo "ota_ugf_reset_mhz = $&ugf_reset"
 echo "ota_ugf_amplify_mhz = $&ugf_amplify"
 echo "ota_ugf_hold_mhz = $&ugf_hold"
 echo "ota_ugf_hold_min_load_mhz = $&ugf_holdmin"
+* ---------------------------------------------------------------------------
+* Reset-drain buffer loop gain
+* ---------------------------------------------------------------------------
+
+foreach copy line alone
+  let loop_{$copy} = v(xdrv{$copy}.refbus)/(v(xdrv{$copy}.xbuf.vin) - v(xdrv{$copy}.refbus))
+  let mag_{$copy} = db(loop_{$copy})
+  let phase_{$copy} = 180/pi*cph(loop_{$copy})
+  meas ac driver_ugf_{$copy}_hz when mag_{$copy}=0 fall=1
+  meas ac driver_phase_{$copy}_deg find phase_{$copy} when mag_{$copy}=0 fall=1
+  let pm_{$copy} = 180 + driver_phase_{$copy}_deg
+end
+let pm_driver = pm_line
+if pm_alone < pm_driver
+  let pm_driver = pm_alone
+end
+let ugf_line = driver_ugf_line_hz/1e6
+let ugf_alone = driver_ugf_alone_hz/1e6
+echo "driver_pm_line_deg = $&pm_line"
+echo "driver_pm_alone_deg = $&pm_alone"
+echo "driver_ugf_line_mhz = $&ugf_line"
+echo "driver_ugf_alone_mhz = $&ugf_alone"
+echo "driver_pm_deg = $&pm_driver"
 .endc
 .end

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, benches and tests of dumrdr
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/dumrdr.toml
+CORNER  ?= typ
+BENCH   ?= frame
+PYTHON  ?= python3
+
+.PHONY: all rtl gmid frame sim signoff test clean
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ---------------------------------------------------------------------------
+
+rtl: build/rtl/sequencer.vvp build/rtl/controls_single.sp build/rtl/controls_held.sp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sequencer -o $@ $<
+
+# Sequencer transitions for the benches that run without co-simulation
+build/rtl/controls_single.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 6000 --end-ns 190000 rtl/sequencer.sv rtl/controls.sv
+
+build/rtl/controls_held.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 500000 --end-ns 500000 rtl/sequencer.sv rtl/controls.sv
+
+# ---------------------------------------------------------------------------
+# Sizing tables
+# ---------------------------------------------------------------------------
+
+gmid:
+	$(PYTHON) -m dumrdr.gmid --out doc/gmid --work build/gmid
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# Whole column reading its decade ladder at typical
+frame: rtl
+	signoff sim $(CONFIG) frame --corner typ
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+fpn: offset FPN of a linear and a logarithmic pixel, one frame
+* ---------------------------------------------------------------------------
+* fpn.sp    linear and log pixel read once, one mismatch sample
+* ---------------------------------------------------------------------------
+
+.include photodiode.sp
+.include ../levels/column.sp
+.include tworows.sp
+.include supplies.sp
+
+* The row and column controls are the sequencer's own transitions, written
+* from its RTL by Icarus before the run (make rtl), as PWL sources at VDDD.
+* No clock or co-simulation then stops the solver every 50 ns, which cut this
+* bench from 8 minutes to TIME.
+.include $ROOT/build/rtl/controls_single.sp
+
+xdut rsti0 seli0 c0i0 c1i0 rsti1 seli1 c0i1 c1i1
++ phini phiri phici phiai tsel0i tsel1i teni
++ out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
++ vddd vdd_col vdd_drv vdd_row 0  tworows
+
+xpd0  sn0 0  photodiode  iph=10p
+xpd1  sn1 0  photodiode  iph=1n
+
+* loads
+ccol  col 0  2p
+cout  out 0  1p
+
+
+* ---------------------------------------------------------------------------
+* Run and figures
+* ---------------------------------------------------------------------------
+* Row 0 (10 pA, linear) and row 1 (1 nA, log) are read in the frame that
+* follows the reset pass. The raw figure is the column at S1, the corrected
+* one is OUT 4 us after VALID rises.
+
+.control
+set noaskquit
+
+save v(out) v(valid) v(col) i(vcopy) v(col_copy)
+tran 10n 186u 0 100n uic
+
+let icopy = -i(vcopy)
+meas tran i_ref find icopy at=19u
+let i_edge = 0.99*i_ref
+meas tran compliance find v(col_copy) when icopy=i_edge fall=1
+
+
+meas tran valid_lin when v(valid)=0.6 rise=1
+meas tran valid_log when v(valid)=0.6 rise=2
+let read_lin = valid_lin + 4u
+let read_log = valid_log + 4u
+let s1_lin = valid_lin - 2.65u
+let s1_log = valid_log - 2.65u
+let s2_lin = valid_lin - 0.15u
+let s2_log = valid_log - 0.15u
+meas tran out_lin find v(out) at=$&read_lin
+meas tran out_log find v(out) at=$&read_log
+meas tran col_s1_lin find v(col) at=$&s1_lin
+meas tran col_s1_log find v(col) at=$&s1_log
+meas tran col_s2_lin find v(col) at=$&s2_lin
+meas tran col_s2_log find v(col) at=$&s2_log
+
+let lin_mv = 1000*out_lin
+let log_mv = 1000*out_log
+let lin_raw_mv = 1000*col_s1_lin
+let log_raw_mv = 1000*col_s1_log
+let headroom_s1_mv = 1000*(col_s1_lin - compliance)
+let headroom_s2_mv = 1000*(col_s2_log - compliance)
+if col_s1_log < col_s1_lin
+  let headroom_s1_mv = 1000*(col_s1_log - compliance)
+end
+if col_s2_lin < col_s2_log
+  let headroom_s2_mv = 1000*(col_s2_lin - compliance)
+end
+echo "lin_mv = $&lin_mv"
+echo "log_mv = $&log_mv"
+echo "lin_raw_mv = $&lin_raw_mv"
+echo "log_raw_mv = $&log_raw_mv"
+echo "headroom_s1_mv = $&headroom_s1_mv"
+echo "headroom_s2_mv = $&headroom_s2_mv"
+.endc
+
+.end

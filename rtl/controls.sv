@@ -1,0 +1,41 @@
+// ---------------------------------------------------------------------------
+// controls.sv    sequencer run that prints its line transitions
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module controls;
+
+    logic        clk = 1'b0, rst_n = 1'b0, mode = 1'b0, start = 1'b0;
+    logic [15:0] rst_high, sel, code0, code1;
+    logic        phin, phir, phic, phia, tsel0, tsel1, ten, valid;
+    real         start_ns, stop_ns, end_ns;
+
+    sequencer sequencer (
+        .clk, .rst_n, .mode, .start, .rst_high, .sel, .code0, .code1,
+        .phin, .phir, .phic, .phia, .tsel0, .tsel1, .ten, .valid
+    );
+
+    // Same clock phase and reset as the frame bench
+    initial begin
+        #50;
+        forever #50 clk = ~clk;
+    end
+
+    initial begin
+        if (!$value$plusargs("start_ns=%f", start_ns)) start_ns = 5000;
+        if (!$value$plusargs("stop_ns=%f", stop_ns))   stop_ns  = 6000;
+        if (!$value$plusargs("end_ns=%f", end_ns))     end_ns   = 200000;
+        #4000 rst_n = 1'b1;
+        #(start_ns - 4000) start = 1'b1;
+        #(stop_ns - start_ns) start = 1'b0;
+        #(end_ns - stop_ns) $finish;
+    end
+
+    always @(rst_high[0], sel[0], code0[0], code1[0], rst_high[1], sel[1], code0[1], code1[1],
+             phin, phir, phic, phia, tsel0, tsel1, ten, valid)
+        $display("%0t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
+                 rst_high[0], sel[0], code0[0], code1[0], rst_high[1], sel[1], code0[1], code1[1],
+                 phin, phir, phic, phia, tsel0, tsel1, ten, valid);
+
+endmodule
