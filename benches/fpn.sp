@@ -10,8 +10,8 @@ fpn: offset FPN of a linear and a logarithmic pixel, one frame
 
 * The row and column controls are the sequencer's own transitions, written
 * from its RTL by Icarus before the run (make rtl), as PWL sources at VDDD.
-* No clock or co-simulation then stops the solver every 50 ns, which cut this
-* bench from 8 minutes to TIME.
+* No clock or co-simulation then stops the solver every 50 ns, which cut one
+* run from 8.5 minutes to 1.75 minutes at typical.
 .include $ROOT/build/rtl/controls_single.sp
 
 xdut rsti0 seli0 c0i0 c1i0 rsti1 seli1 c0i1 c1i1

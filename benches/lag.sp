@@ -10,8 +10,7 @@ lag: 1 nA pixel after a 100 nA frame and a pseudo-flash reset
 
 * The row and column controls are the sequencer's own transitions, written
 * from its RTL by Icarus before the run (make rtl), as PWL sources at VDDD.
-* No clock or co-simulation then stops the solver every 50 ns, which cut this
-* bench from 8 minutes to TIME.
+* No clock or co-simulation then stops the solver every 50 ns.
 .include $ROOT/build/rtl/controls_held.sp
 
 xdut rsti0 seli0 c0i0 c1i0 rsti1 seli1 c0i1 c1i1
@@ -34,7 +33,8 @@ ibright  sn0 0  pwl(0 99n 170.35u 99n 170.37u 0)
 * Run and figures
 * ---------------------------------------------------------------------------
 * Frame 1 reads row 0 at 100 nA. Frame 2 reads it at 1 nA after that frame's
-* pseudo-flash reset, frame 3 at 1 nA in steady state.
+* pseudo-flash reset, frame 3 at 1 nA in steady state. VALID rises once a
+* row, so row 0 of frame n is its rise 16 (n - 1) + 1.
 
 .control
 set noaskquit
@@ -49,8 +49,8 @@ meas tran compliance find v(col_copy) when icopy=i_edge fall=1
 
 
 meas tran valid_bright when v(valid)=0.6 rise=1
-meas tran valid_after when v(valid)=0.6 rise=3
-meas tran valid_steady when v(valid)=0.6 rise=5
+meas tran valid_after when v(valid)=0.6 rise=17
+meas tran valid_steady when v(valid)=0.6 rise=33
 let read_bright = valid_bright + 4u
 let read_after = valid_after + 4u
 let read_steady = valid_steady + 4u

@@ -10,8 +10,7 @@ power: column and reset-drain driver over one row time
 
 * The row and column controls are the sequencer's own transitions, written
 * from its RTL by Icarus before the run (make rtl), as PWL sources at VDDD.
-* No clock or co-simulation then stops the solver every 50 ns, which cut this
-* bench from 8 minutes to TIME.
+* No clock or co-simulation then stops the solver every 50 ns.
 .include $ROOT/build/rtl/controls_single.sp
 
 xdut rsti0 seli0 c0i0 c1i0 rsti1 seli1 c0i1 c1i1
@@ -38,20 +37,24 @@ cout  out 0  1p
 
 .control
 set noaskquit
-save v(valid) i(vdd_col) i(vdd_drv) i(vdd_row) i(vddd)
+save v(valid) v(vdd_col) v(vdd_drv) v(vdd_row) v(vddd) i(vdd_col) i(vdd_drv) i(vdd_row) i(vddd)
 tran 10n 176u 0 100n uic
 
 meas tran valid_at when v(valid)=0.6 rise=1
 let row_start = valid_at - 5u
 let row_end = valid_at + 5u
-meas tran i_col avg i(vdd_col) from=$&row_start to=$&row_end
-meas tran i_drv avg i(vdd_drv) from=$&row_start to=$&row_end
-meas tran i_row avg i(vdd_row) from=$&row_start to=$&row_end
-meas tran i_logic avg i(vddd) from=$&row_start to=$&row_end
-let column_uw = -1e6*i_col*v(vdd_col)[0]
-let driver_uw = -1e6*i_drv*v(vdd_drv)[0]
-let rows_uw = -1e6*i_row*v(vdd_row)[0]
-let logic_uw = -1e6*i_logic*v(vddd)[0]
+let p_col = -v(vdd_col)*i(vdd_col)
+let p_drv = -v(vdd_drv)*i(vdd_drv)
+let p_row = -v(vdd_row)*i(vdd_row)
+let p_logic = -v(vddd)*i(vddd)
+meas tran column_w avg p_col from=$&row_start to=$&row_end
+meas tran driver_w avg p_drv from=$&row_start to=$&row_end
+meas tran rows_w avg p_row from=$&row_start to=$&row_end
+meas tran logic_w avg p_logic from=$&row_start to=$&row_end
+let column_uw = 1e6*column_w
+let driver_uw = 1e6*driver_w
+let rows_uw = 1e6*rows_w
+let logic_uw = 1e6*logic_w
 echo "rows_uw = $&rows_uw"
 echo "logic_uw = $&logic_uw"
 echo "column_uw = $&column_uw"

@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the column, with
+its cause and the fix that is in the design now. Figures are schematic
+simulations at the corner named.
+
+1. Kit photodiode junction leaks
+--------------------------------
+
+The photodiode bench model first used the kit's ``dantenna`` n+/p-substrate
+diode. Its area card carries a soft breakdown fit (bv 11.64 V, nbv 48.9) that
+leaks 18 pA at -40 C, 170 pA at 27 C and 600 pA at 85 C on 20 fF at 2 V. That
+swamps the 10 pA pixel, and the transfer slope read 3 mV/dec at typical. The
+bench model now retypes the kit's area and perimeter cards with their junction
+capacitance and saturation current but without the breakdown terms, and the
+dark current stands on its own source.
+
+2. GMIN across the sense node
+-----------------------------
+
+With the junction fixed the transfer slope still fell to 36 mV/dec at typical
+and 29.5 mV/dec at slow at the bottom decade. ngspice places GMIN (1e-12 S)
+across every junction, a 2 pA leak at 2 V. The sign-off configuration sets
+``gmin=1e-15``, and the slope is 49.9 mV/dec at typical and 38.3 mV/dec at
+slow.
+
+3. Column swing coupled into the next row
+-----------------------------------------
+
+With the select switch in M2's drain, an unselected follower keeps its channel
+on to COL. The pseudo-flash swing of row r-1 coupled into SN of row r and 1 nA
+could not remove it before the sample: 35.6 mV at 1 nA and 188 mV at 100 pA
+(fast corner, block bench ``coupling``). The select switch now sits between
+M2's source and COL (12 um / 0.45 um), and the error is 0.004 mV at 1 nA and
+0.045 mV at 100 pA.
+
+4. Column sink left saturation above 0.2 V
+------------------------------------------
+
+With 1 um cascodes and 20 um bottom devices the sink lost 2% of its current
+before COL reached 0.2 V at slow. All sink devices are now 40 um / 2 um and
+the cascode lift resistor is 31 k, giving a compliance of 164 mV at slow.
+
+5. OTA loop polarity
+--------------------
+
+The first OTA had its inverting input on the mirror side of the fold, so the
+loop was positive and OUT went to 0 V. The INN device now folds into the
+output-side node.
+
+6. Finger width of the kit's MOS
+--------------------------------
+
+IHP's ``w`` is the total width, not the width per finger. The first OTA sized
+``w`` per finger, which starved the IBOTA diode (1.35 V) and squeezed the top
+sources. Every ``w`` is now the total width.
+
+7. Stability bench copies shared VCM
+------------------------------------
+
+All loop copies of the OTA shared one VCM node through 100 ohm, so one copy's
+1 A injection drove the others and the loop read 100 kHz and 10 degrees. Each
+copy now has its own VCM source.
+
+8. Floating column plate in hold
+--------------------------------
+
+In the hold state C1's column plate floats behind the open switch and the
+operating point of the stability bench was singular. The bench sets
+``rshunt=1e12``, far above any impedance in the loop.
+
+9. Long instance lines lose param-named nodes
+---------------------------------------------
+
+On an instance line of about 100 nodes or more, ngspice disconnected nodes
+named like a ``.param`` (``vdd``, ``vddd``). The first power-up run of
+``rows`` left all 16 rows with a floating supply and 32 rows in the wrong
+state. Supplies reach long instance lines through nodes of their own (through
+an estimated rail resistance in ``dumrdr.sp``).
+
+10. Power-up of the row drivers
+-------------------------------
+
+The 5 uA IBDRV sink, running with VDD at 0 V, pulled IBDRV below ground and
+the operating point failed. VREF ramping with VDD rose above the still-low
+supply and forward-biased the mux junctions. Every bench now powers up from
+zero with the bias currents and references ramping with VDD, and VDDD after
+it.
+
+11. RDR glitch at the pseudo-flash
+----------------------------------
+
+The code change 01 to 10 flips both bits, and the level-shifter skew passed
+briefly through the VDD state: RDR glitched to 1.74 V at typical. The VDD
+decode of ``rdrsw`` is slowed on its selecting edge only (a weak stack and
+54 fF, about 10 ns), and each switch enable is a NOR of its own decode and the
+sensed gates of the other two. RDR now peaks at 1.401 V and the overlap
+current is at most 0.2 nA.
+
+12. Unknown band of the logic bridges
+-------------------------------------
+
+The first ``adc_bridge`` into the sequencer had an unknown band between 0.5 V
+and 0.7 V. A clock edge passed through 0-x-1, which Verilog counts as two
+rising edges, and the row ran 90 clocks instead of 100. The bridges now switch
+at VDDD/2 with no unknown band.
+
+13. Operating point of the whole column
+---------------------------------------
+
+The DC operating point of the column with its latches and bridges failed in
+gmin and source stepping, and the transient fallback then failed too. Every
+column bench now starts from zero with ``uic`` and ramps its supplies, so the
+level shifters take their defined power-up state.
+
+14. Bench run time
+------------------
+
+The fpn bench first ran the sequencer by co-simulation with a 10 MHz analog
+clock, whose corners stop the solver four times a period: 8.5 minutes a run.
+A digital clock made Icarus see time run backwards after rejected steps. The
+fpn, lag and power benches now take the sequencer's own transitions, written
+from its RTL by Icarus at build time, as PWL sources at VDDD: 1.75 minutes a
+run. The frame bench keeps the co-simulated sequencer and the analog clock.
