@@ -85,9 +85,9 @@ xmload REFBUS IBDRV  VDD  VDD sg13_hv_pmos w=64u l=1u  ng=16   $ sixteen units, 
 
 xminn  d1     REFBUS tail tail sg13_hv_pmos w=40u l=2.5u ng=4  $ 100 um2 for offset, gm/ID about 14
 xminp  o1     vin    tail tail sg13_hv_pmos w=40u l=2.5u ng=4  $ matches xminn
-xmmd   d1     d1     VSS  VSS  sg13_hv_nmos w=4u  l=1u         $ 5 uA, gm/ID about 11
-xmmo   o1     d1     VSS  VSS  sg13_hv_nmos w=4u  l=1u         $ matches xmmd
-xmout  REFBUS o1     VSS  VSS  sg13_hv_nmos w=64u l=1u  ng=16  $ 16 times xmmo at 16 times its current, no systematic offset
+xmmd   d1     d1     VSS  VSS  sg13_hv_nmos w=10u l=10u        $ 100 um2 and gm/ID near 10, its offset is every pixel's
+xmmo   o1     d1     VSS  VSS  sg13_hv_nmos w=10u l=10u        $ matches xmmd
+xmout  REFBUS o1     VSS  VSS  sg13_hv_nmos w=64u l=1u  ng=16  $ 80 uA, short for a fast output pole
 
 * Miller compensation
 xrz    o1     cz     VSS rppd w=1u l=10u                    $ about 2.6 kohm, zero moved into the left half plane

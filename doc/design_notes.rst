@@ -123,3 +123,15 @@ A digital clock made Icarus see time run backwards after rejected steps. The
 fpn, lag and power benches now take the sequencer's own transitions, written
 from its RTL by Icarus at build time, as PWL sources at VDDD: 1.75 minutes a
 run. The frame bench keeps the co-simulated sequencer and the analog clock.
+
+15. Reference buffer offset in every sample
+-------------------------------------------
+
+The first fpn run at typical (15 samples) gave 4.5 mV sigma in the linear
+region and 4.7 mV in the log region, more than the uncorrected 4.0 mV. The two
+pixels of one sample moved together (correlation 0.94), so the error was
+common to the column. The reset-drain buffer's nMOS load mirror was 4 um2,
+which gave REFBUS an offset of 5.8 mV sigma (20 seeds, DC), and S2 carries it
+into every corrected output. The mirror is now 10 um / 10 um (100 um2 at a
+gm/ID near 10), and the offset is 1.06 mV sigma. The driver's phase margin
+went from 87 to 78 degrees at typical.

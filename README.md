@@ -1,0 +1,123 @@
+# dumrdr
+
+dumrdr is a linear-logarithmic pixel column for wide-dynamic-range automotive
+and industrial cameras on IHP SG13G2. Sixteen 3T pixels share a 2 pF column
+line. The reset drain of each row (RDR) is a driven row line instead of a tie
+to VDD, and it does four jobs: it sets the reference point that cancels offset
+FPN, it applies a pseudo-flash reset that removes image lag, it lets the pixel
+run linear-logarithmic with no signal above the supply, and it gives a tester
+an electrical test mode without light. The column output is the difference of
+the signal sample (S1) and the reference sample (S2) taken through the same
+follower, line and sampling stage, so every offset of that path cancels. The
+main figure is offset FPN after this reference-point correction.
+
+The IP is transistor level on sg13_hv MOS, cap_cmim and rppd at 3.3 V, with a
+SystemVerilog sequencer on sg13g2_stdcell at 1.2 V. Every block is a
+hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables that the
+project makes in ngspice (`doc/gmid/`, `make gmid`).
+
+## 1 Block diagram
+
+```
+           row r (x16)                                 column
+ sequencer --buf--lvlshift--> RST_r  (VDD | VLOG) ------+
+ sequencer --buf--lvlshift--> SEL_r  (VDD | VSS) -------+----+
+ sequencer --buf--lvlshift--> rdrsw_r: VDD | GND | REFBUS --> RDR_r (4 pF)
+                                                        |    |
+ VREF, T1..T3 --> mux --> rdrbuf --> REFBUS             |    |
+                                                   +--pixel_r--+   (x16 on COL)
+                                                   | M1  M2  M3 |
+                                     SN_r (photodiode)
+                                           COL (2 pF) --> dssample + dsota --> OUT
+                                            |
+                                         colload <-- IBLOAD
+```
+
+The pixel holds M1 (reset, 4 um / 4 um), M2 (follower) and M3 (select, between
+M2's source and COL). The leaf cells are pixel, colload, dssample, dsota,
+rdrbuf, rdrsw, rowdrv and lvlshift. `levels/column.sp`, `levels/rows.sp` and
+`levels/dumrdr.sp` are plain includes that assemble them, the last with the
+sequencer co-simulated by ngspice's d_cosim and Icarus.
+
+## 2 Ports
+
+The IP's ports are listed below.
+
+| port | kind | value |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V (3.0 V to 3.6 V) |
+| VDDD | supply | 1.2 V logic (1.08 V to 1.32 V) |
+| IBLOAD, IBOTA | bias current in | 5 uA each, sunk by the IP from the pin to VSS |
+| IBDRV | bias current in | 5 uA, drawn out of the pin by the bench (a pMOS diode to VDD) |
+| VLOG | reference in | VDD minus 0.5 V, sets the linear-logarithmic knee |
+| VREF | reference in | 1.4 V, reference level of the reset drain |
+| VCM | reference in | 1.0 V, output reference of the sampling stage |
+| CLK, RST_N, MODE, START | logic in | 10 MHz clock, active-low reset, test mode (not sequenced yet), frame start |
+| OUT | analog out | VCM + G (S1 minus S2), valid from 5.0 us to 10.0 us of each row, loaded by 0.5 pF to 1 pF |
+| VALID | logic out | high while OUT holds a readout-frame sample |
+| COL, REFBUS | analog, probe | column line and reset-drain bus |
+| SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
+
+A START pulse runs one reset-only pass of the 16 rows and then one readout
+frame. While START stays high, readout frames follow back to back, so every
+pixel integrates for one frame (about 153 us). OUT rises with the sense node,
+so it falls as light grows.
+
+## 3 Results
+
+The table below gives the first cut's figures. All come from schematic
+simulation in ngspice 45 with the kit's models, from the whole sign-off run
+`signoff run signoff/dumrdr.toml` (RUN_STAMP), unless the row names another
+run. No layout exists yet, so no figure is extracted. The limits are the
+specification's.
+
+RESULTS_TABLE
+
+One fpn run (one mismatch sample, 186 us of transient) takes 105 s at typical
+on this machine, over the 60 s that the plan allowed. With the sequencer
+co-simulated instead of its transitions as PWL sources it took 8.5 minutes.
+
+Rows and parts that are not met or not built yet are listed in
+`signoff/pending`, which CI prints.
+
+## 4 Use
+
+Two commands set up a fresh machine and run the main job, the whole column
+with its sequencer reading its decade ladder (10 pA to 100 nA) at typical:
+
+```
+python3 -m pip install -r requirements.txt && make frame
+```
+
+and the tests:
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+`make sim BENCH=settle CORNER=slow` runs one bench at one corner. `.ci/run`
+installs what it uses, runs the tests and the whole sign-off.
+
+## 5 Tools
+
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3.11
+with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command on this machine. `signoff` judges every row of
+`signoff/dumrdr.limits.toml` (a copy of the locked limits) at the typical,
+slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+## 6 Files
+
+| path | contents |
+|---|---|
+| `cells/` | leaf cells, one subcircuit a file |
+| `levels/` | column, rows and the whole IP as includes |
+| `rtl/` | sequencer (`sequencer.sv`) and the run that prints its transitions |
+| `benches/` | one ngspice deck per bench, the photodiode model, shared supplies |
+| `benches/blocks/` | block benches run while designing |
+| `dumrdr/` | gm/ID tables, settling, FPN and tester scripts |
+| `tests/` | pytest cases, planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, gm/ID tables |
+| `signoff/` | sign-off configuration, locked limits, pending list |
