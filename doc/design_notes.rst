@@ -135,3 +135,8 @@ which gave REFBUS an offset of 5.8 mV sigma (20 seeds, DC), and S2 carries it
 into every corrected output. The mirror is now 10 um / 10 um (100 um2 at a
 gm/ID near 10), and the offset is 1.06 mV sigma. The driver's phase margin
 went from 87 to 78 degrees at typical.
+
+With the larger mirror a 10-sample fpn run at typical gave 1.89 mV in the
+linear region and 1.64 mV in the log region (``signoff sim ... fpn --corner
+typ --samples 10``), close to the 2 mV limit. M1 grew from 16 um2 to 20 um2
+(4.5 um square), the size the plan allows, to widen that margin.

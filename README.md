@@ -33,7 +33,7 @@ project makes in ngspice (`doc/gmid/`, `make gmid`).
                                          colload <-- IBLOAD
 ```
 
-The pixel holds M1 (reset, 4 um / 4 um), M2 (follower) and M3 (select, between
+The pixel holds M1 (reset, 4.5 um / 4.5 um), M2 (follower) and M3 (select, between
 M2's source and COL). The leaf cells are pixel, colload, dssample, dsota,
 rdrbuf, rdrsw, rowdrv and lvlshift. `levels/column.sp`, `levels/rows.sp` and
 `levels/dumrdr.sp` are plain includes that assemble them, the last with the
