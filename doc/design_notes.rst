@@ -22,8 +22,9 @@ dark current stands on its own source.
 With the junction fixed the transfer slope still fell to 36 mV/dec at typical
 and 29.5 mV/dec at slow at the bottom decade. ngspice places GMIN (1e-12 S)
 across every junction, a 2 pA leak at 2 V. The sign-off configuration sets
-``gmin=1e-15``, and the slope is 49.9 mV/dec at typical and 38.3 mV/dec at
-slow.
+``gmin=1e-14`` (20 fA at 2 V), and the slope is 49.8 mV/dec at typical and
+38.2 mV/dec at slow. A first setting of 1e-15 stopped one fpn mismatch sample
+at slow (seed 19) with a time step too small at 2.7 us, during power-up.
 
 3. Column swing coupled into the next row
 -----------------------------------------

@@ -33,7 +33,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - The sequencer's transitions from Icarus (``make rtl``): PHIR and PHIC
        open at 2.4 us and PHIN at 4.9 us of each row, RST and RDR move at
        2.5 us and 5.0 us. Row-line overlap current in ``rowline`` at most
-       0.2 nA. fpn and lag at slow: FIG_DR1. The sequencer's own bench that
+       0.2 nA. fpn at slow: 1.45 mV linear FPN (40 samples); lag at slow: LAG_SLOW. The sequencer's own bench that
        checks every edge is not built yet (pending ``logic-bench``).
    * - DR-2
      - Test mode kept RDR at VDD until 2.5 us, so every test step
@@ -42,7 +42,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - RDR is on REFBUS from 0.0 us of a test row, REFBUS carries Tk until
        2.45 us and VREF after it.
      - testmode bench with the tester script: three distinct outputs
-       (1.127 V, 1.265 V, 1.404 V at typ) and FIG_DR2. The sequencer has no
+       (1.127 V, 1.265 V, 1.404 V at typ) and a fitted gain of 0.831 (typ), 0.825 (slow) and 0.837 (fast). The sequencer has no
        test mode yet, so the bench drives the rows (pending
        ``test-mode-sequencing``).
    * - DR-3
@@ -52,7 +52,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - VREF 1.4 V, T1 to T3 at 0.47, 0.52 and 0.57 of VDD, VLOG = VDD - 0.5 V,
        a sink saturated down to 0.2 V at slow.
      - Sink compliance 164 mV at slow (transfer). Headroom at S1 and S2,
-       transfer at slow: 267 mV and 301 mV. FIG_DR3
+       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 finished fpn samples at slow was 399 mV at S1 and 259 mV at S2, and the frame bench printed FRAME_HEADROOM.
    * - DR-4
      - A 1.5 V column step cannot be formed from normal SN levels at slow
        and typical.
@@ -61,7 +61,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
        between two levels found at each corner for exactly 0.3 V and 1.8 V
        on COL, prints both, and the settling script fails any step that is
        not 1.5 V within 2 mV.
-     - settle at every corner and at -40 C and 85 C: FIG_DR4
+     - settle at every corner and at -40 C and 85 C: every step was 1.500 V (0.300 V to 1.800 V), settled within 0.46 us to 0.51 us, the falling step the slower.
    * - DR-5
      - The noise budget under-counted the sampling stage (260 uV against
        about 330 uV).
@@ -75,7 +75,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - minor
      - Budget held at 1.5 mV. The select switch has moved again since, see
        R2-1.
-     - fpn, 40 samples: FIG_DR6
+     - fpn, 40 samples: 1.56 mV (typ), 1.45 mV (slow), 1.68 mV (fast) linear, after the fixes of design notes 15.
    * - DR-7
      - One FPN run with every row driver as transistors took 120 s to 240 s.
      - minor
@@ -106,7 +106,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - M3 moved between M2's source and COL, 12 um wide so its drop barely
        changes between the samples.
      - Block bench ``coupling`` at fast: 35.6 mV at 1 nA and 188 mV at
-       100 pA before, 0.004 mV and 0.045 mV after. lag: FIG_R21
+       100 pA before, 0.004 mV and 0.045 mV after. Project rows coupling_1n and coupling_100p: at most 0.025 mV and 0.58 mV over the corners. lag: LAG_ALL.
    * - R2-2
      - START reads pixels whose integration time is undefined or that were
        never reset.
@@ -114,13 +114,13 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - START runs a reset-only pass of 16 rows, then the readout frame, and
        frames follow back to back while START is held. VALID flags OUT only
        in readout frames.
-     - frame and fpn read the frame after the reset pass: FIG_R22
+     - frame and fpn read the frame after the reset pass. frame: FRAME_ALL.
    * - R2-3
      - The OTA's stability was not judged in hold, its fastest loop.
      - moderate (held)
      - The stability bench judges reset, amplify and hold, and hold again at
        the smallest OUT load of 0.5 pF, and reports the worst.
-     - stability: FIG_R23
+     - stability: 67.4 deg (typ), 66.4 deg (slow), 68.3 deg (fast), each set by hold at 0.5 pF. Hold at 1 pF gave 75.4 deg to 76.7 deg.
    * - R2-4
      - No run judges the drawn core after extraction.
      - serious (held, not built)

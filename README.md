@@ -71,7 +71,31 @@ simulation in ngspice 45 with the kit's models, from the whole sign-off run
 run. No layout exists yet, so no figure is extracted. The limits are the
 specification's.
 
-RESULTS_TABLE
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | FRAME_TYP | FRAME_SLOW | FRAME_FAST |
+| transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
+| transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
+| offset FPN, linear (10 pA), corrected, 40 samples | at most 2 mV | 1.56 | 1.45 | 1.68 |
+| offset FPN, log (1 nA), corrected, 40 samples | at most 6 mV | 1.16 | 1.12 | 1.24 |
+| offset FPN, linear, uncorrected | printed | 4.60 | 3.99 | 4.75 |
+| offset FPN, log, uncorrected | printed | 3.81 | 3.84 | 3.80 |
+| test-mode gain | 0.7 to 0.95 V/V | 0.831 | 0.825 | 0.837 |
+| settling of a 1.5 V column step, worst of -40 C and 85 C | at most 2 us | 0.50 | 0.51 | 0.49 |
+| image lag, 1 nA after 100 nA | at most 1 mV | LAG_TYP | LAG_SLOW | LAG_FAST |
+| read noise at 85 C (.noise plus kT/C, an estimate) | at most 500 uV | 300 | 294 | 307 |
+| pixel reset noise at 85 C (printed) | printed | 371 | 368 | 374 |
+| column power | at most 200 uW at typ | POWER_COL | | |
+| reset-drain driver power | at most 500 uW at typ | POWER_DRV | | |
+| driver phase margin, worst of REFBUS alone and with a row line | at least 60 deg | 77.5 | 80.2 | 74.6 |
+| OTA phase margin, worst of reset, amplify, hold and hold at 0.5 pF | at least 60 deg | 67.4 | 66.4 | 68.3 |
+| column coupling into an unselected 1 nA pixel (project row) | at most 1 mV | 0.013 | 0.010 | 0.025 |
+| the same at 100 pA (project row) | at most 1 mV | 0.21 | 0.58 | 0.26 |
+| model slope against transistors | at most 3 mV/dec | not built | | |
+
+The coupling rows come from `signoff sim signoff/dumrdr.toml coupling` at each
+corner, after the whole run. Test-mode gain is measured with the rows driven
+by bench sources, since the sequencer has no test mode yet.
 
 One fpn run (one mismatch sample, 186 us of transient) takes 105 s at typical
 on this machine, over the 60 s that the plan allowed. With the sequencer
