@@ -33,7 +33,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - The sequencer's transitions from Icarus (``make rtl``): PHIR and PHIC
        open at 2.4 us and PHIN at 4.9 us of each row, RST and RDR move at
        2.5 us and 5.0 us. Row-line overlap current in ``rowline`` at most
-       0.2 nA. fpn at slow: 1.45 mV linear FPN (40 samples); lag at slow: LAG_SLOW. The sequencer's own bench that
+       0.2 nA. fpn at slow: 1.45 mV linear FPN (40 samples); lag at slow: 0.000 mV. The sequencer's own bench that
        checks every edge is not built yet (pending ``logic-bench``).
    * - DR-2
      - Test mode kept RDR at VDD until 2.5 us, so every test step
@@ -52,7 +52,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - VREF 1.4 V, T1 to T3 at 0.47, 0.52 and 0.57 of VDD, VLOG = VDD - 0.5 V,
        a sink saturated down to 0.2 V at slow.
      - Sink compliance 164 mV at slow (transfer). Headroom at S1 and S2,
-       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 finished fpn samples at slow was 399 mV at S1 and 259 mV at S2, and the frame bench printed FRAME_HEADROOM.
+       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 fpn samples at slow was 399 mV at S1 and 259 mV at S2, and the frame bench printed FRAME_HEADROOM.
    * - DR-4
      - A 1.5 V column step cannot be formed from normal SN levels at slow
        and typical.
@@ -106,7 +106,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - M3 moved between M2's source and COL, 12 um wide so its drop barely
        changes between the samples.
      - Block bench ``coupling`` at fast: 35.6 mV at 1 nA and 188 mV at
-       100 pA before, 0.004 mV and 0.045 mV after. Project rows coupling_1n and coupling_100p: at most 0.025 mV and 0.58 mV over the corners. lag: LAG_ALL.
+       100 pA before, 0.004 mV and 0.045 mV after (M1 at 16 um2). Project rows coupling_1n and coupling_100p, M1 at 20 um2: at most 0.025 mV and 0.58 mV over the corners. lag: 0.000 mV at every corner.
    * - R2-2
      - START reads pixels whose integration time is undefined or that were
        never reset.
@@ -150,4 +150,30 @@ The first cut departs from the plan in the points below.
 3. Runs
 -------
 
-FIG_RUNS
+The figures above come from the runs below, all schematic simulations in
+ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - Command and commit
+     - What it gave
+   * - A
+     - ``.ci/run`` on a clean clone of ffa41f2, the whole ``signoff run``
+       (GMIN 1e-15)
+     - every row but the frame, which stopped at its 30-minute time-out, and
+       one fpn sample at slow (seed 19), which stopped at power-up
+   * - B
+     - ``signoff sim signoff/dumrdr.toml frame`` at typ, slow and fast on
+       29a5f5c
+     - the readout rows
+   * - C
+     - ``signoff sim signoff/dumrdr.toml BENCH --corner C`` for the block
+       benches ``coupling``, ``powerup``, ``rowline`` and ``dsstage``, and
+       ``transfer`` with GMIN 1e-14
+     - the coupling, power-up and row-line figures
+
+Not run yet: the corner crossings (slow and hot, fast at low supply), any
+extracted netlist, and the sequencer's own bench.

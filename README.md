@@ -65,28 +65,33 @@ so it falls as light grows.
 
 ## 3 Results
 
-The table below gives the first cut's figures. All come from schematic
-simulation in ngspice 45 with the kit's models, from the whole sign-off run
-`signoff run signoff/dumrdr.toml` (RUN_STAMP), unless the row names another
-run. No layout exists yet, so no figure is extracted. The limits are the
-specification's.
+The table below gives the first cut's figures. All are schematic simulations
+in ngspice 45 with the kit's models. No layout exists yet, so no figure is
+extracted. The limits are the specification's. Unless a note says otherwise,
+a figure comes from run A, the whole sign-off `signoff run
+signoff/dumrdr.toml` through `.ci/run` on a clean clone of commit ffa41f2
+(47 minutes on 8 cores). Run A set GMIN to 1e-15. The design now uses 1e-14,
+which moves the transfer slope by less than 0.1 mV/dec (49.8 and 38.2 mV/dec
+at typical and slow with 1e-14). The readout row comes from run B,
+`signoff sim signoff/dumrdr.toml frame` at the three corners on commit
+29a5f5c, because run A stopped the frame bench at its 30-minute time-out.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | FRAME_TYP | FRAME_SLOW | FRAME_FAST |
 | transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
 | transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
-| offset FPN, linear (10 pA), corrected, 40 samples | at most 2 mV | 1.56 | 1.45 | 1.68 |
-| offset FPN, log (1 nA), corrected, 40 samples | at most 6 mV | 1.16 | 1.12 | 1.24 |
+| offset FPN, linear (10 pA), corrected, 40 samples | at most 2 mV | 1.56 | 1.45 (39) | 1.68 |
+| offset FPN, log (1 nA), corrected, 40 samples | at most 6 mV | 1.16 | 1.12 (39) | 1.24 |
 | offset FPN, linear, uncorrected | printed | 4.60 | 3.99 | 4.75 |
 | offset FPN, log, uncorrected | printed | 3.81 | 3.84 | 3.80 |
 | test-mode gain | 0.7 to 0.95 V/V | 0.831 | 0.825 | 0.837 |
 | settling of a 1.5 V column step, worst of -40 C and 85 C | at most 2 us | 0.50 | 0.51 | 0.49 |
-| image lag, 1 nA after 100 nA | at most 1 mV | LAG_TYP | LAG_SLOW | LAG_FAST |
+| image lag, 1 nA after 100 nA | at most 1 mV | 0.000 | 0.000 | 0.000 |
 | read noise at 85 C (.noise plus kT/C, an estimate) | at most 500 uV | 300 | 294 | 307 |
 | pixel reset noise at 85 C (printed) | printed | 371 | 368 | 374 |
-| column power | at most 200 uW at typ | POWER_COL | | |
-| reset-drain driver power | at most 500 uW at typ | POWER_DRV | | |
+| column power | at most 200 uW at typ | 125.3 | | |
+| reset-drain driver power | at most 500 uW at typ | 322.7 | | |
 | driver phase margin, worst of REFBUS alone and with a row line | at least 60 deg | 77.5 | 80.2 | 74.6 |
 | OTA phase margin, worst of reset, amplify, hold and hold at 0.5 pF | at least 60 deg | 67.4 | 66.4 | 68.3 |
 | column coupling into an unselected 1 nA pixel (project row) | at most 1 mV | 0.013 | 0.010 | 0.025 |
@@ -94,8 +99,18 @@ specification's.
 | model slope against transistors | at most 3 mV/dec | not built | | |
 
 The coupling rows come from `signoff sim signoff/dumrdr.toml coupling` at each
-corner, after the whole run. Test-mode gain is measured with the rows driven
-by bench sources, since the sequencer has no test mode yet.
+corner on commit 5447380. At slow, one fpn sample of 40 (seed 19) stopped
+with a time step too small at power-up in run A, so that corner's sigma is of
+39 samples. GMIN moved to 1e-14 for that reason. The image lag is exactly zero
+in the schematic because the pseudo-flash takes the sense node to 0 V and so
+erases the bright frame. Test-mode gain is measured with the rows driven by
+bench sources, since the sequencer has no test mode yet. Row-driver power
+(RST and SEL drivers) is 5.8 uW and the logic supply 0.06 uW at typical; they
+are printed apart from the two power rows.
+
+A whole CI run takes about 75 minutes on 8 cores. The frame bench is the long
+pole at close to an hour a corner, because it co-simulates the sequencer with
+a 10 MHz analog clock across about 1200 devices.
 
 One fpn run (one mismatch sample, 186 us of transient) takes 105 s at typical
 on this machine, over the 60 s that the plan allowed. With the sequencer
@@ -121,6 +136,15 @@ python3 -m pip install -r requirements.txt && make test
 
 `make sim BENCH=settle CORNER=slow` runs one bench at one corner. `.ci/run`
 installs what it uses, runs the tests and the whole sign-off.
+
+The scripts below serve the tester and the benches alike. Each fails with a
+clear message on a missing or garbled input.
+
+| command | input | prints |
+|---|---|---|
+| `python3 -m dumrdr.tester POINTS` | three lines of reset-drain level and output, in V | `gain`, `offset_mv` |
+| `python3 -m dumrdr.fpn TABLE --raw COLUMN --corrected COLUMN` | CSV, one pixel a row | sigma before and after correction |
+| `python3 -m dumrdr.settling WAVE --edges 2u 7u --step 1.5` | time and level columns | settling time of each step, `time_us` the worst |
 
 ## 5 Tools
 
