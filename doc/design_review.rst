@@ -33,7 +33,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - The sequencer's transitions from Icarus (``make rtl``): PHIR and PHIC
        open at 2.4 us and PHIN at 4.9 us of each row, RST and RDR move at
        2.5 us and 5.0 us. Row-line overlap current in ``rowline`` at most
-       0.2 nA. fpn at slow: 1.45 mV linear FPN (40 samples); lag at slow: 0.000 mV. The sequencer's own bench that
+       0.2 nA. fpn at slow: 1.43 mV linear FPN (40 samples, run C); lag at slow: 0.000 mV. The sequencer's own bench that
        checks every edge is not built yet (pending ``logic-bench``).
    * - DR-2
      - Test mode kept RDR at VDD until 2.5 us, so every test step
@@ -75,7 +75,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - minor
      - Budget held at 1.5 mV. The select switch has moved again since, see
        R2-1.
-     - fpn, 40 samples: 1.56 mV (typ), 1.45 mV (slow), 1.68 mV (fast) linear, after the fixes of design notes 15.
+     - fpn, 40 samples (run C): 1.56 mV (typ), 1.43 mV (slow), 1.68 mV (fast) linear, after the fixes of design note 15.
    * - DR-7
      - One FPN run with every row driver as transistors took 120 s to 240 s.
      - minor
@@ -170,6 +170,10 @@ ngspice 45.
        29a5f5c
      - the readout rows
    * - C
+     - ``signoff sim signoff/dumrdr.toml fpn`` at typ, slow and fast on
+       29a5f5c (GMIN 1e-14), 40 samples each
+     - the FPN rows
+   * - D
      - ``signoff sim signoff/dumrdr.toml BENCH --corner C`` for the block
        benches ``coupling``, ``powerup``, ``rowline`` and ``dsstage``, and
        ``transfer`` with GMIN 1e-14

@@ -81,10 +81,10 @@ at typical and slow with 1e-14). The readout row comes from run B,
 | readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | FRAME_TYP | FRAME_SLOW | FRAME_FAST |
 | transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
 | transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
-| offset FPN, linear (10 pA), corrected, 40 samples | at most 2 mV | 1.56 | 1.45 (39) | 1.68 |
-| offset FPN, log (1 nA), corrected, 40 samples | at most 6 mV | 1.16 | 1.12 (39) | 1.24 |
-| offset FPN, linear, uncorrected | printed | 4.60 | 3.99 | 4.75 |
-| offset FPN, log, uncorrected | printed | 3.81 | 3.84 | 3.80 |
+| offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.56 | 1.43 | 1.68 |
+| offset FPN, log (1 nA), corrected, 40 samples (run C) | at most 6 mV | 1.16 | 1.10 | 1.24 |
+| offset FPN, linear, uncorrected (run C) | printed | 4.60 | 4.43 | 4.74 |
+| offset FPN, log, uncorrected (run C) | printed | 3.81 | 3.80 | 3.80 |
 | test-mode gain | 0.7 to 0.95 V/V | 0.831 | 0.825 | 0.837 |
 | settling of a 1.5 V column step, worst of -40 C and 85 C | at most 2 us | 0.50 | 0.51 | 0.49 |
 | image lag, 1 nA after 100 nA | at most 1 mV | 0.000 | 0.000 | 0.000 |
@@ -99,9 +99,11 @@ at typical and slow with 1e-14). The readout row comes from run B,
 | model slope against transistors | at most 3 mV/dec | not built | | |
 
 The coupling rows come from `signoff sim signoff/dumrdr.toml coupling` at each
-corner on commit 5447380. At slow, one fpn sample of 40 (seed 19) stopped
-with a time step too small at power-up in run A, so that corner's sigma is of
-39 samples. GMIN moved to 1e-14 for that reason. The image lag is exactly zero
+corner on commit 5447380. In run A one fpn sample of 40 at slow (seed 19)
+stopped with a time step too small at power-up, and GMIN moved to 1e-14 for
+that reason. The FPN rows therefore come from run C, `signoff sim
+signoff/dumrdr.toml fpn` at the three corners on commit 29a5f5c with GMIN
+1e-14, in which all 120 samples ran. The image lag is exactly zero
 in the schematic because the pseudo-flash takes the sense node to 0 V and so
 erases the bright frame. Test-mode gain is measured with the rows driven by
 bench sources, since the sequencer has no test mode yet. Row-driver power
