@@ -52,7 +52,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - VREF 1.4 V, T1 to T3 at 0.47, 0.52 and 0.57 of VDD, VLOG = VDD - 0.5 V,
        a sink saturated down to 0.2 V at slow.
      - Sink compliance 164 mV at slow (transfer). Headroom at S1 and S2,
-       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 fpn samples at slow was 399 mV at S1 and 259 mV at S2, and the frame bench printed FRAME_HEADROOM.
+       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 fpn samples at slow was 399 mV at S1 and 259 mV at S2, The frame bench has not finished yet.
    * - DR-4
      - A 1.5 V column step cannot be formed from normal SN levels at slow
        and typical.
@@ -114,7 +114,7 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - START runs a reset-only pass of 16 rows, then the readout frame, and
        frames follow back to back while START is held. VALID flags OUT only
        in readout frames.
-     - frame and fpn read the frame after the reset pass. frame: FRAME_ALL.
+     - frame and fpn read the frame after the reset pass. fpn: all 120 samples read their frame (run C). The frame bench has not finished yet (run B).
    * - R2-3
      - The OTA's stability was not judged in hold, its fastest loop.
      - moderate (held)
@@ -168,7 +168,7 @@ ngspice 45.
    * - B
      - ``signoff sim signoff/dumrdr.toml frame`` at typ, slow and fast on
        29a5f5c
-     - the readout rows
+     - nothing yet: still running after 77 minutes a corner
    * - C
      - ``signoff sim signoff/dumrdr.toml fpn`` at typ, slow and fast on
        29a5f5c (GMIN 1e-14), 40 samples each

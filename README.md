@@ -72,13 +72,18 @@ a figure comes from run A, the whole sign-off `signoff run
 signoff/dumrdr.toml` through `.ci/run` on a clean clone of commit ffa41f2
 (47 minutes on 8 cores). Run A set GMIN to 1e-15. The design now uses 1e-14,
 which moves the transfer slope by less than 0.1 mV/dec (49.8 and 38.2 mV/dec
-at typical and slow with 1e-14). The readout row comes from run B,
-`signoff sim signoff/dumrdr.toml frame` at the three corners on commit
-29a5f5c, because run A stopped the frame bench at its 30-minute time-out.
+at typical and slow with 1e-14). The readout row has no figure yet. Run A stopped the frame bench at its
+30-minute time-out, and run B, `signoff sim signoff/dumrdr.toml frame` at the
+three corners on commit 29a5f5c with a 150-minute time-out, had not finished
+after 77 minutes a corner. A 30 us cut of the frame bench at typical showed
+the co-simulated sequencer driving row 0 through its reset pass (RDR at
+1.400 V for the reference, 0 V for the pseudo-flash, SN soft-reset to
+2.37 V). The frame, fpn and lag outputs agree in level: 1.716 V at 10 pA,
+1.444 V at 1 nA and 1.336 V at 100 nA at typical (fpn and lag benches).
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | FRAME_TYP | FRAME_SLOW | FRAME_FAST |
+| readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | not finished | not finished | not finished |
 | transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
 | transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
 | offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.56 | 1.43 | 1.68 |
@@ -110,9 +115,9 @@ bench sources, since the sequencer has no test mode yet. Row-driver power
 (RST and SEL drivers) is 5.8 uW and the logic supply 0.06 uW at typical; they
 are printed apart from the two power rows.
 
-A whole CI run takes about 75 minutes on 8 cores. The frame bench is the long
-pole at close to an hour a corner, because it co-simulates the sequencer with
-a 10 MHz analog clock across about 1200 devices.
+A whole CI run takes well over 80 minutes on 8 cores. The frame bench is the
+long pole at more than 77 minutes a corner, because it co-simulates the
+sequencer with a 10 MHz analog clock across about 1200 devices.
 
 One fpn run (one mismatch sample, 186 us of transient) takes 105 s at typical
 on this machine, over the 60 s that the plan allowed. With the sequencer
