@@ -83,7 +83,7 @@ the co-simulated sequencer driving row 0 through its reset pass (RDR at
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA (frame) | at least 30 mV | not finished | not finished | not finished |
+| readout, smallest output step 10 pA to 100 nA (frame, run B) | at least 30 mV | 29.3 (missed) | 24.2 (missed) | 37.5 |
 | transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
 | transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
 | offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.56 | 1.43 | 1.68 |
