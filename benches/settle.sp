@@ -7,6 +7,7 @@ settle: 1.5 V steps on the column line
 * drive levels come from a DC sweep at the corner being run.
 
 .include photodiode.sp
+.include schematics.sp
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and row levels

@@ -8,6 +8,7 @@ testmode: test-mode gain from three reset-drain levels
 * VREF after it, so S1 reads Tk and S2 reads VREF on the same pixel.
 
 .include photodiode.sp
+.include schematics.sp
 .include ../levels/column.sp
 .include tworows.sp
 .include supplies.sp

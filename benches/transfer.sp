@@ -4,6 +4,7 @@ transfer: pixel output against photocurrent at DC
 * ---------------------------------------------------------------------------
 
 .include photodiode.sp
+.include schematics.sp
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and row levels
