@@ -49,7 +49,8 @@ cout     out    0  1p
 * Run and figures
 * ---------------------------------------------------------------------------
 * START at 5 us gives one reset pass of 16 rows and then the readout frame.
-* VALID rises 5.0 us into each readout row, and OUT is read 4 us later.
+* VALID rises 5.1 us into each readout row, and OUT is read 4 us later and
+* again at VALID's fall, where a converter would sample it.
 
 .control
 set noaskquit
@@ -66,13 +67,19 @@ let k = 0
 let outputs = vector(5)
 let worst_s1 = 10
 let worst_s2 = 10
+let worst_hold = 0
 while k < 5
   let edge = k + 1
   meas tran valid_at when v(valid)=0.6 rise=$&edge
+  meas tran valid_end when v(valid)=0.6 fall=$&edge
   let read_at = valid_at + 4u
   let s1_at = valid_at - 2.65u
   let s2_at = valid_at - 0.15u
   meas tran level find v(out) at=$&read_at
+  meas tran level_end find v(out) at=$&valid_end
+  if abs(level_end - level) > worst_hold
+    let worst_hold = abs(level_end - level)
+  end
   meas tran col_s1 find v(col) at=$&s1_at
   meas tran col_s2 find v(col) at=$&s2_at
   let outputs[k] = level
@@ -92,6 +99,7 @@ while k < 4
   let k = k + 1
 end
 let min_step_mv = vecmin(steps)
+let valid_end_shift_mv = 1000*worst_hold
 let headroom_s1_mv = 1000*(worst_s1 - compliance)
 let headroom_s2_mv = 1000*(worst_s2 - compliance)
 let out_10p_v = outputs[0]
@@ -106,6 +114,7 @@ echo "out_10n_v = $&out_10n_v"
 echo "out_100n_v = $&out_100n_v"
 echo "headroom_s1_mv = $&headroom_s1_mv"
 echo "headroom_s2_mv = $&headroom_s2_mv"
+echo "valid_end_shift_mv = $&valid_end_shift_mv"
 echo "min_step_mv = $&min_step_mv"
 .endc
 

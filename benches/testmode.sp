@@ -13,7 +13,7 @@ testmode: test-mode gain from three reset-drain levels
 .include tworows.sp
 .include supplies.sp
 
-xdut rsti0 seli0 c0i0 c1i0 0 0 0 0
+xdut rsti0 seli0 offi0 refi0 flashi0 0 0 0 0 0
 + phini phiri phici phiai tsel0i tsel1i teni
 + out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
 + vddd vdd_col vdd_drv vdd_row 0  tworows
@@ -33,10 +33,12 @@ vrsti0   rsti0_src 0 pwl(0u 0 6u 0 6.002u {vddd} 15.5u {vddd} 15.502u 0 16u 0 16
 rrsti0   rsti0_src rsti0 1k
 vseli0   seli0_src 0 pwl(0u 0 6u 0 6.002u {vddd} 15.8u {vddd} 15.802u 0 16u 0 16.002u {vddd} 25.8u {vddd} 25.802u 0 26u 0 26.002u {vddd} 35.8u {vddd} 35.802u 0 37u 0)
 rseli0   seli0_src seli0 1k
-vc0i0    c0i0_src 0 pwl(0u 0 6u 0 6.002u {vddd} 11u {vddd} 11.002u 0 16u 0 16.002u {vddd} 21u {vddd} 21.002u 0 26u 0 26.002u {vddd} 31u {vddd} 31.002u 0 37u 0)
-rc0i0    c0i0_src c0i0 1k
-vc1i0    c1i0_src 0 pwl(0u 0 11u 0 11.002u {vddd} 11.5u {vddd} 11.502u 0 21u 0 21.002u {vddd} 21.5u {vddd} 21.502u 0 31u 0 31.002u {vddd} 31.5u {vddd} 31.502u 0 37u 0)
-rc1i0    c1i0_src c1i0 1k
+voffi0  offi0_src 0 pwl(0u 0 6u 0 6.002u {vddd} 11.6u {vddd} 11.602u 0 16u 0 16.002u {vddd} 21.6u {vddd} 21.602u 0 26u 0 26.002u {vddd} 31.6u {vddd} 31.602u 0 37u 0)
+roffi0  offi0_src offi0 1k
+vrefi0  refi0_src 0 pwl(0u 0 6.1u 0 6.102u {vddd} 11u {vddd} 11.002u 0 16.1u 0 16.102u {vddd} 21u {vddd} 21.002u 0 26.1u 0 26.102u {vddd} 31u {vddd} 31.002u 0 37u 0)
+rrefi0  refi0_src refi0 1k
+vgndi0  flashi0_src 0 pwl(0u 0 11.1u 0 11.102u {vddd} 11.5u {vddd} 11.502u 0 21.1u 0 21.102u {vddd} 21.5u {vddd} 21.502u 0 31.1u 0 31.102u {vddd} 31.5u {vddd} 31.502u 0 37u 0)
+rgndi0  flashi0_src flashi0 1k
 vphini   phini_src 0 pwl(0u {vddd} 10.9u {vddd} 10.902u 0 16u 0 16.002u {vddd} 20.9u {vddd} 20.902u 0 26u 0 26.002u {vddd} 30.9u {vddd} 30.902u 0 37u 0)
 rphini   phini_src phini 1k
 vphiri   phiri_src 0 pwl(0u {vddd} 8.4u {vddd} 8.402u 0 16u 0 16.002u {vddd} 18.4u {vddd} 18.402u 0 26u 0 26.002u {vddd} 28.4u {vddd} 28.402u 0 37u 0)

@@ -5,20 +5,22 @@
 * levels through the row-line load instead of 14 static drivers. Supplies are
 * split so that a bench can read the column and the driver apart.
 
-.subckt tworows RSTI0 SELI0 C0I0 C1I0 RSTI1 SELI1 C0I1 C1I1
+.subckt tworows RSTI0 SELI0 OFFI0 REFI0 FLASHI0 RSTI1 SELI1 OFFI1 REFI1 FLASHI1
 + PHINI PHIRI PHICI PHIAI TSEL0I TSEL1I TENI
 + OUT COL REFBUS SN0 SN1 VLOG VREF VCM IBLOAD IBOTA IBDRV
 + VDDD VDDCOL VDDDRV VDDROW VSS
 
 * input buffers at VDDD
-xbuf_rsti0   rsti0_b RSTI0   VDDD VSS  sg13g2_buf_1
-xbuf_seli0   seli0_b SELI0   VDDD VSS  sg13g2_buf_1
-xbuf_c0i0    c0i0_b C0I0    VDDD VSS  sg13g2_buf_1
-xbuf_c1i0    c1i0_b C1I0    VDDD VSS  sg13g2_buf_1
-xbuf_rsti1   rsti1_b RSTI1   VDDD VSS  sg13g2_buf_1
-xbuf_seli1   seli1_b SELI1   VDDD VSS  sg13g2_buf_1
-xbuf_c0i1    c0i1_b C0I1    VDDD VSS  sg13g2_buf_1
-xbuf_c1i1    c1i1_b C1I1    VDDD VSS  sg13g2_buf_1
+xbuf_rsti0   rsti0_b  RSTI0   VDDD VSS  sg13g2_buf_1
+xbuf_seli0   seli0_b  SELI0   VDDD VSS  sg13g2_buf_1
+xbuf_offi0   offi0_b  OFFI0   VDDD VSS  sg13g2_buf_1
+xbuf_refi0   refi0_b  REFI0   VDDD VSS  sg13g2_buf_1
+xbuf_gndi0   flashi0_b  FLASHI0   VDDD VSS  sg13g2_buf_1
+xbuf_rsti1   rsti1_b  RSTI1   VDDD VSS  sg13g2_buf_1
+xbuf_seli1   seli1_b  SELI1   VDDD VSS  sg13g2_buf_1
+xbuf_offi1   offi1_b  OFFI1   VDDD VSS  sg13g2_buf_1
+xbuf_refi1   refi1_b  REFI1   VDDD VSS  sg13g2_buf_1
+xbuf_gndi1   flashi1_b  FLASHI1   VDDD VSS  sg13g2_buf_1
 xbuf_phini   phini_b PHINI   VDDD VSS  sg13g2_buf_1
 xbuf_phiri   phiri_b PHIRI   VDDD VSS  sg13g2_buf_1
 xbuf_phici   phici_b PHICI   VDDD VSS  sg13g2_buf_1
@@ -28,10 +30,10 @@ xbuf_tsel1i  tsel1i_b TSEL1I  VDDD VSS  sg13g2_buf_1
 xbuf_teni    teni_b TENI    VDDD VSS  sg13g2_buf_1
 
 * driven rows
-xdrv0  rsti0_b seli0_b c0i0_b c1i0_b rst0 sel0 c0_0 c1_0 VLOG VDDD VDDROW VSS  rowdrv
-xdrv1  rsti1_b seli1_b c0i1_b c1i1_b rst1 sel1 c0_1 c1_1 VLOG VDDD VDDROW VSS  rowdrv
-xsw0   REFBUS rdr0 c0_0 c1_0 VDDDRV VSS  rdrsw
-xsw1   REFBUS rdr1 c0_1 c1_1 VDDDRV VSS  rdrsw
+xdrv0  rsti0_b seli0_b offi0_b refi0_b flashi0_b rst0 sel0 off0 ref0 refb0 flash0 VLOG VDDD VDDROW VSS  rowdrv
+xdrv1  rsti1_b seli1_b offi1_b refi1_b flashi1_b rst1 sel1 off1 ref1 refb1 flash1 VLOG VDDD VDDROW VSS  rowdrv
+xsw0   REFBUS rdr0 off0 ref0 refb0 flash0 VDDDRV VSS  rdrsw
+xsw1   REFBUS rdr1 off1 ref1 refb1 flash1 VDDDRV VSS  rdrsw
 
 * reset-drain buffer
 xlstsel0 tsel0i_b tsel0 tsel0b VDDD VDDDRV VSS  lvlshift

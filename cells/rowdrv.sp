@@ -2,7 +2,7 @@
 * rowdrv.sp    row reset level switch, select driver, code shifters
 * ---------------------------------------------------------------------------
 
-.subckt rowdrv RSTI SELI C0I C1I RST SEL C0 C1 VLOG VDDD VDD VSS
+.subckt rowdrv RSTI SELI OFFI REFI FLASHI RST SEL OFF REF REFB FLASH VLOG VDDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Level shifters
@@ -10,8 +10,12 @@
 
 xlsrst RSTI rsthi rstlo VDDD VDD VSS lvlshift
 xlssel SELI selhi sello VDDD VDD VSS lvlshift
-xlsc0  C0I  c0hi  c0lo  VDDD VDD VSS lvlshift
-xlsc1  C1I  c1hi  c1lo  VDDD VDD VSS lvlshift
+
+* The drain shifters drive the reset-drain switch gates directly, and each
+* output powers up low, which leaves RDR on VDD.
+xlsoff OFFI OFF   offb  VDDD VDD VSS lvlshift
+xlsref REFI REF   REFB  VDDD VDD VSS lvlshift
+xlsflash FLASHI FLASH   flashb  VDDD VDD VSS lvlshift
 
 * ---------------------------------------------------------------------------
 * Reset line, VDD or VLOG
@@ -35,14 +39,5 @@ xmspa  selb  selhi VDD  VDD sg13_hv_pmos w=2u   l=0.4u  $ taper stage, light loa
 xmsna  selb  selhi VSS  VSS sg13_hv_nmos w=1u   l=0.45u $ taper stage
 xmspb  SEL   selb  VDD  VDD sg13_hv_pmos w=8u   l=0.4u  ng=2 $ 4 pF line in about 10 ns
 xmsnb  SEL   selb  VSS  VSS sg13_hv_nmos w=4u   l=0.45u ng=2 $ 4 pF line in about 10 ns
-
-* ---------------------------------------------------------------------------
-* Code bits for the reset-drain switch
-* ---------------------------------------------------------------------------
-
-xmc0p  C0    c0lo  VDD  VDD sg13_hv_pmos w=1u   l=0.4u  $ drives only rdrsw logic gates
-xmc0n  C0    c0lo  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u $ drives only rdrsw logic gates
-xmc1p  C1    c1lo  VDD  VDD sg13_hv_pmos w=1u   l=0.4u  $ drives only rdrsw logic gates
-xmc1n  C1    c1lo  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u $ drives only rdrsw logic gates
 
 .ends rowdrv

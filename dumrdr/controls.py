@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-SIGNALS = ("rsti0", "seli0", "c0i0", "c1i0", "rsti1", "seli1", "c0i1", "c1i1",
+SIGNALS = ("rsti0", "seli0", "offi0", "refi0", "flashi0", "rsti1", "seli1", "offi1", "refi1", "flashi1",
            "phini", "phiri", "phici", "phiai", "tsel0i", "tsel1i", "teni", "valid")
 EDGE_NS = 2.0
 

@@ -23,88 +23,107 @@ ainputs  [CLK RST_N MODE START] [clk_d rst_n_d mode_d start_d] sequencer_in
 asequencer [clk_d rst_n_d mode_d start_d]
 + [rsti15_d rsti14_d rsti13_d rsti12_d rsti11_d rsti10_d rsti9_d rsti8_d rsti7_d rsti6_d rsti5_d rsti4_d rsti3_d rsti2_d rsti1_d rsti0_d
 +  seli15_d seli14_d seli13_d seli12_d seli11_d seli10_d seli9_d seli8_d seli7_d seli6_d seli5_d seli4_d seli3_d seli2_d seli1_d seli0_d
-+  c0i15_d c0i14_d c0i13_d c0i12_d c0i11_d c0i10_d c0i9_d c0i8_d c0i7_d c0i6_d c0i5_d c0i4_d c0i3_d c0i2_d c0i1_d c0i0_d
-+  c1i15_d c1i14_d c1i13_d c1i12_d c1i11_d c1i10_d c1i9_d c1i8_d c1i7_d c1i6_d c1i5_d c1i4_d c1i3_d c1i2_d c1i1_d c1i0_d
++  offi15_d offi14_d offi13_d offi12_d offi11_d offi10_d offi9_d offi8_d offi7_d offi6_d offi5_d offi4_d offi3_d offi2_d offi1_d offi0_d
++  refi15_d refi14_d refi13_d refi12_d refi11_d refi10_d refi9_d refi8_d refi7_d refi6_d refi5_d refi4_d refi3_d refi2_d refi1_d refi0_d
++  flashi15_d flashi14_d flashi13_d flashi12_d flashi11_d flashi10_d flashi9_d flashi8_d flashi7_d flashi6_d flashi5_d flashi4_d flashi3_d flashi2_d flashi1_d flashi0_d
 +  phin_d phir_d phic_d phia_d tsel0_d tsel1_d ten_d valid_d
 + ] sequencer_rtl
 
 aoutputs [rsti0_d rsti1_d rsti2_d rsti3_d rsti4_d rsti5_d rsti6_d rsti7_d rsti8_d rsti9_d rsti10_d rsti11_d rsti12_d rsti13_d rsti14_d rsti15_d
 +  seli0_d seli1_d seli2_d seli3_d seli4_d seli5_d seli6_d seli7_d seli8_d seli9_d seli10_d seli11_d seli12_d seli13_d seli14_d seli15_d
-+  c0i0_d c0i1_d c0i2_d c0i3_d c0i4_d c0i5_d c0i6_d c0i7_d c0i8_d c0i9_d c0i10_d c0i11_d c0i12_d c0i13_d c0i14_d c0i15_d
-+  c1i0_d c1i1_d c1i2_d c1i3_d c1i4_d c1i5_d c1i6_d c1i7_d c1i8_d c1i9_d c1i10_d c1i11_d c1i12_d c1i13_d c1i14_d c1i15_d
++  offi0_d offi1_d offi2_d offi3_d offi4_d offi5_d offi6_d offi7_d offi8_d offi9_d offi10_d offi11_d offi12_d offi13_d offi14_d offi15_d
++  refi0_d refi1_d refi2_d refi3_d refi4_d refi5_d refi6_d refi7_d refi8_d refi9_d refi10_d refi11_d refi12_d refi13_d refi14_d refi15_d
++  flashi0_d flashi1_d flashi2_d flashi3_d flashi4_d flashi5_d flashi6_d flashi7_d flashi8_d flashi9_d flashi10_d flashi11_d flashi12_d flashi13_d flashi14_d flashi15_d
 +  phin_d phir_d phic_d phia_d tsel0_d tsel1_d ten_d valid_d
 + ] [rsti0_a rsti1_a rsti2_a rsti3_a rsti4_a rsti5_a rsti6_a rsti7_a rsti8_a rsti9_a rsti10_a rsti11_a rsti12_a rsti13_a rsti14_a rsti15_a
 +  seli0_a seli1_a seli2_a seli3_a seli4_a seli5_a seli6_a seli7_a seli8_a seli9_a seli10_a seli11_a seli12_a seli13_a seli14_a seli15_a
-+  c0i0_a c0i1_a c0i2_a c0i3_a c0i4_a c0i5_a c0i6_a c0i7_a c0i8_a c0i9_a c0i10_a c0i11_a c0i12_a c0i13_a c0i14_a c0i15_a
-+  c1i0_a c1i1_a c1i2_a c1i3_a c1i4_a c1i5_a c1i6_a c1i7_a c1i8_a c1i9_a c1i10_a c1i11_a c1i12_a c1i13_a c1i14_a c1i15_a
++  offi0_a offi1_a offi2_a offi3_a offi4_a offi5_a offi6_a offi7_a offi8_a offi9_a offi10_a offi11_a offi12_a offi13_a offi14_a offi15_a
++  refi0_a refi1_a refi2_a refi3_a refi4_a refi5_a refi6_a refi7_a refi8_a refi9_a refi10_a refi11_a refi12_a refi13_a refi14_a refi15_a
++  flashi0_a flashi1_a flashi2_a flashi3_a flashi4_a flashi5_a flashi6_a flashi7_a flashi8_a flashi9_a flashi10_a flashi11_a flashi12_a flashi13_a flashi14_a flashi15_a
 +  phin_a phir_a phic_a phia_a tsel0_a tsel1_a ten_a valid_a
 + ] sequencer_out
 
 * output buffers at VDDD
-xbuf_rsti0  rsti0  rsti0_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti1  rsti1  rsti1_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti2  rsti2  rsti2_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti3  rsti3  rsti3_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti4  rsti4  rsti4_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti5  rsti5  rsti5_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti6  rsti6  rsti6_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti7  rsti7  rsti7_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti8  rsti8  rsti8_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti9  rsti9  rsti9_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti10 rsti10 rsti10_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti11 rsti11 rsti11_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti12 rsti12 rsti12_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti13 rsti13 rsti13_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti14 rsti14 rsti14_a VDDD VSS  sg13g2_buf_1
-xbuf_rsti15 rsti15 rsti15_a VDDD VSS  sg13g2_buf_1
-xbuf_seli0  seli0  seli0_a VDDD VSS  sg13g2_buf_1
-xbuf_seli1  seli1  seli1_a VDDD VSS  sg13g2_buf_1
-xbuf_seli2  seli2  seli2_a VDDD VSS  sg13g2_buf_1
-xbuf_seli3  seli3  seli3_a VDDD VSS  sg13g2_buf_1
-xbuf_seli4  seli4  seli4_a VDDD VSS  sg13g2_buf_1
-xbuf_seli5  seli5  seli5_a VDDD VSS  sg13g2_buf_1
-xbuf_seli6  seli6  seli6_a VDDD VSS  sg13g2_buf_1
-xbuf_seli7  seli7  seli7_a VDDD VSS  sg13g2_buf_1
-xbuf_seli8  seli8  seli8_a VDDD VSS  sg13g2_buf_1
-xbuf_seli9  seli9  seli9_a VDDD VSS  sg13g2_buf_1
-xbuf_seli10 seli10 seli10_a VDDD VSS  sg13g2_buf_1
-xbuf_seli11 seli11 seli11_a VDDD VSS  sg13g2_buf_1
-xbuf_seli12 seli12 seli12_a VDDD VSS  sg13g2_buf_1
-xbuf_seli13 seli13 seli13_a VDDD VSS  sg13g2_buf_1
-xbuf_seli14 seli14 seli14_a VDDD VSS  sg13g2_buf_1
-xbuf_seli15 seli15 seli15_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i0   c0i0   c0i0_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i1   c0i1   c0i1_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i2   c0i2   c0i2_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i3   c0i3   c0i3_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i4   c0i4   c0i4_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i5   c0i5   c0i5_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i6   c0i6   c0i6_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i7   c0i7   c0i7_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i8   c0i8   c0i8_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i9   c0i9   c0i9_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i10  c0i10  c0i10_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i11  c0i11  c0i11_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i12  c0i12  c0i12_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i13  c0i13  c0i13_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i14  c0i14  c0i14_a VDDD VSS  sg13g2_buf_1
-xbuf_c0i15  c0i15  c0i15_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i0   c1i0   c1i0_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i1   c1i1   c1i1_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i2   c1i2   c1i2_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i3   c1i3   c1i3_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i4   c1i4   c1i4_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i5   c1i5   c1i5_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i6   c1i6   c1i6_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i7   c1i7   c1i7_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i8   c1i8   c1i8_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i9   c1i9   c1i9_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i10  c1i10  c1i10_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i11  c1i11  c1i11_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i12  c1i12  c1i12_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i13  c1i13  c1i13_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i14  c1i14  c1i14_a VDDD VSS  sg13g2_buf_1
-xbuf_c1i15  c1i15  c1i15_a VDDD VSS  sg13g2_buf_1
+xbuf_rsti0   rsti0   rsti0_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti1   rsti1   rsti1_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti2   rsti2   rsti2_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti3   rsti3   rsti3_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti4   rsti4   rsti4_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti5   rsti5   rsti5_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti6   rsti6   rsti6_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti7   rsti7   rsti7_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti8   rsti8   rsti8_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti9   rsti9   rsti9_a   VDDD VSS  sg13g2_buf_1
+xbuf_rsti10  rsti10  rsti10_a  VDDD VSS  sg13g2_buf_1
+xbuf_rsti11  rsti11  rsti11_a  VDDD VSS  sg13g2_buf_1
+xbuf_rsti12  rsti12  rsti12_a  VDDD VSS  sg13g2_buf_1
+xbuf_rsti13  rsti13  rsti13_a  VDDD VSS  sg13g2_buf_1
+xbuf_rsti14  rsti14  rsti14_a  VDDD VSS  sg13g2_buf_1
+xbuf_rsti15  rsti15  rsti15_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli0   seli0   seli0_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli1   seli1   seli1_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli2   seli2   seli2_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli3   seli3   seli3_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli4   seli4   seli4_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli5   seli5   seli5_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli6   seli6   seli6_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli7   seli7   seli7_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli8   seli8   seli8_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli9   seli9   seli9_a   VDDD VSS  sg13g2_buf_1
+xbuf_seli10  seli10  seli10_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli11  seli11  seli11_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli12  seli12  seli12_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli13  seli13  seli13_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli14  seli14  seli14_a  VDDD VSS  sg13g2_buf_1
+xbuf_seli15  seli15  seli15_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi0   offi0   offi0_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi1   offi1   offi1_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi2   offi2   offi2_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi3   offi3   offi3_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi4   offi4   offi4_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi5   offi5   offi5_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi6   offi6   offi6_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi7   offi7   offi7_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi8   offi8   offi8_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi9   offi9   offi9_a   VDDD VSS  sg13g2_buf_1
+xbuf_offi10  offi10  offi10_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi11  offi11  offi11_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi12  offi12  offi12_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi13  offi13  offi13_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi14  offi14  offi14_a  VDDD VSS  sg13g2_buf_1
+xbuf_offi15  offi15  offi15_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi0   refi0   refi0_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi1   refi1   refi1_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi2   refi2   refi2_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi3   refi3   refi3_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi4   refi4   refi4_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi5   refi5   refi5_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi6   refi6   refi6_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi7   refi7   refi7_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi8   refi8   refi8_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi9   refi9   refi9_a   VDDD VSS  sg13g2_buf_1
+xbuf_refi10  refi10  refi10_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi11  refi11  refi11_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi12  refi12  refi12_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi13  refi13  refi13_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi14  refi14  refi14_a  VDDD VSS  sg13g2_buf_1
+xbuf_refi15  refi15  refi15_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi0   flashi0   flashi0_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi1   flashi1   flashi1_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi2   flashi2   flashi2_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi3   flashi3   flashi3_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi4   flashi4   flashi4_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi5   flashi5   flashi5_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi6   flashi6   flashi6_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi7   flashi7   flashi7_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi8   flashi8   flashi8_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi9   flashi9   flashi9_a   VDDD VSS  sg13g2_buf_1
+xbuf_gndi10  flashi10  flashi10_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi11  flashi11  flashi11_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi12  flashi12  flashi12_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi13  flashi13  flashi13_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi14  flashi14  flashi14_a  VDDD VSS  sg13g2_buf_1
+xbuf_gndi15  flashi15  flashi15_a  VDDD VSS  sg13g2_buf_1
 xbuf_phin   phin   phin_a VDDD VSS  sg13g2_buf_1
 xbuf_phir   phir   phir_a VDDD VSS  sg13g2_buf_1
 xbuf_phic   phic   phic_a VDDD VSS  sg13g2_buf_1
@@ -127,8 +146,9 @@ rrail_vddd  VDDD  vddd_rows  0.5
 xrows
 + rsti0 rsti1 rsti2 rsti3 rsti4 rsti5 rsti6 rsti7 rsti8 rsti9 rsti10 rsti11 rsti12 rsti13 rsti14 rsti15
 + seli0 seli1 seli2 seli3 seli4 seli5 seli6 seli7 seli8 seli9 seli10 seli11 seli12 seli13 seli14 seli15
-+ c0i0 c0i1 c0i2 c0i3 c0i4 c0i5 c0i6 c0i7 c0i8 c0i9 c0i10 c0i11 c0i12 c0i13 c0i14 c0i15
-+ c1i0 c1i1 c1i2 c1i3 c1i4 c1i5 c1i6 c1i7 c1i8 c1i9 c1i10 c1i11 c1i12 c1i13 c1i14 c1i15
++ offi0 offi1 offi2 offi3 offi4 offi5 offi6 offi7 offi8 offi9 offi10 offi11 offi12 offi13 offi14 offi15
++ refi0 refi1 refi2 refi3 refi4 refi5 refi6 refi7 refi8 refi9 refi10 refi11 refi12 refi13 refi14 refi15
++ flashi0 flashi1 flashi2 flashi3 flashi4 flashi5 flashi6 flashi7 flashi8 flashi9 flashi10 flashi11 flashi12 flashi13 flashi14 flashi15
 + tsel0 tsel1 ten
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

@@ -7,12 +7,12 @@
 module controls;
 
     logic        clk = 1'b0, rst_n = 1'b0, mode = 1'b0, start = 1'b0;
-    logic [15:0] rst_high, sel, code0, code1;
+    logic [15:0] rst_high, sel, drain_off, drain_ref, drain_gnd;
     logic        phin, phir, phic, phia, tsel0, tsel1, ten, valid;
     real         start_ns, stop_ns, end_ns;
 
     sequencer sequencer (
-        .clk, .rst_n, .mode, .start, .rst_high, .sel, .code0, .code1,
+        .clk, .rst_n, .mode, .start, .rst_high, .sel, .drain_off, .drain_ref, .drain_gnd,
         .phin, .phir, .phic, .phia, .tsel0, .tsel1, .ten, .valid
     );
 
@@ -32,10 +32,11 @@ module controls;
         #(end_ns - stop_ns) $finish;
     end
 
-    always @(rst_high[0], sel[0], code0[0], code1[0], rst_high[1], sel[1], code0[1], code1[1],
+    always @(rst_high[1:0], sel[1:0], drain_off[1:0], drain_ref[1:0], drain_gnd[1:0],
              phin, phir, phic, phia, tsel0, tsel1, ten, valid)
-        $display("%0t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
-                 rst_high[0], sel[0], code0[0], code1[0], rst_high[1], sel[1], code0[1], code1[1],
+        $display("%0t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time,
+                 rst_high[0], sel[0], drain_off[0], drain_ref[0], drain_gnd[0],
+                 rst_high[1], sel[1], drain_off[1], drain_ref[1], drain_gnd[1],
                  phin, phir, phic, phia, tsel0, tsel1, ten, valid);
 
 endmodule

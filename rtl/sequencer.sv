@@ -14,8 +14,9 @@ module sequencer #(
     input  logic            start,
     output logic [ROWS-1:0] rst_high,
     output logic [ROWS-1:0] sel,
-    output logic [ROWS-1:0] code0,
-    output logic [ROWS-1:0] code1,
+    output logic [ROWS-1:0] drain_off,
+    output logic [ROWS-1:0] drain_ref,
+    output logic [ROWS-1:0] drain_gnd,
     output logic            phin,
     output logic            phir,
     output logic            phic,
@@ -32,16 +33,16 @@ module sequencer #(
     // Every sample is taken one clock before the row lines move.
 
     localparam logic [6:0] SAMPLE_SIGNAL    = 24;   // PHIR, PHIC open (S1)
-    localparam logic [6:0] REFERENCE_START  = 25;   // RST to VDD, RDR on REFBUS
+    localparam logic [6:0] REFERENCE_START  = 25;   // RST to VDD, RDR leaves VDD
     localparam logic [6:0] SAMPLE_REFERENCE = 49;   // PHIN opens (S2)
-    localparam logic [6:0] FLASH_START      = 50;   // RDR to GND
-    localparam logic [6:0] SOFT_START       = 55;   // RDR back to VDD
+    localparam logic [6:0] FLASH_START      = 50;   // RDR leaves REFBUS, SEL low
+    localparam logic [6:0] SOFT_START       = 55;   // RDR leaves GND
     localparam logic [6:0] INTEGRATE_START  = 95;   // RST to VLOG
-    localparam logic [6:0] SELECT_END       = 98;   // SEL low
+    localparam logic [6:0] VALID_END        = 99;   // VALID low, a clock before PHIR closes
 
-    localparam logic [1:0] DRAIN_VDD = 2'b00;
-    localparam logic [1:0] DRAIN_REF = 2'b01;
-    localparam logic [1:0] DRAIN_GND = 2'b10;
+    // The next row is selected a clock after this one is released, so its
+    // follower's channel charge has 7 us to leave the sense node before S1.
+    localparam logic [6:0] SELECT_NEXT      = 51;
 
     typedef enum logic [1:0] {IDLE, RESET_PASS, READ_PASS} pass_t;
 
@@ -65,27 +66,32 @@ module sequencer #(
     pass_t                 pass;
     logic [ROW_BITS-1:0]   row;
     logic [TICK_BITS-1:0]  tick;
-    logic                  row_end, frame_end;
+    logic                  row_end, last_row, frame_end, read_next;
 
     assign row_end   = tick == TICK_BITS'(TICKS - 1);
-    assign frame_end = row_end && row == ROW_BITS'(ROWS - 1);
+    assign last_row  = row == ROW_BITS'(ROWS - 1);
+    assign frame_end = row_end && last_row;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            pass <= IDLE;
-            row  <= '0;
-            tick <= '0;
+            pass      <= IDLE;
+            row       <= '0;
+            tick      <= '0;
+            read_next <= 1'b0;
         end else if (pass == IDLE) begin
-            row  <= '0;
-            tick <= '0;
+            row       <= '0;
+            tick      <= '0;
+            read_next <= 1'b0;
             if (start_sync) pass <= RESET_PASS;
         end else begin
             tick <= row_end ? '0 : tick + 1'b1;
             if (row_end) row <= row + 1'b1;
 
-            // Back-to-back frames while START is held, so integration stays one frame
-            if (frame_end && (pass == RESET_PASS || start_sync)) pass <= READ_PASS;
-            else if (frame_end)                                 pass <= IDLE;
+            // Back-to-back frames while START is held, so integration stays
+            // one frame. The choice is made before row 0 is selected.
+            if (last_row && tick == TICK_BITS'(FLASH_START)) read_next <= pass == RESET_PASS || start_sync;
+            if (frame_end && read_next) pass <= READ_PASS;
+            else if (frame_end)         pass <= IDLE;
         end
 
     // -----------------------------------------------------------------------
@@ -94,49 +100,58 @@ module sequencer #(
     // Each output is registered, so all move on the same edge. A row line and
     // a sampling edge never share a clock.
 
-    logic       active, reading;
-    logic       next_rst, next_sel, next_phin, next_phir, next_phic;
-    logic [1:0] next_drain;
+    logic active, reading, next_read;
+    logic next_rst, next_sel, next_sel_next, next_off, next_ref, next_gnd;
+    logic next_phin, next_phir, next_phic, next_valid;
 
-    assign active  = pass != IDLE;
-    assign reading = pass == READ_PASS;
+    assign active    = pass != IDLE;
+    assign reading   = pass == READ_PASS;
+    assign next_read = last_row ? read_next : reading;
 
+    // Drain enables are one-hot with a dead clock between them, so the
+    // reset-drain switches break before they make without logic of their own.
     always_comb begin
-        next_rst   = active && tick >= REFERENCE_START && tick < INTEGRATE_START;
-        next_sel   = reading && tick < SELECT_END;
-        next_drain = DRAIN_VDD;
-        if (active && tick >= REFERENCE_START && tick < FLASH_START) next_drain = DRAIN_REF;
-        if (active && tick >= FLASH_START && tick < SOFT_START)      next_drain = DRAIN_GND;
+        next_rst      = active && tick >= REFERENCE_START && tick < INTEGRATE_START;
+        next_off      = active && tick >= REFERENCE_START && tick <= SOFT_START;
+        next_ref      = active && tick >  REFERENCE_START && tick < FLASH_START;
+        next_gnd      = active && tick >  FLASH_START     && tick < SOFT_START;
+        next_sel      = reading && tick < FLASH_START;
+        next_sel_next = active && next_read && tick >= SELECT_NEXT;
 
         // Reset phase closes PHIC one clock after PHIA opened
-        next_phin = !active || tick < SAMPLE_REFERENCE;
-        next_phir = !active || tick < SAMPLE_SIGNAL;
-        next_phic = !active || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
+        next_phin  = !active || tick < SAMPLE_REFERENCE;
+        next_phir  = !active || tick < SAMPLE_SIGNAL;
+        next_phic  = !active || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
+        next_valid = reading && tick >= FLASH_START && tick < VALID_END;
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            rst_high     <= '0;
-            sel          <= '0;
-            code0        <= '0;
-            code1        <= '0;
-            phin         <= 1'b1;
-            phir         <= 1'b1;
-            phic         <= 1'b1;
-            valid        <= 1'b0;
+            rst_high  <= '0;
+            sel       <= '0;
+            drain_off <= '0;
+            drain_ref <= '0;
+            drain_gnd <= '0;
+            phin      <= 1'b1;
+            phir      <= 1'b1;
+            phic      <= 1'b1;
+            valid     <= 1'b0;
         end else begin
-            rst_high          <= '0;
-            sel               <= '0;
-            code0             <= '0;
-            code1             <= '0;
-            rst_high[row]     <= next_rst;
-            sel[row]          <= next_sel;
-            code0[row]        <= next_drain[0];
-            code1[row]        <= next_drain[1];
-            phin              <= next_phin;
-            phir              <= next_phir;
-            phic              <= next_phic;
-            valid             <= reading && tick >= FLASH_START;
+            rst_high       <= '0;
+            sel            <= '0;
+            drain_off      <= '0;
+            drain_ref      <= '0;
+            drain_gnd      <= '0;
+            rst_high[row]  <= next_rst;
+            sel[row]       <= next_sel;
+            sel[row + 1'b1] <= next_sel_next;
+            drain_off[row] <= next_off;
+            drain_ref[row] <= next_ref;
+            drain_gnd[row] <= next_gnd;
+            phin           <= next_phin;
+            phir           <= next_phir;
+            phic           <= next_phic;
+            valid          <= next_valid;
         end
 
     // -----------------------------------------------------------------------

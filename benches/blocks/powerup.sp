@@ -62,38 +62,54 @@ rseli12  low      seli12a  1k
 rseli13  low      seli13a  1k
 rseli14  low      seli14a  1k
 rseli15  low      seli15a  1k
-rc0i0    low      c0i0a    1k
-rc0i1    low      c0i1a    1k
-rc0i2    low      c0i2a    1k
-rc0i3    low      c0i3a    1k
-rc0i4    low      c0i4a    1k
-rc0i5    low      c0i5a    1k
-rc0i6    low      c0i6a    1k
-rc0i7    low      c0i7a    1k
-rc0i8    low      c0i8a    1k
-rc0i9    low      c0i9a    1k
-rc0i10   low      c0i10a   1k
-rc0i11   low      c0i11a   1k
-rc0i12   low      c0i12a   1k
-rc0i13   low      c0i13a   1k
-rc0i14   low      c0i14a   1k
-rc0i15   low      c0i15a   1k
-rc1i0    low      c1i0a    1k
-rc1i1    low      c1i1a    1k
-rc1i2    low      c1i2a    1k
-rc1i3    low      c1i3a    1k
-rc1i4    low      c1i4a    1k
-rc1i5    low      c1i5a    1k
-rc1i6    low      c1i6a    1k
-rc1i7    low      c1i7a    1k
-rc1i8    low      c1i8a    1k
-rc1i9    low      c1i9a    1k
-rc1i10   low      c1i10a   1k
-rc1i11   low      c1i11a   1k
-rc1i12   low      c1i12a   1k
-rc1i13   low      c1i13a   1k
-rc1i14   low      c1i14a   1k
-rc1i15   low      c1i15a   1k
+roffi0   low      offi0a   1k
+roffi1   low      offi1a   1k
+roffi2   low      offi2a   1k
+roffi3   low      offi3a   1k
+roffi4   low      offi4a   1k
+roffi5   low      offi5a   1k
+roffi6   low      offi6a   1k
+roffi7   low      offi7a   1k
+roffi8   low      offi8a   1k
+roffi9   low      offi9a   1k
+roffi10  low      offi10a  1k
+roffi11  low      offi11a  1k
+roffi12  low      offi12a  1k
+roffi13  low      offi13a  1k
+roffi14  low      offi14a  1k
+roffi15  low      offi15a  1k
+rrefi0   low      refi0a   1k
+rrefi1   low      refi1a   1k
+rrefi2   low      refi2a   1k
+rrefi3   low      refi3a   1k
+rrefi4   low      refi4a   1k
+rrefi5   low      refi5a   1k
+rrefi6   low      refi6a   1k
+rrefi7   low      refi7a   1k
+rrefi8   low      refi8a   1k
+rrefi9   low      refi9a   1k
+rrefi10  low      refi10a  1k
+rrefi11  low      refi11a  1k
+rrefi12  low      refi12a  1k
+rrefi13  low      refi13a  1k
+rrefi14  low      refi14a  1k
+rrefi15  low      refi15a  1k
+rgndi0   low      flashi0a   1k
+rgndi1   low      flashi1a   1k
+rgndi2   low      flashi2a   1k
+rgndi3   low      flashi3a   1k
+rgndi4   low      flashi4a   1k
+rgndi5   low      flashi5a   1k
+rgndi6   low      flashi6a   1k
+rgndi7   low      flashi7a   1k
+rgndi8   low      flashi8a   1k
+rgndi9   low      flashi9a   1k
+rgndi10  low      flashi10a  1k
+rgndi11  low      flashi11a  1k
+rgndi12  low      flashi12a  1k
+rgndi13  low      flashi13a  1k
+rgndi14  low      flashi14a  1k
+rgndi15  low      flashi15a  1k
 rtsel0i  low      tsel0ia  1k
 rtsel1i  low      tsel1ia  1k
 rteni    low      tenia    1k
@@ -129,38 +145,54 @@ xbseli12  seli12  seli12a  dvdd 0 sg13g2_buf_1
 xbseli13  seli13  seli13a  dvdd 0 sg13g2_buf_1
 xbseli14  seli14  seli14a  dvdd 0 sg13g2_buf_1
 xbseli15  seli15  seli15a  dvdd 0 sg13g2_buf_1
-xbc0i0    c0i0    c0i0a    dvdd 0 sg13g2_buf_1
-xbc0i1    c0i1    c0i1a    dvdd 0 sg13g2_buf_1
-xbc0i2    c0i2    c0i2a    dvdd 0 sg13g2_buf_1
-xbc0i3    c0i3    c0i3a    dvdd 0 sg13g2_buf_1
-xbc0i4    c0i4    c0i4a    dvdd 0 sg13g2_buf_1
-xbc0i5    c0i5    c0i5a    dvdd 0 sg13g2_buf_1
-xbc0i6    c0i6    c0i6a    dvdd 0 sg13g2_buf_1
-xbc0i7    c0i7    c0i7a    dvdd 0 sg13g2_buf_1
-xbc0i8    c0i8    c0i8a    dvdd 0 sg13g2_buf_1
-xbc0i9    c0i9    c0i9a    dvdd 0 sg13g2_buf_1
-xbc0i10   c0i10   c0i10a   dvdd 0 sg13g2_buf_1
-xbc0i11   c0i11   c0i11a   dvdd 0 sg13g2_buf_1
-xbc0i12   c0i12   c0i12a   dvdd 0 sg13g2_buf_1
-xbc0i13   c0i13   c0i13a   dvdd 0 sg13g2_buf_1
-xbc0i14   c0i14   c0i14a   dvdd 0 sg13g2_buf_1
-xbc0i15   c0i15   c0i15a   dvdd 0 sg13g2_buf_1
-xbc1i0    c1i0    c1i0a    dvdd 0 sg13g2_buf_1
-xbc1i1    c1i1    c1i1a    dvdd 0 sg13g2_buf_1
-xbc1i2    c1i2    c1i2a    dvdd 0 sg13g2_buf_1
-xbc1i3    c1i3    c1i3a    dvdd 0 sg13g2_buf_1
-xbc1i4    c1i4    c1i4a    dvdd 0 sg13g2_buf_1
-xbc1i5    c1i5    c1i5a    dvdd 0 sg13g2_buf_1
-xbc1i6    c1i6    c1i6a    dvdd 0 sg13g2_buf_1
-xbc1i7    c1i7    c1i7a    dvdd 0 sg13g2_buf_1
-xbc1i8    c1i8    c1i8a    dvdd 0 sg13g2_buf_1
-xbc1i9    c1i9    c1i9a    dvdd 0 sg13g2_buf_1
-xbc1i10   c1i10   c1i10a   dvdd 0 sg13g2_buf_1
-xbc1i11   c1i11   c1i11a   dvdd 0 sg13g2_buf_1
-xbc1i12   c1i12   c1i12a   dvdd 0 sg13g2_buf_1
-xbc1i13   c1i13   c1i13a   dvdd 0 sg13g2_buf_1
-xbc1i14   c1i14   c1i14a   dvdd 0 sg13g2_buf_1
-xbc1i15   c1i15   c1i15a   dvdd 0 sg13g2_buf_1
+xboffi0   offi0   offi0a   dvdd 0 sg13g2_buf_1
+xboffi1   offi1   offi1a   dvdd 0 sg13g2_buf_1
+xboffi2   offi2   offi2a   dvdd 0 sg13g2_buf_1
+xboffi3   offi3   offi3a   dvdd 0 sg13g2_buf_1
+xboffi4   offi4   offi4a   dvdd 0 sg13g2_buf_1
+xboffi5   offi5   offi5a   dvdd 0 sg13g2_buf_1
+xboffi6   offi6   offi6a   dvdd 0 sg13g2_buf_1
+xboffi7   offi7   offi7a   dvdd 0 sg13g2_buf_1
+xboffi8   offi8   offi8a   dvdd 0 sg13g2_buf_1
+xboffi9   offi9   offi9a   dvdd 0 sg13g2_buf_1
+xboffi10  offi10  offi10a  dvdd 0 sg13g2_buf_1
+xboffi11  offi11  offi11a  dvdd 0 sg13g2_buf_1
+xboffi12  offi12  offi12a  dvdd 0 sg13g2_buf_1
+xboffi13  offi13  offi13a  dvdd 0 sg13g2_buf_1
+xboffi14  offi14  offi14a  dvdd 0 sg13g2_buf_1
+xboffi15  offi15  offi15a  dvdd 0 sg13g2_buf_1
+xbrefi0   refi0   refi0a   dvdd 0 sg13g2_buf_1
+xbrefi1   refi1   refi1a   dvdd 0 sg13g2_buf_1
+xbrefi2   refi2   refi2a   dvdd 0 sg13g2_buf_1
+xbrefi3   refi3   refi3a   dvdd 0 sg13g2_buf_1
+xbrefi4   refi4   refi4a   dvdd 0 sg13g2_buf_1
+xbrefi5   refi5   refi5a   dvdd 0 sg13g2_buf_1
+xbrefi6   refi6   refi6a   dvdd 0 sg13g2_buf_1
+xbrefi7   refi7   refi7a   dvdd 0 sg13g2_buf_1
+xbrefi8   refi8   refi8a   dvdd 0 sg13g2_buf_1
+xbrefi9   refi9   refi9a   dvdd 0 sg13g2_buf_1
+xbrefi10  refi10  refi10a  dvdd 0 sg13g2_buf_1
+xbrefi11  refi11  refi11a  dvdd 0 sg13g2_buf_1
+xbrefi12  refi12  refi12a  dvdd 0 sg13g2_buf_1
+xbrefi13  refi13  refi13a  dvdd 0 sg13g2_buf_1
+xbrefi14  refi14  refi14a  dvdd 0 sg13g2_buf_1
+xbrefi15  refi15  refi15a  dvdd 0 sg13g2_buf_1
+xbgndi0   flashi0   flashi0a   dvdd 0 sg13g2_buf_1
+xbgndi1   flashi1   flashi1a   dvdd 0 sg13g2_buf_1
+xbgndi2   flashi2   flashi2a   dvdd 0 sg13g2_buf_1
+xbgndi3   flashi3   flashi3a   dvdd 0 sg13g2_buf_1
+xbgndi4   flashi4   flashi4a   dvdd 0 sg13g2_buf_1
+xbgndi5   flashi5   flashi5a   dvdd 0 sg13g2_buf_1
+xbgndi6   flashi6   flashi6a   dvdd 0 sg13g2_buf_1
+xbgndi7   flashi7   flashi7a   dvdd 0 sg13g2_buf_1
+xbgndi8   flashi8   flashi8a   dvdd 0 sg13g2_buf_1
+xbgndi9   flashi9   flashi9a   dvdd 0 sg13g2_buf_1
+xbgndi10  flashi10  flashi10a  dvdd 0 sg13g2_buf_1
+xbgndi11  flashi11  flashi11a  dvdd 0 sg13g2_buf_1
+xbgndi12  flashi12  flashi12a  dvdd 0 sg13g2_buf_1
+xbgndi13  flashi13  flashi13a  dvdd 0 sg13g2_buf_1
+xbgndi14  flashi14  flashi14a  dvdd 0 sg13g2_buf_1
+xbgndi15  flashi15  flashi15a  dvdd 0 sg13g2_buf_1
 xbtsel0i  tsel0i  tsel0ia  dvdd 0 sg13g2_buf_1
 xbtsel1i  tsel1i  tsel1ia  dvdd 0 sg13g2_buf_1
 xbteni    teni    tenia    dvdd 0 sg13g2_buf_1
@@ -172,8 +204,9 @@ xbteni    teni    tenia    dvdd 0 sg13g2_buf_1
 xrows
 + rsti0 rsti1 rsti2 rsti3 rsti4 rsti5 rsti6 rsti7 rsti8 rsti9 rsti10 rsti11 rsti12 rsti13 rsti14 rsti15
 + seli0 seli1 seli2 seli3 seli4 seli5 seli6 seli7 seli8 seli9 seli10 seli11 seli12 seli13 seli14 seli15
-+ c0i0 c0i1 c0i2 c0i3 c0i4 c0i5 c0i6 c0i7 c0i8 c0i9 c0i10 c0i11 c0i12 c0i13 c0i14 c0i15
-+ c1i0 c1i1 c1i2 c1i3 c1i4 c1i5 c1i6 c1i7 c1i8 c1i9 c1i10 c1i11 c1i12 c1i13 c1i14 c1i15
++ offi0 offi1 offi2 offi3 offi4 offi5 offi6 offi7 offi8 offi9 offi10 offi11 offi12 offi13 offi14 offi15
++ refi0 refi1 refi2 refi3 refi4 refi5 refi6 refi7 refi8 refi9 refi10 refi11 refi12 refi13 refi14 refi15
++ flashi0 flashi1 flashi2 flashi3 flashi4 flashi5 flashi6 flashi7 flashi8 flashi9 flashi10 flashi11 flashi12 flashi13 flashi14 flashi15
 + tsel0i tsel1i teni
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

@@ -24,28 +24,32 @@ rbdrv    ibdrv    0        100meg
 * Row controls
 * ---------------------------------------------------------------------------
 * The row starts at 1 us so that the first edges leave a settled idle state.
-* C1 and C0 flip together at 6.0 us, the hardest case for the interlock.
+* The drain enables follow the sequencer, with a 100 ns dead time between
+* them: REFBUS 3.6 us to 6.0 us, FLASH 6.1 us to 6.5 us, VDD again from 6.6 us.
 
 vseli    seliraw  0 pwl 0 0 1u     0 1.003u   {vddd} 10.8u {vddd} 10.803u 0
 vrsti    rstiraw  0 pwl 0 0 3.5u   0 3.503u   {vddd} 10.5u {vddd} 10.503u 0
-vc0i     c0iraw   0 pwl 0 0 3.5u   0 3.503u   {vddd} 6.0u  {vddd} 6.003u  0
-vc1i     c1iraw   0 pwl 0 0 6.0u   0 6.003u   {vddd} 6.5u  {vddd} 6.503u  0
+voffi    offiraw  0 pwl 0 0 3.5u   0 3.503u   {vddd} 6.6u  {vddd} 6.603u  0
+vrefi    refiraw  0 pwl 0 0 3.6u   0 3.603u   {vddd} 6.0u  {vddd} 6.003u  0
+vflashi    flashiraw  0 pwl 0 0 6.1u   0 6.103u   {vddd} 6.5u  {vddd} 6.503u  0
 rseli    seliraw  selia    1k
 rrsti    rstiraw  rstia    1k
-rc0i     c0iraw   c0ia     1k
-rc1i     c1iraw   c1ia     1k
+roffi    offiraw  offia    1k
+rrefi    refiraw  refia    1k
+rflashi    flashiraw  flashia    1k
 
 xbsel    seli     selia    vddd 0 sg13g2_buf_1
 xbrst    rsti     rstia    vddd 0 sg13g2_buf_1
-xbc0     c0i      c0ia     vddd 0 sg13g2_buf_1
-xbc1     c1i      c1ia     vddd 0 sg13g2_buf_1
+xboff    offi     offia    vddd 0 sg13g2_buf_1
+xbref    refi     refia    vddd 0 sg13g2_buf_1
+xbflash    flashi     flashia    vddd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Drivers
 * ---------------------------------------------------------------------------
 
-xdrv     rsti seli c0i c1i rst sel c0 c1 vlog vddd vdd 0 rowdrv
-xsw      refbus rdr c0 c1 vddsw 0 rdrsw
+xdrv     rsti seli offi refi flashi rst sel off ref refb flash vlog vddd vdd 0 rowdrv
+xsw      refbus rdr off ref refb flash vddsw 0 rdrsw
 xbuf     vref tsel0 tsel1 ten refbus ibdrv vddbuf 0 rdrbuf
 rtsel0   tsel0    0        1k
 rtsel1   tsel1    0        1k
@@ -83,7 +87,7 @@ meas tran gnd_error    find v(rdr)             at=6.49u
 meas tran vdd_error    find vdd_to_rdr         at=10.4u
 meas tran ref_offset   find refbus_to_vref     at=5.9u
 meas tran vdd_at_end   find v(vdd)             at=10.4u
-meas tran rdr_flash_peak_v max v(rdr) from=5.95u to=6.5u
+meas tran rdr_flash_peak_v max v(rdr) from=6.05u to=6.5u
 let rdr_ref_error_mv = 1000 * abs(ref_error)
 let rdr_gnd_error_mv = 1000 * abs(gnd_error)
 let rdr_vdd_error_mv = 1000 * abs(vdd_error)
@@ -94,12 +98,12 @@ print rdr_ref_error_mv rdr_gnd_error_mv rdr_vdd_error_mv refbus_offset_mv
 let ref_band = abs(rdr_to_refbus)
 let vdd_band = abs(vdd_to_rdr)
 let gnd_band = abs(v(rdr))
-meas tran ref_settled when ref_band=1m cross=last from=3.5u to=5.9u
-meas tran gnd_settled when gnd_band=1m cross=last from=6.0u to=6.49u
-meas tran vdd_settled when vdd_band=1m cross=last from=6.5u to=10.4u
-let rdr_ref_settle_us = 1e6 * (ref_settled - 3.5u)
-let rdr_gnd_settle_us = 1e6 * (gnd_settled - 6.0u)
-let rdr_vdd_settle_us = 1e6 * (vdd_settled - 6.5u)
+meas tran ref_settled when ref_band=1m cross=last from=3.6u to=5.9u
+meas tran gnd_settled when gnd_band=1m cross=last from=6.1u to=6.49u
+meas tran vdd_settled when vdd_band=1m cross=last from=6.6u to=10.4u
+let rdr_ref_settle_us = 1e6 * (ref_settled - 3.6u)
+let rdr_gnd_settle_us = 1e6 * (gnd_settled - 6.1u)
+let rdr_vdd_settle_us = 1e6 * (vdd_settled - 6.6u)
 print rdr_ref_settle_us rdr_gnd_settle_us rdr_vdd_settle_us
 
 * ---------------------------------------------------------------------------
