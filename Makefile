@@ -7,7 +7,7 @@ CORNER  ?= typ
 BENCH   ?= frame
 PYTHON  ?= python3
 
-.PHONY: all rtl gmid frame sim signoff test clean
+.PHONY: all rtl gmid layout layout-plots frame sim signoff test clean
 
 all: rtl
 
@@ -34,6 +34,27 @@ build/rtl/controls_held.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
 
 gmid:
 	$(PYTHON) -m dumrdr.gmid --out doc/gmid --work build/gmid
+
+# ---------------------------------------------------------------------------
+# Layout of the drawn core
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE  ?= /opt/eda/bin/python3
+CORE_CELLS  := pixel colload dssample
+CORE_GDS    := $(CORE_CELLS:%=build/gds/%.gds)
+CORE_PLOTS  := $(CORE_CELLS:%=doc/layout_%.png)
+
+layout: $(CORE_GDS)
+
+# One run draws every cell, because the kit's PCells must not be built in
+# parallel.
+$(CORE_GDS) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py build/gds $(CORE_CELLS)
+
+layout-plots: $(CORE_PLOTS)
+
+$(CORE_PLOTS) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py build/gds $(CORE_CELLS) --png-dir doc
 
 # ---------------------------------------------------------------------------
 # Benches
