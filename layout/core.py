@@ -128,7 +128,7 @@ def plot(gds, png, width, height):
 
 def draw_pixel(layout):
     reset    = {"w": "4.5u", "l": "4.5u",  "ng": "1"}
-    follower = {"w": "4u",   "l": "0.6u",  "ng": "1"}
+    follower = {"w": "1u",   "l": "0.45u", "ng": "1"}
     select   = {"w": "12u",  "l": "0.45u", "ng": "2"}
     tie      = {"w": "0.78u", "l": "0.78u"}
 
@@ -190,7 +190,9 @@ def draw_pixel(layout):
     # Sense node
     gate_y = follower_active.top + 0.30
     rect(top, "GatPoly", follower_poly.left, follower_poly.top, follower_poly.right, gate_y + 0.15)
-    via(top, follower_poly.center().x, gate_y, "GatPoly", "Metal1", pad_to="Metal1")
+    # The drop from the sense column covers the cut's metal, so it is not
+    # padded. A pad would come within M1.b of the short follower's strips.
+    via(top, follower_poly.center().x, gate_y, "GatPoly", "Metal1")
     rect(top, "Metal1", sense.left, gate_y, sense.right, sense.bottom)
     stub_y = sense.center().y
     pin(top, "Metal1", "SN", sense.right, stub_y - 0.2, open_edge, stub_y + 0.2)
