@@ -7,7 +7,7 @@ CORNER  ?= typ
 BENCH   ?= frame
 PYTHON  ?= python3
 
-.PHONY: all rtl gmid layout layout-plots frame sim signoff test clean
+.PHONY: all rtl gmid layout layout-plots frame sim signoff crossings test clean
 
 all: rtl
 
@@ -69,6 +69,26 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Block benches at the crossed corners
+# ---------------------------------------------------------------------------
+# Run once by hand before the corners are closed, never in CI. Each bench runs
+# alone at each corner, so one ngspice process is busy at a time.
+
+CROSSINGS_CONFIG  := benches/crossings.toml
+CROSSINGS_DIR     := build/crossings
+CROSSINGS_CORNERS := slow_hot fast_cold_low passives_wcs passives_bcs
+CROSSINGS_BENCHES := transfer settle dsstage stability rowline powerup coupling
+
+crossings:
+	mkdir -p $(CROSSINGS_DIR)
+	set -e; for corner in $(CROSSINGS_CORNERS); do \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner \
+	    --out $(CROSSINGS_DIR)/$$corner -j 2 > $(CROSSINGS_DIR)/$$corner.txt 2>&1 \
+	    || { cat $(CROSSINGS_DIR)/$$corner.txt; exit 1; }; \
+	  cat $(CROSSINGS_DIR)/$$corner.txt; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,12 +3,13 @@ read noise of the column after the pixel node
 * noise.sp    read and reset noise estimate
 * ---------------------------------------------------------------------------
 
+.include photodiode.sp
+
 .param vcm_level = 1.0
 .param sn_level  = 2.0
 .param col_dc    = 1.0
 .csparam tsample = 2.5e-6
-.csparam refbus  = 80e-6
-.csparam csense  = 25e-15
+.csparam tsoft   = 4e-6
 
 vdd    vdd 0 {vdd}
 
@@ -51,6 +52,45 @@ ron    on_s sw_on 1k
 roff   off_s sw_off 1k
 
 * ---------------------------------------------------------------------------
+* Reference path at S2
+* ---------------------------------------------------------------------------
+* The reset-drain buffer drives REFBUS, one closed REF switch puts it on a
+* 4 pF row line, and M1 in triode (RST at VDD) carries it onto SN. The
+* follower is selected and loaded as in the column.
+vvref   vref_s  0       dc 1.4 ac 1
+rvref   vref_s  vref    100
+ibdrv   ibdrv   0       5u
+rbdrv   ibdrv   0       100meg
+vtsel   tsel    0       0
+xbuf    vref tsel tsel tsel refbus ibdrv vdd 0 rdrbuf
+vlow    low     0       0
+xsw     refbus rdr_r vdd vdd low low vdd 0 rdrsw
+crdr    rdr_r   0       4p
+xpixr   vdd rdr_r vdd col_r sn_r vdd 0 pixel
+xpdr    sn_r    0       photodiode iph=1n
+xloadr  col_r   ibload_r 0 colload
+iloadr  vdd     ibload_r 5u
+rloadr  vdd     ibload_r 100meg
+ccolr   col_r   0       2p
+xcl1ar  col_r   vcm_pix cap_cmim w=12.9u l=12.9u
+xcl1br  col_r   vcm_pix cap_cmim w=12.9u l=12.9u
+
+* ---------------------------------------------------------------------------
+* Sense node at the end of the soft reset
+* ---------------------------------------------------------------------------
+* The first pixel is soft-reset from the pseudo-flash level for tsoft and
+* gives the level of SN. The second is held there by the probe source, with
+* RDR and RST at VDD and SEL low as the sequencer leaves them.
+vrdrs   rdr_s   0       pwl(0 0 100n {vdd})
+xpixs   vdd rdr_s 0 col_s sn_s vdd 0 pixel
+xpds    sn_s    0       photodiode iph=10p
+vcols   col_s   0       {col_dc}
+vsnp    sn_p    0       dc {vdd-0.9} ac 1
+xpixp   vdd vdd 0 col_p sn_p vdd 0 pixel
+xpdp    sn_p    0       photodiode iph=10p
+vcolp   col_p   0       {col_dc}
+
+* ---------------------------------------------------------------------------
 * Capacitance probe
 * ---------------------------------------------------------------------------
 * One C1 unit pair on its own, to take the kT/C terms at the corner's value.
@@ -67,11 +107,17 @@ let tk = v(kelvin)
 set tkelvin = "$&tk"
 echo "col_dc_v = $&v(col)"
 
+tran 10n $&tsoft
+let sn_soft = v(sn_s)[length(v(sn_s))-1]
+set snsoft = "$&sn_soft"
+alter vsnp dc = $snsoft
+
 ac lin 1 10k 10k
 let cunit = imag(i(vprobe))/(2*pi*10e3)
 let c1 = abs(cunit)
 let c2 = c1
 let follower_gain = abs(v(col))
+let csense = -imag(i(vsnp))/(2*pi*10e3)
 
 * ---------------------------------------------------------------------------
 * Follower and sink
@@ -100,6 +146,22 @@ let total = onoise_total
 set ota_hi = "$&total"
 
 * ---------------------------------------------------------------------------
+* Reference path onto SN
+* ---------------------------------------------------------------------------
+* M1's channel noise spreads SN's spectrum far above the column's bandwidth,
+* and the raw integral keeps growing with the top frequency. Each frequency
+* is therefore carried to COL by the follower's own response, not its DC gain.
+ac dec 20 1 1g
+let follower_response = mag(v(col_r)/v(sn_r))^2
+set response_plot = $curplot
+
+noise v(sn_r) vvref dec 20 1 1g
+setplot previous
+let at_col = integ(onoise_spectrum^2 * {$response_plot}.follower_response)
+let refbus_col = sqrt(at_col[length(at_col)-1])
+set refbus_col = "$&refbus_col"
+
+* ---------------------------------------------------------------------------
 * Terms at the output
 * ---------------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the read noise is the root sum
@@ -109,11 +171,12 @@ set ota_hi = "$&total"
 *   ota        .noise    OTA with its noise gain of 2, above the corner
 *   follower   .noise    pixel follower and column sink, sampled twice, above the corner
 *   flicker    .noise    both paths below the corner, weighted by 4 sin^2(pi f T)
-*   refbus     budget    REFBUS noise, a budget figure and not simulated
+*   refbus     .noise    reference path onto SN at S2 (buffer, switch, row line, M1), whole band
 * The corner is 1/(2 T) with T = 2.5 us between the two samples, above which
 * the two samples are uncorrelated. The flicker term therefore holds the
 * white noise below the corner too. The OTA term contains the closed PHIN and
 * PHIA switches, so it counts part of the phin term twice and errs high.
+* REFBUS reaches S2 alone, so its flicker noise is not cancelled either.
 setplot ac1
 let gain_ratio = c1/c2
 let kt         = 1.380649e-23*$tkelvin
@@ -123,6 +186,7 @@ let phin       = sqrt(kt*cseries)/c2
 let ota        = $ota_hi
 let follower   = sqrt(2)*$follower_hi*gain_ratio
 let flicker    = sqrt(noise1.flicker_pix*gain_ratio^2 + noise5.flicker_ota)
+let refbus     = $refbus_col*gain_ratio
 let read       = sqrt(reset_x^2 + phin^2 + ota^2 + follower^2 + flicker^2 + refbus^2)
 let reset_pix  = sqrt(kt/csense)*follower_gain*gain_ratio
 
@@ -135,8 +199,11 @@ let refbus_uv   = refbus*1e6
 let read_uv     = read*1e6
 let reset_uv    = reset_pix*1e6
 let c1_pf       = c1*1e12
+let sn_cap_ff   = csense*1e15
 
 echo "c1_pf = $&c1_pf"
+echo "sn_soft_v = $snsoft"
+echo "sn_cap_ff = $&sn_cap_ff"
 echo "follower_gain = $&follower_gain"
 echo "reset_x_uv = $&reset_x_uv"
 echo "phin_uv = $&phin_uv"

@@ -113,12 +113,14 @@ rten     tsel     ten      1k
 
 xbuf     vref tsel0 tsel1 ten refbus ibdrv VDD 0 rdrbuf
 
-* code 01 closes the REFBUS gate, code 00 leaves REFBUS alone
-vc0      c0src    0        {rowline*vdd}
-rc0      c0src    c0       1k
-vc1      c1src    0        0
-rc1      c1src    c1       1k
-xsw      refbus rdr c0 c1 VDD 0 rdrsw
+* REF and OFF high close the REFBUS switch, all low leave REFBUS alone
+vref_on  refsrc   0        {rowline*vdd}
+rref_on  refsrc   ref      1k
+roff_on  refsrc   off      1k
+vrefb    refbsrc  0        {vdd - rowline*vdd}
+rrefb    refbsrc  refb     1k
+rflash   0        flash    1k
+xsw      refbus rdr off ref refb flash VDD 0 rdrsw
 crdr     rdr      0        4p
 
 * pixel on the row, reset gate high so M1 loads RDR

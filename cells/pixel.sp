@@ -8,7 +8,7 @@
 .subckt pixel RST RDR SEL COL SN VDD VSS
 
 xm1  RDR  RST  SN   VSS  sg13_hv_nmos  w=4.5u l=4.5u  $ 20 um2, its Vth and slope spread is the FPN left after CDS
-xm2  VDD  SN   src  VSS  sg13_hv_nmos  w=1u l=0.45u   $ small channel charge, its kick at select leaves 3 mV at S1
+xm2  VDD  SN   src  VSS  sg13_hv_nmos  w=1u l=0.45u   $ small channel charge, its select kick leaves 4 mV at S1 (100 pA, typ)
 xm3  src  SEL  COL  VSS  sg13_hv_nmos  w=12u l=0.45u  $ wide, so its drop moves little between the two samples
 
 .ends pixel

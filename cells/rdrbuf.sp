@@ -83,14 +83,14 @@ xmload REFBUS IBDRV  VDD  VDD sg13_hv_pmos w=64u l=1u  ng=16   $ sixteen units, 
 * ---------------------------------------------------------------------------
 * The diode side takes the feedback, so REFBUS follows vin.
 
-xminn  d1     REFBUS tail tail sg13_hv_pmos w=40u l=2.5u ng=4  $ 100 um2 for offset, gm/ID about 14
-xminp  o1     vin    tail tail sg13_hv_pmos w=40u l=2.5u ng=4  $ matches xminn
-xmmd   d1     d1     VSS  VSS  sg13_hv_nmos w=10u l=10u        $ 100 um2 and gm/ID near 10, its offset is every pixel's
-xmmo   o1     d1     VSS  VSS  sg13_hv_nmos w=10u l=10u        $ matches xmmd
+xminn  d1     REFBUS tail tail sg13_hv_pmos w=80u l=5u   ng=8  $ 400 um2, its offset reaches every pixel's S2
+xminp  o1     vin    tail tail sg13_hv_pmos w=80u l=5u   ng=8  $ matches xminn
+xmmd   d1     d1     VSS  VSS  sg13_hv_nmos w=14u l=14u        $ 200 um2, larger would bring its pole near the crossover
+xmmo   o1     d1     VSS  VSS  sg13_hv_nmos w=14u l=14u        $ matches xmmd
 xmout  REFBUS o1     VSS  VSS  sg13_hv_nmos w=64u l=1u  ng=16  $ 80 uA, short for a fast output pole
 
 * Miller compensation
 xrz    o1     cz     VSS rppd w=1u l=10u                    $ about 2.6 kohm, zero moved into the left half plane
-xcc    cz     REFBUS cap_cmim w=45u l=45u                   $ 3 pF, about 5 MHz unity gain
+xcc    cz     REFBUS cap_cmim w=50u l=50u                   $ 3.7 pF, 2 MHz crossover with 68 deg at fast
 
 .ends rdrbuf

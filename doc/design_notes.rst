@@ -141,3 +141,67 @@ With the larger mirror a 10-sample fpn run at typical gave 1.89 mV in the
 linear region and 1.64 mV in the log region (``signoff sim ... fpn --corner
 typ --samples 10``), close to the 2 mV limit. M1 grew from 16 um2 to 20 um2
 (4.5 um square), the size the plan allows, to widen that margin.
+
+16. A row line named like ground
+--------------------------------
+
+The first lean reset-drain switch named its ground enable ``GND``. ngspice
+takes a node called ``gnd`` as ground in every subcircuit, so the enable was
+tied to 0 V and RDR stayed at 1.40 V through the pseudo-flash (block bench
+``rowline`` at typ, ``gnd_error`` 1.399 V). The enable is now ``FLASH``, and
+RDR reaches ground within 0.02 us.
+
+17. Select kick of a dim log pixel
+----------------------------------
+
+Selecting a pixel forms its follower's channel, and that charge comes off the
+sense node. At 100 pA M1 gives it back with a time constant of several
+microseconds, and a large kick recovers no faster than a kick of about n UT,
+so the residual at S1 is roughly n UT exp(-t I / (C n UT)). With the select at
+the start of the row it was 25 mV at typ (the review's DR-10). Selecting the
+next row one clock after S2 of the row before gives 7.3 us instead of 2.4 us,
+and the residual fell to 8.2 mV (typ), 5.2 mV (slow) and 10.7 mV (fast) with
+the follower at 4 um / 0.6 um. The follower at 1 um / 0.45 um takes about
+half the channel charge and left 4.1 mV, 2.8 mV and 5.7 mV (block bench
+``coupling``, ``select_residual_100p_mv``). Read noise at 85 C and fast rose
+from 305 uV to 323 uV with the smaller follower.
+
+18. Column phases in the reset pass
+-----------------------------------
+
+The sequencer ran the column's sampling phases in every active row, also in
+the reset pass, where nothing is read. One fpn run spent 520 time points on
+each such row, 57% of its 12,900 points. The phases now rest in their reset
+state outside readout rows, and one fpn run fell from 93 s to 47 s at typ on
+a loaded machine with the same outputs to 0.1 mV.
+
+19. Reference buffer against its own phase margin
+-------------------------------------------------
+
+The buffer's offset reaches every corrected output through S2. A 400 um2
+input pair with a 400 um2 load mirror (four times the first cut) cut the
+driver's phase margin to 58.8 deg at fast, because the mirror's gate
+capacitance brings its pole near the crossover. The mirror is now 200 um2 and
+the Miller capacitor 3.7 pF instead of 3 pF: 67.0, 69.9 and 68.0 deg at typ,
+slow and fast (``stability``).
+
+20. Layout traps of the kit's PCells
+------------------------------------
+
+The drawn core met these, each mended in ``layout/core.py``:
+
+- A multi-finger ``nmosHV`` is not wired inside. LVS first split the sink's
+  ``tail_in`` in two. Every source and drain strip group and the gate fingers
+  are joined by hand.
+- The PCell's largest width is 10 um, so the 12 um select switch is two
+  fingers of 6 um, which LVS merges.
+- A one-cut ``via_stack`` leaves metal pads of 0.29 um by 0.2 um, under the
+  minimum area of M2 to M4. Single-cut stacks get 0.4 um pads. Its counts
+  must be Python integers, not strings.
+- Thick oxide drawn short of the cell edge leaves abutted pixels with a gap
+  under its 0.86 um minimum, so it runs to the edges.
+- A TopMetal1 joiner that overlaps a capacitor plate by 1 um leaves a step
+  that fails TM1.a. It overlaps by 1.75 um.
+- After the follower shrank, the Metal1 pad on SN's poly contact sat 0.17 um
+  from the follower's strips (M1.b). The contact is left unpadded, since the
+  sense column's drop covers it.

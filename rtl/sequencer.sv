@@ -118,10 +118,12 @@ module sequencer #(
         next_sel      = reading && tick < FLASH_START;
         next_sel_next = active && next_read && tick >= SELECT_NEXT;
 
-        // Reset phase closes PHIC one clock after PHIA opened
-        next_phin  = !active || tick < SAMPLE_REFERENCE;
-        next_phir  = !active || tick < SAMPLE_SIGNAL;
-        next_phic  = !active || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
+        // The column samples only in readout rows and rests in its reset
+        // phase otherwise. The reset phase closes PHIC one clock after PHIA
+        // opened.
+        next_phin  = !reading || tick < SAMPLE_REFERENCE;
+        next_phir  = !reading || tick < SAMPLE_SIGNAL;
+        next_phic  = !reading || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
         next_valid = reading && tick >= FLASH_START && tick < VALID_END;
     end
 
