@@ -9,7 +9,10 @@ frame: whole column and sequencer reading a decade ladder
 .include ../levels/dumrdr.sp
 .include supplies.sp
 
-vclk     clk_src    0  pulse(0 {vddd} 50n 2n 2n 48n 100n)
+* A sine clock crosses VDDD/2 rising at 50 ns and every 100 ns after, with
+* about 30 ns from 10% to 90%. It sets no breakpoints, where the corners of a
+* pulse source stopped the solver four times a clock.
+vclk     clk_src    0  sin({vddd/2} {vddd/2} 10meg 0 0 -180)
 rclk     clk_src    clk  1k
 vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
 rstart   start_src  start  1k

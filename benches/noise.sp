@@ -28,8 +28,8 @@ xload  col ibload 0 colload
 iload  vdd ibload 5u
 rload  vdd ibload 100meg
 ccol   col 0 2p
-xcl1a  col vcm_pix cap_cmim w=12.9u l=12.9u
-xcl1b  col vcm_pix cap_cmim w=12.9u l=12.9u
+xcl1a  col vcm_pix cap_cmim w=18.3u l=18.3u
+xcl1b  col vcm_pix cap_cmim w=18.3u l=18.3u
 vvcmp  vcm_pix 0 {vcm_level}
 
 * ---------------------------------------------------------------------------
@@ -64,7 +64,7 @@ rbdrv   ibdrv   0       100meg
 vtsel   tsel    0       0
 xbuf    vref tsel tsel tsel refbus ibdrv vdd 0 rdrbuf
 vlow    low     0       0
-xsw     refbus rdr_r vdd vdd low low vdd 0 rdrsw
+xsw     refbus rdr_r vdd vdd low low vdd vdd 0 rdrsw
 crdr    rdr_r   0       4p
 xpixr   vdd rdr_r vdd col_r sn_r vdd 0 pixel
 xpdr    sn_r    0       photodiode iph=1n
@@ -72,8 +72,8 @@ xloadr  col_r   ibload_r 0 colload
 iloadr  vdd     ibload_r 5u
 rloadr  vdd     ibload_r 100meg
 ccolr   col_r   0       2p
-xcl1ar  col_r   vcm_pix cap_cmim w=12.9u l=12.9u
-xcl1br  col_r   vcm_pix cap_cmim w=12.9u l=12.9u
+xcl1ar  col_r   vcm_pix cap_cmim w=18.3u l=18.3u
+xcl1br  col_r   vcm_pix cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------------------
 * Sense node at the end of the soft reset
@@ -95,8 +95,8 @@ vcolp   col_p   0       {col_dc}
 * ---------------------------------------------------------------------------
 * One C1 unit pair on its own, to take the kT/C terms at the corner's value.
 vprobe probe 0 dc 0 ac 1
-xcpa   probe 0 cap_cmim w=12.9u l=12.9u
-xcpb   probe 0 cap_cmim w=12.9u l=12.9u
+xcpa   probe 0 cap_cmim w=18.3u l=18.3u
+xcpb   probe 0 cap_cmim w=18.3u l=18.3u
 
 .control
 * ---------------------------------------------------------------------------

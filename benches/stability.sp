@@ -120,7 +120,8 @@ roff_on  refsrc   off      1k
 vrefb    refbsrc  0        {vdd - rowline*vdd}
 rrefb    refbsrc  refb     1k
 rflash   0        flash    1k
-xsw      refbus rdr off ref refb flash VDD 0 rdrsw
+rflashb  refsrc   flashb   1k
+xsw      refbus rdr off ref refb flash flashb VDD 0 rdrsw
 crdr     rdr      0        4p
 
 * pixel on the row, reset gate high so M1 loads RDR

@@ -30,10 +30,10 @@ xbuf_tsel1i  tsel1i_b TSEL1I  VDDD VSS  sg13g2_buf_1
 xbuf_teni    teni_b TENI    VDDD VSS  sg13g2_buf_1
 
 * driven rows
-xdrv0  rsti0_b seli0_b offi0_b refi0_b flashi0_b rst0 sel0 off0 ref0 refb0 flash0 VLOG VDDD VDDROW VSS  rowdrv
-xdrv1  rsti1_b seli1_b offi1_b refi1_b flashi1_b rst1 sel1 off1 ref1 refb1 flash1 VLOG VDDD VDDROW VSS  rowdrv
-xsw0   REFBUS rdr0 off0 ref0 refb0 flash0 VDDDRV VSS  rdrsw
-xsw1   REFBUS rdr1 off1 ref1 refb1 flash1 VDDDRV VSS  rdrsw
+xdrv0  rsti0_b seli0_b offi0_b refi0_b flashi0_b rst0 sel0 off0 ref0 refb0 flash0 flashb0 VLOG VDDD VDDROW VSS  rowdrv
+xdrv1  rsti1_b seli1_b offi1_b refi1_b flashi1_b rst1 sel1 off1 ref1 refb1 flash1 flashb1 VLOG VDDD VDDROW VSS  rowdrv
+xsw0   REFBUS rdr0 off0 ref0 refb0 flash0 flashb0 VDDDRV VSS  rdrsw
+xsw1   REFBUS rdr1 off1 ref1 refb1 flash1 flashb1 VDDDRV VSS  rdrsw
 
 * reset-drain buffer
 xlstsel0 tsel0i_b tsel0 tsel0b VDDD VDDDRV VSS  lvlshift

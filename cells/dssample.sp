@@ -6,13 +6,15 @@
 * ---------------------------------------------------------------------------
 * Capacitors
 * ---------------------------------------------------------------------------
-* Each capacitor is two 0.25 pF units so that C1 and C2 can be drawn as ABBA.
+* Each capacitor is two 0.5 pF units so that C1 and C2 can be drawn as ABBA.
+* Their ratio multiplies the 0.7 V to 1.1 V pedestal of a linear pixel, so
+* the units are 333 um2 each for 0.055% of ratio spread.
 * The top plate (PLUS) goes to X, so the bottom plate's substrate capacitance
 * loads the driven nodes and not the OTA input.
-xc1a   X     colp  cap_cmim w=12.9u l=12.9u         $ C1 unit, 0.25 pF
-xc1b   X     colp  cap_cmim w=12.9u l=12.9u         $ C1 unit, 0.25 pF
-xc2a   X     y     cap_cmim w=12.9u l=12.9u         $ C2 unit, 0.25 pF
-xc2b   X     y     cap_cmim w=12.9u l=12.9u         $ C2 unit, 0.25 pF
+xc1a   X     colp  cap_cmim w=18.3u l=18.3u         $ C1 unit, 0.5 pF
+xc1b   X     colp  cap_cmim w=18.3u l=18.3u         $ C1 unit, 0.5 pF
+xc2a   X     y     cap_cmim w=18.3u l=18.3u         $ C2 unit, 0.5 pF
+xc2b   X     y     cap_cmim w=18.3u l=18.3u         $ C2 unit, 0.5 pF
 
 * ---------------------------------------------------------------------------
 * Switches

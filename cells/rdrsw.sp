@@ -1,16 +1,30 @@
 * ---------------------------------------------------------------------------
-* rdrsw.sp    reset-drain switch, VDD, FLASH or REFBUS
+* rdrsw.sp    reset-drain switch, VDD, GND or REFBUS
 * ---------------------------------------------------------------------------
 * The gates come straight from the row's level shifters. The sequencer opens
 * one switch a clock before it closes the next, so the switches need no
-* interlock of their own. OFF, REF and FLASH all low (the power-up state)
-* leave RDR on VDD.
+* interlock of their own in normal operation. Each switch is a series stack
+* gated by the other enables as well, so that a flip-flop state before reset
+* (REF and FLASH both high, or OFF low with either) never closes two of them.
+* OFF, REF and FLASH all low (the power-up state) leave RDR on VDD. The VDD
+* and ground switches are small on purpose: the shifters turn them on within
+* a nanosecond, and a 4 pF line slewed that fast stalled the solver.
 
-.subckt rdrsw REFBUS RDR OFF REF REFB FLASH VDD VSS
+.subckt rdrsw REFBUS RDR OFF REF REFB FLASH FLASHB VDD VSS
 
-xmswv  RDR  OFF   VDD     VDD  sg13_hv_pmos  w=8u l=0.4u  ng=2  $ 0 V to VDD on 4 pF well inside 4 us
-xmswg  RDR  FLASH VSS     VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ VDD to 0 V on 4 pF well inside 0.4 us
-xmswrn RDR  REF   REFBUS  VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ carries 1.4 V, body effect weakens it above
-xmswrp RDR  REFB  REFBUS  VDD  sg13_hv_pmos  w=8u l=0.4u  ng=2  $ carries 2.05 V, where the nMOS is off
+* VDD, only with OFF, REF and FLASH all low
+xmsv1  sv1  OFF     VDD     VDD  sg13_hv_pmos  w=2u l=0.4u        $ 4 pF to VDD in about 0.3 us, no faster
+xmsv2  sv2  REF     sv1     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of three
+xmsv3  RDR  FLASH   sv2     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of three
+
+* ground, only with FLASH high and REF low
+xmsg1  RDR  FLASH   sg1     VSS  sg13_hv_nmos  w=1u l=0.45u       $ 4 pF to 0 V in about 0.15 us
+xmsg2  sg1  REFB    VSS     VSS  sg13_hv_nmos  w=1u l=0.45u       $ stack of two
+
+* REFBUS, only with REF high and FLASH low
+xmsrn1 RDR  REF     srn     VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ carries 1.4 V, body effect weakens it above
+xmsrn2 srn  FLASHB  REFBUS  VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ stack of two
+xmsrp1 RDR  REFB    srp     VDD  sg13_hv_pmos  w=8u l=0.4u  ng=2  $ carries 2.05 V, where the nMOS is off
+xmsrp2 srp  FLASH   REFBUS  VDD  sg13_hv_pmos  w=8u l=0.4u  ng=2  $ stack of two
 
 .ends rdrsw

@@ -2,7 +2,7 @@
 * rowdrv.sp    row reset level switch, select driver, code shifters
 * ---------------------------------------------------------------------------
 
-.subckt rowdrv RSTI SELI OFFI REFI FLASHI RST SEL OFF REF REFB FLASH VLOG VDDD VDD VSS
+.subckt rowdrv RSTI SELI OFFI REFI FLASHI RST SEL OFF REF REFB FLASH FLASHB VLOG VDDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Level shifters
@@ -15,7 +15,7 @@ xlssel SELI selhi sello VDDD VDD VSS lvlshift
 * output powers up low, which leaves RDR on VDD.
 xlsoff OFFI OFF   offb  VDDD VDD VSS lvlshift
 xlsref REFI REF   REFB  VDDD VDD VSS lvlshift
-xlsflash FLASHI FLASH   flashb  VDDD VDD VSS lvlshift
+xlsflash FLASHI FLASH FLASHB VDDD VDD VSS lvlshift
 
 * ---------------------------------------------------------------------------
 * Reset line, VDD or VLOG

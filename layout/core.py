@@ -405,11 +405,14 @@ def draw_colload(layout):
 # ---------------------------------------------------------------------------
 
 def draw_dssample(layout):
-    unit   = 12.9                                       # cap_cmim side, um
+    unit   = 18.3                                       # cap_cmim side, um, 0.5 pF
     nmos   = {"w": "1u", "l": "0.45u", "ng": "1"}       # sg13_hv_nmos switch
     pmos   = {"w": "2u", "l": "0.4u", "ng": "1"}        # sg13_hv_pmos switch
     lane   = 2.0                                        # Metal5 gap between plates
     margin = 0.6                                        # Metal5 plate beyond MIM
+    joiner = 1.75                                       # X joiner onto each top plate
+    bridge = 1.0                                        # dummy bridge onto each top plate
+    tracks = (2.9, 3.0)                                 # bottom-plate taps in from outer, inner edge
 
     top = layout.create_cell("dssample")
     pitch = unit + 2 * margin + lane
@@ -420,6 +423,7 @@ def draw_dssample(layout):
     # C1 and C2 sit on the diagonals of a 2x2 core, inside a ring of twelve
     # dummy units whose plates both go to VSS.
     cap = device(layout, "cmim", w=f"{unit}u", l=f"{unit}u")
+    inset = boxes(cap, "TopMetal1")[0].left
     for i in range(4):
         for j in range(4):
             place(top, cap, i * pitch, j * pitch)
@@ -435,18 +439,20 @@ def draw_dssample(layout):
     bridges = [(i * pitch + unit + gap / 2, j * pitch + unit / 2, True) for i in range(3) for j in (0, 3)]
     bridges += [(i * pitch + unit / 2, j * pitch + unit + gap / 2, False) for i in (0, 3) for j in range(3)]
     for x, y, across in bridges:
-        half = (gap / 2 + 1.15, 1.0) if across else (1.0, gap / 2 + 1.15)
+        reach = gap / 2 + inset + bridge
+        half = (reach, 1.0) if across else (1.0, reach)
         rect(top, "TopMetal1", x - half[0], y - half[1], x + half[0], y + half[1])
         via(top, x, y, "Metal5", "TopMetal1", pad_to="Metal5")
 
     # X, top plates joined at the centre and down to Metal4
     # The joiner overlaps each plate by 1.75 um. With 1 um, the step it leaves
     # in TopMetal1 at each plate corner failed TM1.a (1.64 um width).
-    rect(top, "TopMetal1", centre - 3.5, centre - 3.5, centre + 3.5, centre + 3.5)
+    reach = (pitch - unit) / 2 + inset + joiner
+    rect(top, "TopMetal1", centre - reach, centre - reach, centre + reach, centre + reach)
     via(top, centre, centre, "Metal4", "TopMetal1", pad_to="Metal5")
 
     # Bottom plates down to Metal3, mirrored about the centre
-    x_colp_top, x_y_bottom = pitch + 2.9, pitch + 9.9
+    x_colp_top, x_y_bottom = pitch + tracks[0], pitch + unit - tracks[1]
     x_colp_bottom, x_y_top = 2 * centre - x_y_bottom, 2 * centre - x_colp_top
     row_top, row_bottom = 2 * pitch + unit - 0.7, pitch + unit - 0.7
     for x, y in [(x_colp_top, row_top), (x_y_top, row_top), (x_y_bottom, row_bottom), (x_colp_bottom, row_bottom)]:

@@ -27,42 +27,42 @@ xbuf     VREF tsel0 tsel1 ten REFBUS IBDRV VDD VSS rdrbuf
 * Row drivers
 * ---------------------------------------------------------------------------
 
-xdrv0  RSTI0  SELI0  OFFI0  REFI0  FLASHI0  RST0  SEL0  off0  ref0  refb0  flash0  VLOG VDDD VDD VSS rowdrv
-xdrv1  RSTI1  SELI1  OFFI1  REFI1  FLASHI1  RST1  SEL1  off1  ref1  refb1  flash1  VLOG VDDD VDD VSS rowdrv
-xdrv2  RSTI2  SELI2  OFFI2  REFI2  FLASHI2  RST2  SEL2  off2  ref2  refb2  flash2  VLOG VDDD VDD VSS rowdrv
-xdrv3  RSTI3  SELI3  OFFI3  REFI3  FLASHI3  RST3  SEL3  off3  ref3  refb3  flash3  VLOG VDDD VDD VSS rowdrv
-xdrv4  RSTI4  SELI4  OFFI4  REFI4  FLASHI4  RST4  SEL4  off4  ref4  refb4  flash4  VLOG VDDD VDD VSS rowdrv
-xdrv5  RSTI5  SELI5  OFFI5  REFI5  FLASHI5  RST5  SEL5  off5  ref5  refb5  flash5  VLOG VDDD VDD VSS rowdrv
-xdrv6  RSTI6  SELI6  OFFI6  REFI6  FLASHI6  RST6  SEL6  off6  ref6  refb6  flash6  VLOG VDDD VDD VSS rowdrv
-xdrv7  RSTI7  SELI7  OFFI7  REFI7  FLASHI7  RST7  SEL7  off7  ref7  refb7  flash7  VLOG VDDD VDD VSS rowdrv
-xdrv8  RSTI8  SELI8  OFFI8  REFI8  FLASHI8  RST8  SEL8  off8  ref8  refb8  flash8  VLOG VDDD VDD VSS rowdrv
-xdrv9  RSTI9  SELI9  OFFI9  REFI9  FLASHI9  RST9  SEL9  off9  ref9  refb9  flash9  VLOG VDDD VDD VSS rowdrv
-xdrv10 RSTI10 SELI10 OFFI10 REFI10 FLASHI10 RST10 SEL10 off10 ref10 refb10 flash10 VLOG VDDD VDD VSS rowdrv
-xdrv11 RSTI11 SELI11 OFFI11 REFI11 FLASHI11 RST11 SEL11 off11 ref11 refb11 flash11 VLOG VDDD VDD VSS rowdrv
-xdrv12 RSTI12 SELI12 OFFI12 REFI12 FLASHI12 RST12 SEL12 off12 ref12 refb12 flash12 VLOG VDDD VDD VSS rowdrv
-xdrv13 RSTI13 SELI13 OFFI13 REFI13 FLASHI13 RST13 SEL13 off13 ref13 refb13 flash13 VLOG VDDD VDD VSS rowdrv
-xdrv14 RSTI14 SELI14 OFFI14 REFI14 FLASHI14 RST14 SEL14 off14 ref14 refb14 flash14 VLOG VDDD VDD VSS rowdrv
-xdrv15 RSTI15 SELI15 OFFI15 REFI15 FLASHI15 RST15 SEL15 off15 ref15 refb15 flash15 VLOG VDDD VDD VSS rowdrv
+xdrv0  RSTI0  SELI0  OFFI0  REFI0  FLASHI0  RST0  SEL0  off0  ref0  refb0  flash0 flashb0  VLOG VDDD VDD VSS rowdrv
+xdrv1  RSTI1  SELI1  OFFI1  REFI1  FLASHI1  RST1  SEL1  off1  ref1  refb1  flash1 flashb1  VLOG VDDD VDD VSS rowdrv
+xdrv2  RSTI2  SELI2  OFFI2  REFI2  FLASHI2  RST2  SEL2  off2  ref2  refb2  flash2 flashb2  VLOG VDDD VDD VSS rowdrv
+xdrv3  RSTI3  SELI3  OFFI3  REFI3  FLASHI3  RST3  SEL3  off3  ref3  refb3  flash3 flashb3  VLOG VDDD VDD VSS rowdrv
+xdrv4  RSTI4  SELI4  OFFI4  REFI4  FLASHI4  RST4  SEL4  off4  ref4  refb4  flash4 flashb4  VLOG VDDD VDD VSS rowdrv
+xdrv5  RSTI5  SELI5  OFFI5  REFI5  FLASHI5  RST5  SEL5  off5  ref5  refb5  flash5 flashb5  VLOG VDDD VDD VSS rowdrv
+xdrv6  RSTI6  SELI6  OFFI6  REFI6  FLASHI6  RST6  SEL6  off6  ref6  refb6  flash6 flashb6  VLOG VDDD VDD VSS rowdrv
+xdrv7  RSTI7  SELI7  OFFI7  REFI7  FLASHI7  RST7  SEL7  off7  ref7  refb7  flash7 flashb7  VLOG VDDD VDD VSS rowdrv
+xdrv8  RSTI8  SELI8  OFFI8  REFI8  FLASHI8  RST8  SEL8  off8  ref8  refb8  flash8 flashb8  VLOG VDDD VDD VSS rowdrv
+xdrv9  RSTI9  SELI9  OFFI9  REFI9  FLASHI9  RST9  SEL9  off9  ref9  refb9  flash9 flashb9  VLOG VDDD VDD VSS rowdrv
+xdrv10 RSTI10 SELI10 OFFI10 REFI10 FLASHI10 RST10 SEL10 off10 ref10 refb10 flash10 flashb10 VLOG VDDD VDD VSS rowdrv
+xdrv11 RSTI11 SELI11 OFFI11 REFI11 FLASHI11 RST11 SEL11 off11 ref11 refb11 flash11 flashb11 VLOG VDDD VDD VSS rowdrv
+xdrv12 RSTI12 SELI12 OFFI12 REFI12 FLASHI12 RST12 SEL12 off12 ref12 refb12 flash12 flashb12 VLOG VDDD VDD VSS rowdrv
+xdrv13 RSTI13 SELI13 OFFI13 REFI13 FLASHI13 RST13 SEL13 off13 ref13 refb13 flash13 flashb13 VLOG VDDD VDD VSS rowdrv
+xdrv14 RSTI14 SELI14 OFFI14 REFI14 FLASHI14 RST14 SEL14 off14 ref14 refb14 flash14 flashb14 VLOG VDDD VDD VSS rowdrv
+xdrv15 RSTI15 SELI15 OFFI15 REFI15 FLASHI15 RST15 SEL15 off15 ref15 refb15 flash15 flashb15 VLOG VDDD VDD VSS rowdrv
 
 * ---------------------------------------------------------------------------
 * Reset-drain switches
 * ---------------------------------------------------------------------------
 
-xsw0   REFBUS RDR0  off0  ref0  refb0  flash0  VDD VSS rdrsw
-xsw1   REFBUS RDR1  off1  ref1  refb1  flash1  VDD VSS rdrsw
-xsw2   REFBUS RDR2  off2  ref2  refb2  flash2  VDD VSS rdrsw
-xsw3   REFBUS RDR3  off3  ref3  refb3  flash3  VDD VSS rdrsw
-xsw4   REFBUS RDR4  off4  ref4  refb4  flash4  VDD VSS rdrsw
-xsw5   REFBUS RDR5  off5  ref5  refb5  flash5  VDD VSS rdrsw
-xsw6   REFBUS RDR6  off6  ref6  refb6  flash6  VDD VSS rdrsw
-xsw7   REFBUS RDR7  off7  ref7  refb7  flash7  VDD VSS rdrsw
-xsw8   REFBUS RDR8  off8  ref8  refb8  flash8  VDD VSS rdrsw
-xsw9   REFBUS RDR9  off9  ref9  refb9  flash9  VDD VSS rdrsw
-xsw10  REFBUS RDR10 off10 ref10 refb10 flash10 VDD VSS rdrsw
-xsw11  REFBUS RDR11 off11 ref11 refb11 flash11 VDD VSS rdrsw
-xsw12  REFBUS RDR12 off12 ref12 refb12 flash12 VDD VSS rdrsw
-xsw13  REFBUS RDR13 off13 ref13 refb13 flash13 VDD VSS rdrsw
-xsw14  REFBUS RDR14 off14 ref14 refb14 flash14 VDD VSS rdrsw
-xsw15  REFBUS RDR15 off15 ref15 refb15 flash15 VDD VSS rdrsw
+xsw0   REFBUS RDR0  off0  ref0  refb0  flash0 flashb0  VDD VSS rdrsw
+xsw1   REFBUS RDR1  off1  ref1  refb1  flash1 flashb1  VDD VSS rdrsw
+xsw2   REFBUS RDR2  off2  ref2  refb2  flash2 flashb2  VDD VSS rdrsw
+xsw3   REFBUS RDR3  off3  ref3  refb3  flash3 flashb3  VDD VSS rdrsw
+xsw4   REFBUS RDR4  off4  ref4  refb4  flash4 flashb4  VDD VSS rdrsw
+xsw5   REFBUS RDR5  off5  ref5  refb5  flash5 flashb5  VDD VSS rdrsw
+xsw6   REFBUS RDR6  off6  ref6  refb6  flash6 flashb6  VDD VSS rdrsw
+xsw7   REFBUS RDR7  off7  ref7  refb7  flash7 flashb7  VDD VSS rdrsw
+xsw8   REFBUS RDR8  off8  ref8  refb8  flash8 flashb8  VDD VSS rdrsw
+xsw9   REFBUS RDR9  off9  ref9  refb9  flash9 flashb9  VDD VSS rdrsw
+xsw10  REFBUS RDR10 off10 ref10 refb10 flash10 flashb10 VDD VSS rdrsw
+xsw11  REFBUS RDR11 off11 ref11 refb11 flash11 flashb11 VDD VSS rdrsw
+xsw12  REFBUS RDR12 off12 ref12 refb12 flash12 flashb12 VDD VSS rdrsw
+xsw13  REFBUS RDR13 off13 ref13 refb13 flash13 flashb13 VDD VSS rdrsw
+xsw14  REFBUS RDR14 off14 ref14 refb14 flash14 flashb14 VDD VSS rdrsw
+xsw15  REFBUS RDR15 off15 ref15 refb15 flash15 flashb15 VDD VSS rdrsw
 
 .ends rows

@@ -115,15 +115,17 @@ module sequencer #(
         next_off      = active && tick >= REFERENCE_START && tick <= SOFT_START;
         next_ref      = active && tick >  REFERENCE_START && tick < FLASH_START;
         next_gnd      = active && tick >  FLASH_START     && tick < SOFT_START;
-        next_sel      = reading && tick < FLASH_START;
+        // The last row of a reset pass is selected as a readout row would
+        // be, so row 0's follower meets COL at an S2 level like every other.
+        next_sel      = (reading || (pass == RESET_PASS && last_row)) && tick < FLASH_START;
         next_sel_next = active && next_read && tick >= SELECT_NEXT;
 
         // The column samples only in readout rows and rests in its reset
-        // phase otherwise. The reset phase closes PHIC one clock after PHIA
-        // opened.
+        // phase otherwise. PHIC closes only once PHIA is open, so C2 never
+        // ties VCM to OUT, also when a readout pass ends.
         next_phin  = !reading || tick < SAMPLE_REFERENCE;
         next_phir  = !reading || tick < SAMPLE_SIGNAL;
-        next_phic  = !reading || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
+        next_phic  = (!reading && !phia) || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
         next_valid = reading && tick >= FLASH_START && tick < VALID_END;
     end
 

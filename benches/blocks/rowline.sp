@@ -48,8 +48,8 @@ xbflash    flashi     flashia    vddd 0 sg13g2_buf_1
 * Drivers
 * ---------------------------------------------------------------------------
 
-xdrv     rsti seli offi refi flashi rst sel off ref refb flash vlog vddd vdd 0 rowdrv
-xsw      refbus rdr off ref refb flash vddsw 0 rdrsw
+xdrv     rsti seli offi refi flashi rst sel off ref refb flash flashb vlog vddd vdd 0 rowdrv
+xsw      refbus rdr off ref refb flash flashb vddsw 0 rdrsw
 xbuf     vref tsel0 tsel1 ten refbus ibdrv vddbuf 0 rdrbuf
 rtsel0   tsel0    0        1k
 rtsel1   tsel1    0        1k
@@ -71,8 +71,8 @@ rcol     col      0        100meg
 
 .control
 save v(vdd) v(rdr) v(refbus) v(vref) v(rst) v(sel) v(rsti) v(seli) v(xdrv.rsthi) i(vddbuf) i(vddsw) i(vdd)
-+ @n.xsw.xmswv.nsg13_hv_pmos[ids] @n.xsw.xmswg.nsg13_hv_nmos[ids]
-+ @n.xsw.xmswrn.nsg13_hv_nmos[ids] @n.xsw.xmswrp.nsg13_hv_pmos[ids]
++ @n.xsw.xmsv1.nsg13_hv_pmos[ids] @n.xsw.xmsg2.nsg13_hv_nmos[ids]
++ @n.xsw.xmsrn2.nsg13_hv_nmos[ids] @n.xsw.xmsrp2.nsg13_hv_pmos[ids]
 tran 1n 11.5u
 
 * ---------------------------------------------------------------------------
@@ -129,11 +129,12 @@ print shifter_delay_ns sel_delay_ns rst_delay_ns
 * Shoot-through
 * ---------------------------------------------------------------------------
 * The smaller of two switch currents is what flows through both at once, so
-* its peak over the row bounds any overlap.
+* its peak over the row bounds any overlap. Each current is taken at the
+* device of the stack that meets its supply.
 
-let isup = abs(@n.xsw.xmswv.nsg13_hv_pmos[ids])
-let ignd = abs(@n.xsw.xmswg.nsg13_hv_nmos[ids])
-let iref = abs(@n.xsw.xmswrn.nsg13_hv_nmos[ids] + @n.xsw.xmswrp.nsg13_hv_pmos[ids])
+let isup = abs(@n.xsw.xmsv1.nsg13_hv_pmos[ids])
+let ignd = abs(@n.xsw.xmsg2.nsg13_hv_nmos[ids])
+let iref = abs(@n.xsw.xmsrn2.nsg13_hv_nmos[ids] + @n.xsw.xmsrp2.nsg13_hv_pmos[ids])
 let both_sg = (isup + ignd - abs(isup - ignd)) / 2
 let both_sr = (isup + iref - abs(isup - iref)) / 2
 let both_rg = (iref + ignd - abs(iref - ignd)) / 2
@@ -145,6 +146,20 @@ if 1e6 * vecmax(both_rg) > shoot_through_ua
   let shoot_through_ua = 1e6 * vecmax(both_rg)
 end
 print shoot_through_ua
+
+* The peak also holds the charge that flows into a stack's inner node as its
+* gates move, so the charge through both switches at once is printed as well.
+meas tran q_sg integ both_sg from=1u to=11u
+meas tran q_sr integ both_sr from=1u to=11u
+meas tran q_rg integ both_rg from=1u to=11u
+let shoot_through_fc = 1e15 * q_sg
+if q_sr > q_sg
+  let shoot_through_fc = 1e15 * q_sr
+end
+if 1e15 * q_rg > shoot_through_fc
+  let shoot_through_fc = 1e15 * q_rg
+end
+print shoot_through_fc
 
 * ---------------------------------------------------------------------------
 * Current and power over the row time
