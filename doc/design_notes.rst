@@ -205,3 +205,30 @@ The drawn core met these, each mended in ``layout/core.py``:
 - After the follower shrank, the Metal1 pad on SN's poly contact sat 0.17 um
   from the follower's strips (M1.b). The contact is left unpadded, since the
   sense column's drop covers it.
+
+21. Frame bench run time
+------------------------
+
+With the lean row circuits the frame bench still took 39 minutes at typ on a
+loaded machine. A 30 us window of it (``tran`` to 30 us, ``rusage``) took
+267 s and 11,100 time points, 37 a clock period, most of them restarting
+after the four corners of each clock pulse. A sine clock without breakpoints
+cut that window to 190 s, but a full run stopped at 170 us with ``time
+reversal in Icarus Shim VPI``: a clock crossing that fell between time points
+was passed to the co-simulated sequencer, and the solver then rejected the
+step. Clock edges of 10 ns gave 224 s, a relative tolerance of 1e-3 alone
+202 s, and both 162 s. The frame deck now has both, set in the deck alone.
+Their effect on the frame figures is given in the review (DR-11), and on the
+fpn outputs, measured with the same option in a copy of the fpn deck, below.
+
+22. Time step too small at a reset-drain switch
+-----------------------------------------------
+
+Two of 40 fpn mismatch samples at fast, and one of 20 row-line samples, stopped
+with a time step too small about 1 ns after OFF fell, as the VDD switch of a
+row turned on. The first lean switch turned on within a nanosecond. Smaller
+VDD and ground switches (2 um and 1 um) made it rarer but not absent, and a
+node tolerance of 3 uV only moved the failure to another seed. A truncation
+tolerance of 5 instead of the default 7 let every one of these samples
+through and tightens the solution, at about 8% more time. Every configuration
+sets it.
