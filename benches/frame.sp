@@ -9,10 +9,14 @@ frame: whole column and sequencer reading a decade ladder
 .include ../levels/dumrdr.sp
 .include supplies.sp
 
-* A sine clock crosses VDDD/2 rising at 50 ns and every 100 ns after, with
-* about 30 ns from 10% to 90%. It sets no breakpoints, where the corners of a
-* pulse source stopped the solver four times a clock.
-vclk     clk_src    0  sin({vddd/2} {vddd/2} 10meg 0 0 -180)
+* The clock's edges are 10 ns, and this deck alone runs at a relative
+* tolerance of 1e-3: the two cut its run time by 1.6 times, and their effect
+* on its figures is recorded in design note 21. A sine clock without
+* breakpoints was faster still, but its crossings fell between time points
+* that the solver later rejected, and the co-simulated sequencer stopped on
+* time running backwards.
+.option reltol=1e-3
+vclk     clk_src    0  pulse(0 {vddd} 45n 10n 10n 40n 100n)
 rclk     clk_src    clk  1k
 vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
 rstart   start_src  start  1k
