@@ -9,14 +9,13 @@ frame: whole column and sequencer reading a decade ladder
 .include ../levels/dumrdr.sp
 .include supplies.sp
 
-* The clock's edges are 10 ns, and this deck alone runs at a relative
-* tolerance of 1e-3: the two cut its run time by 1.6 times, and their effect
-* on its figures is recorded in design note 21. A sine clock without
-* breakpoints was faster still, but its crossings fell between time points
-* that the solver later rejected, and the co-simulated sequencer stopped on
-* time running backwards.
+* This deck alone runs at a relative tolerance of 1e-3, which cut its run
+* time by 1.3 times; its effect on the figures is recorded in design note 21.
+* The clock keeps 2 ns edges. With slower edges or a sine the crossing that
+* reaches the co-simulated sequencer can fall in a time step that the solver
+* then rejects, and the sequencer stops on time running backwards.
 .option reltol=1e-3
-vclk     clk_src    0  pulse(0 {vddd} 45n 10n 10n 40n 100n)
+vclk     clk_src    0  pulse(0 {vddd} 50n 2n 2n 48n 100n)
 rclk     clk_src    clk  1k
 vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
 rstart   start_src  start  1k

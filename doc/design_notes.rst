@@ -213,13 +213,20 @@ With the lean row circuits the frame bench still took 39 minutes at typ on a
 loaded machine. A 30 us window of it (``tran`` to 30 us, ``rusage``) took
 267 s and 11,100 time points, 37 a clock period, most of them restarting
 after the four corners of each clock pulse. A sine clock without breakpoints
-cut that window to 190 s, but a full run stopped at 170 us with ``time
-reversal in Icarus Shim VPI``: a clock crossing that fell between time points
-was passed to the co-simulated sequencer, and the solver then rejected the
-step. Clock edges of 10 ns gave 224 s, a relative tolerance of 1e-3 alone
-202 s, and both 162 s. The frame deck now has both, set in the deck alone.
-Their effect on the frame figures is given in the review (DR-11), and on the
-fpn outputs, measured with the same option in a copy of the fpn deck, below.
+cut that window to about 190 s, but a full run stopped at 170 us with ``time
+reversal in Icarus Shim VPI``: a clock crossing that fell inside a time step
+was passed to the co-simulated sequencer, and the solver then rejected that
+step. Clock edges of 10 ns gave 224 s and, with a relative tolerance of 1e-3,
+162 s, but a full run with 10 ns edges at the default tolerance stopped the
+same way at 175.4 us, as the next row was selected. With 2 ns edges the
+crossing lies 1 ns before the edge's closing breakpoint, and no full run with
+them has stopped this way (the first cut at three corners, and the runs of
+DR-11 in the review). The frame deck therefore keeps 2 ns edges and sets a relative
+tolerance of 1e-3 for itself alone (202 s for the window). The same option in
+a copy of the fpn deck moved the linear output by 0.34 mV to 0.38 mV and the
+log output by 0.06 mV at the three corners, the same at every sample, so it
+leaves the FPN rows as they are. Its effect on the frame's figures is given
+with DR-11 in the review.
 
 22. Time step too small at a reset-drain switch
 -----------------------------------------------
