@@ -7,19 +7,20 @@
 * gated by the other enables as well, so that a flip-flop state before reset
 * (REF and FLASH both high, or OFF low with either) never closes two of them.
 * OFF, REF and FLASH all low (the power-up state) leave RDR on VDD. The VDD
-* and ground switches are small on purpose: the shifters turn them on within
-* a nanosecond, and a 4 pF line slewed that fast stalled the solver.
+* and ground stacks each hold one long device on purpose: the shifters turn
+* them on within a nanosecond, and a 4 pF line slewed that fast stalled the
+* solver.
 
 .subckt rdrsw REFBUS RDR OFF REF REFB FLASH FLASHB VDD VSS
 
 * VDD, only with OFF, REF and FLASH all low
-xmsv1  sv1  OFF     VDD     VDD  sg13_hv_pmos  w=2u l=0.4u        $ 4 pF to VDD in about 0.3 us, no faster
+xmsv1  sv1  OFF     VDD     VDD  sg13_hv_pmos  w=1u l=2u          $ long, holds the line's slew near 20 V/us
 xmsv2  sv2  REF     sv1     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of three
 xmsv3  RDR  FLASH   sv2     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of three
 
 * ground, only with FLASH high and REF low
 xmsg1  RDR  FLASH   sg1     VSS  sg13_hv_nmos  w=1u l=0.45u       $ 4 pF to 0 V in about 0.15 us
-xmsg2  sg1  REFB    VSS     VSS  sg13_hv_nmos  w=1u l=0.45u       $ stack of two
+xmsg2  sg1  REFB    VSS     VSS  sg13_hv_nmos  w=1u l=1.5u        $ long, holds the line's slew near 60 V/us
 
 * REFBUS, only with REF high and FLASH low
 xmsrn1 RDR  REF     srn     VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ carries 1.4 V, body effect weakens it above
