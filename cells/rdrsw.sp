@@ -9,7 +9,9 @@
 * OFF, REF and FLASH all low (the power-up state) leave RDR on VDD. The VDD
 * and ground stacks each hold one long device on purpose: the shifters turn
 * them on within a nanosecond, and a 4 pF line slewed that fast stalled the
-* solver.
+* solver. The ground stack's long device takes FLASH, because with VDDD at
+* 0 V an unpowered shifter lets FLASH drift to 0.7 V at ff and -40 C, and a
+* short device there pulled RDR 0.15 V under VDD.
 
 .subckt rdrsw REFBUS RDR OFF REF REFB FLASH FLASHB VDD VSS
 
@@ -19,8 +21,8 @@ xmsv2  sv2  REF     sv1     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of thr
 xmsv3  RDR  FLASH   sv2     VDD  sg13_hv_pmos  w=2u l=0.4u        $ stack of three
 
 * ground, only with FLASH high and REF low
-xmsg1  RDR  FLASH   sg1     VSS  sg13_hv_nmos  w=1u l=0.45u       $ 4 pF to 0 V in about 0.15 us
-xmsg2  sg1  REFB    VSS     VSS  sg13_hv_nmos  w=1u l=1.5u        $ long, holds the line's slew near 60 V/us
+xmsg1  RDR  FLASH   sg1     VSS  sg13_hv_nmos  w=1u l=1.5u        $ long, holds the line's slew near 60 V/us
+xmsg2  sg1  REFB    VSS     VSS  sg13_hv_nmos  w=1u l=0.45u       $ stack of two
 
 * REFBUS, only with REF high and FLASH low
 xmsrn1 RDR  REF     srn     VSS  sg13_hv_nmos  w=4u l=0.45u ng=2  $ carries 1.4 V, body effect weakens it above
