@@ -239,3 +239,14 @@ node tolerance of 3 uV only moved the failure to another seed. A truncation
 tolerance of 5 instead of the default 7 let every one of these samples
 through and tightens the solution, at about 8% more time. Every configuration
 sets it.
+
+23. Power-up at the fast and cold crossing
+------------------------------------------
+
+With VDDD at 0 V the level shifters' outputs are held low only by their
+power-up capacitors, and at ff, 3.0 V and -40 C they drift to 0.5 V to 0.7 V
+over 15 us. The first reset-drain stacks had their long device on REFB in the
+ground stack, so FLASH at 0.7 V opened the short device and pulled RDR 0.15 V
+under VDD in all 16 rows (crossings, block bench ``powerup``). The long device
+now takes FLASH, and RDR stays within 15 mV of VDD. The case is kept as the
+project row powerup_cold_low, at 3.0 V and -40 C at every corner.
