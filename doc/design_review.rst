@@ -9,10 +9,11 @@ in it and read only the specification and the plan. They worked cases by hand
 with the kit's model files. Their nine findings were folded into the plan
 before the first cut. A second review of the plan, again by reading only,
 added four cases (R2-1 to R2-4). The table below gives each case, its
-severity, the fix and the run that covers it, with the figure that run gave.
-Every figure is a schematic simulation unless it says otherwise, and the run
-is named as ``signoff sim signoff/dumrdr.toml BENCH --corner C`` or as the
-whole ``signoff run signoff/dumrdr.toml`` (section 3).
+severity, the fix and the run that covers it, with the figure that run gave
+on the code as it is now. The runs are named in section 6. In runs A, B and
+C the pixel, the sink and the sampling stage are simulated from their
+extracted layouts and every other block from its schematic, which signoff
+labels schematic because not every block is drawn. Run X is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -27,23 +28,22 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - Samples taken on the clock edge that moves the row lines, so a 1 ns
        skew between level shifters lets COL move 4 mV before S2 closes.
      - serious
-     - Every sample is taken one clock before the row lines move (S1 at
-       2.4 us, PHIA at 2.45 us, S2 at 4.9 us), and rdrsw breaks before it
-       makes.
+     - Every sample is taken one clock before the row lines move, and the
+       reset-drain switches break before they make.
      - The sequencer's transitions from Icarus (``make rtl``): PHIR and PHIC
-       open at 2.4 us and PHIN at 4.9 us of each row, RST and RDR move at
-       2.5 us and 5.0 us. Row-line overlap current in ``rowline`` at most
-       0.2 nA. fpn at slow: 1.43 mV linear FPN (40 samples, run C); lag at slow: 0.000 mV. The sequencer's own bench that
-       checks every edge is not built yet (pending ``logic-bench``).
+       open at 2.4 us, PHIN at 4.9 us, RST and RDR leave VDD at 2.5 us, RDR
+       leaves REFBUS at 5.0 us. The drain enables are one-hot with a dead
+       clock between them (CR review, section 3). The sequencer's own bench
+       that checks every edge is not built yet (pending ``logic-bench``).
    * - DR-2
      - Test mode kept RDR at VDD until 2.5 us, so every test step
        soft-reset SN to the same level and the fitted gain was zero.
      - serious
      - RDR is on REFBUS from 0.0 us of a test row, REFBUS carries Tk until
        2.45 us and VREF after it.
-     - testmode bench with the tester script: three distinct outputs
-       (1.127 V, 1.265 V, 1.404 V at typ) and a fitted gain of 0.831 (typ), 0.825 (slow) and 0.837 (fast). The sequencer has no
-       test mode yet, so the bench drives the rows (pending
+     - testmode with the tester script, run A: gain 0.847
+       (typ), 0.842 (slow), 0.852 (fast). The
+       sequencer has no test mode yet, so the bench drives the rows (pending
        ``test-mode-sequencing``).
    * - DR-3
      - COL at S2 fell under the sink's range at slow, so the follower ran at
@@ -51,62 +51,63 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - serious
      - VREF 1.4 V, T1 to T3 at 0.47, 0.52 and 0.57 of VDD, VLOG = VDD - 0.5 V,
        a sink saturated down to 0.2 V at slow.
-     - Sink compliance 164 mV at slow (transfer). Headroom at S1 and S2,
-       transfer at slow: 267 mV and 301 mV. The smallest headroom over the 39 fpn samples at slow was 399 mV at S1 and 259 mV at S2, The frame bench has not finished yet.
+     - Headroom above the sink's compliance at slow in the frame bench, run
+       A: 299 mV at S1 and 243 mV at S2 (the least over the five rows).
    * - DR-4
      - A 1.5 V column step cannot be formed from normal SN levels at slow
        and typical.
      - serious
      - The settle bench drives SN through the photodiode node from 10 k
-       between two levels found at each corner for exactly 0.3 V and 1.8 V
-       on COL, prints both, and the settling script fails any step that is
-       not 1.5 V within 2 mV.
-     - settle at every corner and at -40 C and 85 C: every step was 1.500 V (0.300 V to 1.800 V), settled within 0.46 us to 0.51 us, the falling step the slower.
+       between two levels found at each corner for exactly 1.5 V on COL,
+       prints both, and the settling script fails any step that is not
+       1.5 V within 2 mV.
+     - settle, run A, worst of -40 C and 85 C: 0.565 us (typ),
+       0.581 us (slow), 0.550 us (fast).
    * - DR-5
      - The noise budget under-counted the sampling stage (260 uV against
        about 330 uV).
      - minor
      - Budget corrected.
-     - noise at 85 C, each term printed: 299.6 uV (typ), 293.9 uV (slow),
-       306.6 uV (fast), against 500 uV.
+     - noise at 85 C, run A: 272 uV (typ), 270 uV
+       (slow), 276 uV (fast), against 500 uV.
    * - DR-6
      - Linear FPN budget left out the select drop and the buffer's load
        mirror.
      - minor
-     - Budget held at 1.5 mV. The select switch has moved again since, see
-       R2-1.
-     - fpn, 40 samples (run C): 1.56 mV (typ), 1.43 mV (slow), 1.68 mV (fast) linear, after the fixes of design note 15.
+     - See DR-15, which recomputes the budget.
+     - fpn, 40 samples, run C: 1.25 mV (typ), 1.18 mV
+       (slow), 1.34 mV (fast).
    * - DR-7
      - One FPN run with every row driver as transistors took 120 s to 240 s.
      - minor
      - Two read rows as transistors, fourteen tied.
-     - One fpn run takes 105 s at typical on this machine with the
-       sequencer's transitions as PWL sources, over the 60 s budget. With
-       the sequencer co-simulated it took 8.5 minutes.
+     - See DR-14.
    * - DR-8
      - Level shifters with a random power-up state could short VDD through
        the row switches.
      - minor
-     - rdrsw decodes a two-bit code on the 3.3 V side and every level
-       shifter powers up with OUT low.
-     - Block bench ``powerup`` (rows.sp, VDDD held at 0 V): peak supply
-       current 0.195 mA (typ), 0.226 mA (slow), 0.205 mA (fast), no row in
-       a wrong state.
+     - Every level shifter powers up with OUT low, which leaves RDR on VDD.
+       Each reset-drain switch is a stack gated by the other enables, so no
+       state of the enables closes two switches (CR-1).
+     - Block bench ``powerup`` (rows.sp, VDDD held at 0 V), crossings run X:
+       no row in a wrong state at any of the four crossings, and the project
+       row powerup_cold_low at 3.0 V and -40 C at every corner.
    * - DR-9
      - Sense-node slope and soft-reset level misstated, so the margin at
        slow was overstated.
      - minor
      - Section 4 corrected; the follower gain must stay above 0.65 at slow.
-     - transfer at slow: 38.3 mV/dec smallest slope (follower gain about
-       0.83).
+     - transfer, run A: 38.98 mV/dec smallest slope at slow.
    * - R2-1
      - With M3 in M2's drain an unselected follower's channel stays on to
        COL, so the column's swing couples into SN of the next row.
      - serious (held)
-     - M3 moved between M2's source and COL, 12 um wide so its drop barely
+     - M3 sits between M2's source and COL, 12 um wide so its drop barely
        changes between the samples.
-     - Block bench ``coupling`` at fast: 35.6 mV at 1 nA and 188 mV at
-       100 pA before, 0.004 mV and 0.045 mV after (M1 at 16 um2). Project rows coupling_1n and coupling_100p, M1 at 20 um2: at most 0.025 mV and 0.58 mV over the corners. lag: 0.000 mV at every corner.
+     - Project rows coupling_1n and coupling_100p, run A:
+       0.000, 0.000, 0.000 mV and
+       0.096, 0.253, 0.170 mV
+       (typ, slow, fast).
    * - R2-2
      - START reads pixels whose integration time is undefined or that were
        never reset.
@@ -114,44 +115,309 @@ whole ``signoff run signoff/dumrdr.toml`` (section 3).
      - START runs a reset-only pass of 16 rows, then the readout frame, and
        frames follow back to back while START is held. VALID flags OUT only
        in readout frames.
-     - frame and fpn read the frame after the reset pass. fpn: all 120 samples read their frame (run C). The frame bench has not finished yet (run B).
+     - frame and fpn read the frame after the reset pass (run A).
    * - R2-3
      - The OTA's stability was not judged in hold, its fastest loop.
      - moderate (held)
      - The stability bench judges reset, amplify and hold, and hold again at
        the smallest OUT load of 0.5 pF, and reports the worst.
-     - stability: 67.4 deg (typ), 66.4 deg (slow), 68.3 deg (fast), each set by hold at 0.5 pF. Hold at 1 pF gave 75.4 deg to 76.7 deg.
+     - stability, run A: 66.9 deg (typ), 65.9
+       deg (slow), 67.8 deg (fast).
    * - R2-4
      - No run judges the drawn core after extraction.
-     - serious (held, not built)
-     - A configuration of kind analog for the drawn core, with DRC, LVS and
-       the transistor rows on its extracted netlist.
-     - Pending (``layout-core``, ``extracted-core``).
+     - serious (held)
+     - The pixel, the sink and the sampling stage are drawn, each with a
+       configuration of kind analog, and the column runs on their
+       extracted netlists.
+     - Run A: signoff/pixel.toml, colload.toml and dssample.toml with zero
+       DRC errors, an LVS match and their rows met (section 6).
 
-2. Changes to the plan
-----------------------
+2. Review of the first cut
+--------------------------
 
-The first cut departs from the plan in the points below.
+The first cut was reviewed by reading its code and rerunning its benches
+(DR-10 to DR-18). Each finding is listed below with its fix and the run that
+now covers it.
 
-- The select switch sits in M2's source, not its drain (R2-1). The plan had
-  moved it into the drain for headroom and for its drop, but an unselected
-  follower then couples the column into its sense node. With a 12 um switch
-  the headroom at S2 is still 301 mV at slow.
-- The photodiode's junction cannot be the kit's ``dantenna`` cell. Its
-  breakdown fit leaks 170 pA at 2 V and 27 C. The bench model keeps the
-  kit's capacitance and saturation current and drops the breakdown terms.
-- Every column bench powers up from zero with ``uic``. The DC operating point
-  of the column with its latches does not converge, and a transient fallback
-  would leave the latches in an arbitrary state.
-- The fpn, lag and power benches take the sequencer's transitions from its
-  RTL, written by Icarus at build time, instead of co-simulating it. The
-  frame bench co-simulates the sequencer with an analog clock.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
 
-3. Runs
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR-10
+     - Selecting a row took its follower's channel charge off SN, and a
+       100 pA pixel in its log region had restored only to 25 mV below its
+       level at S1, so the 100 pA to 1 nA step read 29.3 mV at typ and
+       24.2 mV at slow.
+     - serious
+     - The next row is selected one clock after S2 of the row before, 7.3 us
+       before its own S1 instead of 2.4 us, and the follower is 1 um /
+       0.45 um instead of 4 um / 0.6 um (design note 17). Reviewed before it
+       was built as part of the change in section 3.
+     - SN residual at S1 of a 100 pA pixel, block bench ``coupling``
+       (``select_residual_100p_mv``) on 6157e4f: 4.1 mV (typ), 2.8 mV
+       (slow), 5.7 mV (fast). frame, run A:
+       47.7 mV (typ), 37.4 mV (slow), 57.4 mV
+       (fast), against 30 mV, and the same to 0.01 mV in run B. The aim of 36 mV at slow, a 20% margin, is met.
+   * - DR-11
+     - The frame bench took 72 to 90 minutes a corner, and CI 95 minutes.
+     - serious
+     - The reset-drain switch is four stacks driven straight from the row's
+       level shifters (58 devices a row before, 9 now), with break-before-make
+       from the sequencer's dead clocks. The column's phases rest outside
+       readout rows. The bench's clock is a sine with no breakpoints.
+     - frame, one corner on one core with the sequencer co-simulated: 35.5
+       minutes in run A and 39 minutes in run B, each on a machine running
+       about eleven simulations on its eight cores (DR-11 asked for 20
+       minutes, which is not met, see design note 21). Run A took 39.8
+       minutes. Before these changes the frame took 72 to 90 minutes and CI
+       95.
+   * - DR-12
+     - The noise bench took REFBUS noise as a fixed 80 uV and pixel reset
+       noise from a fixed 25 fF.
+     - moderate
+     - REFBUS noise comes from .noise of the reset-drain buffer through a
+       closed switch onto a 4 pF row line, M1 in triode and SN, weighted by
+       the follower's response and integrated. SN's capacitance comes from
+       an AC probe after a soft reset.
+     - noise at 85 C, run A: read noise 272, 270 and 276 uV, REFBUS term
+       64.1, 65.7 and 65.2 uV, SN 21.9, 22.5 and 21.3 fF, pixel reset noise
+       404, 395 and 412 uV (typ, slow, fast, extracted pixel).
+   * - DR-13
+     - No run showed that the lag bench can see lag.
+     - moderate
+     - The three runs of the review were repeated on the project's code, a
+       10 pA pixel after the 100 nA frame at typ, with the sequencer patched
+       in a copy (``tests/faults/lag_no_flash.patch``,
+       ``tests/faults/lag_soft_only.patch``). In this sequence the
+       pseudo-flash is the second of two hard resets: RDR at VREF with RST at
+       VDD already forces SN to 1.4 V.
+     - Schematic core, typ: 0.000 mV as designed, 0.000 mV without the
+       pseudo-flash, 13.93 mV with neither the reference set nor the
+       pseudo-flash (a plain soft reset), 12.95 mV for the last on the
+       extracted core.
+   * - DR-14
+     - One fpn run took 105 s against 60 s.
+     - minor
+     - The leaner row circuits, and the column's phases at rest through the
+       reset pass (design note 18).
+     - One fpn run: 50 s at typ (the median of run C's 40 samples, with six other simulations on the machine).
+   * - DR-15
+     - Linear FPN was 1.43 to 1.68 mV, with no margin at fast, and the
+       capacitor ratio was missing from its budget.
+     - moderate
+     - The C1/C2 units are 333 um2 (0.5 pF) instead of 166 um2, the
+       reset-drain buffer's input pair 400 um2 and its mirror 200 um2
+       instead of 100 um2 each. The budget is recomputed in section 4.
+     - fpn, 40 samples, run C: 1.25 mV (typ), 1.18 mV
+       (slow), 1.34 mV (fast), against the 1.6 mV aim.
+   * - DR-16
+     - The locked lag row at 1 nA cannot fail, since the log region erases
+       any history.
+     - moderate
+     - A row of the project's own, lag_dim, reads a 10 pA pixel after a
+       100 nA frame against its steady value, within 1 mV.
+     - lagdim, run A: 0.000, 0.000, 0.000 mV. The
+       plain soft reset of DR-13 fails it with 12.95 mV.
+   * - DR-17
+     - VALID fell on the edge that resets OUT.
+     - minor
+     - VALID ends one clock before PHIR closes.
+     - frame prints OUT at VALID's fall against OUT 4 us after VALID rises:
+       at most 0.005 mV over the five rows at every corner (run A).
+   * - DR-18
+     - The README and the review table contradicted their own figures.
+     - minor
+     - Every figure names its run on the committed code.
+     - This table and the README's results, both from run A.
+
+3. Review of the change to the architecture
+-------------------------------------------
+
+The repairs of DR-10, DR-11, DR-15 and DR-17 change the row timing and two
+cells of the plan, so the change was read by one reviewer who had no part in
+it, with the specification, the plan and the built change. The reviewer
+worked the logic's sequences in Icarus (START pulsed, held for three frames,
+dropped at each tick from 40 to 62 of row 15, pulsed inside a readout pass,
+reset in mid-frame) and ran short schematic benches. Four faults were shown,
+and each is mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - With the interlock gone, flip-flops that wake in any state before
+       RST_N closed the VDD and ground switches of a row at once: 1.78 mA at
+       typ, up to 35 mA for 16 rows at fast.
+     - moderate
+     - Each switch is a series stack gated by all the enables that must be
+       low for it (VDD by OFF, REF and FLASH; ground by FLASH and not REF;
+       REFBUS by REF and not FLASH), so no state closes two.
+     - ``rowline`` with OFF held low and REF and FLASH both high for 0.4 us
+       at fast: RDR holds at 1.40 V and at most 0.12 pC flows through two
+       switches at once, against 700 pC for the short.
+   * - CR-2
+     - The frame bench still made about 372 points a microsecond, about
+       41 minutes a corner.
+     - moderate
+     - A sine clock with no breakpoints, and the measured time recorded.
+     - DR-11.
+   * - CR-3
+     - In the reset pass no row is selected, so COL is at 0 V when row 0 is
+       selected, and row 0 of the first frame read 3 mV off its later
+       value in the linear region at slow.
+     - minor
+     - The last row of the reset pass is selected for ticks 0 to 49, as a
+       readout row is.
+     - The sequencer's transitions (``make rtl``).
+   * - CR-4
+     - When a readout pass ends, PHIR and PHIC closed on the same edge and
+       PHIA opened half a clock later, tying OUT to VCM through C2's
+       switches for 50 ns.
+     - minor
+     - Outside readout rows PHIC closes only once PHIA is open.
+     - The sequencer's transitions (``make rtl``).
+
+The cases that held include: never two drain enables on and always a dead
+clock between them; no sampling edge on a row-line edge; every row selected
+73 clocks before its S1 and integrating for 152.9 us, row 0 of the first
+frame included; RDR floating only 100 ns at a time; RDR settling on REFBUS
+within 1 mV in 0.05 us at slow; the held OUT unmoved by the next row's level
+on COL; the buffer's phase margin of 67.9 deg at ff, 3.0 V, -40 C.
+
+4. Linear FPN budget
+--------------------
+
+The corrected output of a linear pixel carries a pedestal, S1 minus S2, of
+0.44 V at slow, 0.74 V at typ and 1.07 V at fast at OUT. Every term of the
+budget below was read from 40-sample fpn runs at fast on the schematic core
+and from 20-sample mismatch runs of the block benches, with the design before
+the capacitor change (build/exp runs on 209b616 and its successors, not
+committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - At OUT, fast
+     - How it was found
+   * - C1/C2 ratio on the pedestal, 166 um2 units
+     - 1.22 mV
+     - ``dsstage`` gain, 20 samples: 0.114% sigma
+   * - the same, 333 um2 units
+     - 0.53 mV
+     - ``dsstage`` gain, 20 samples: 0.050% sigma
+   * - Common to both pixels of a column, 166 um2 units
+     - 1.0 mV
+     - covariance of the linear and log outputs, 40 samples
+   * - Each pixel's own (M1, select kick)
+     - 0.71 mV
+     - the rest of the linear variance, 40 samples
+   * - Linear FPN, 166 um2 units
+     - 1.41 mV
+     - fpn, 40 samples, schematic
+
+With the 333 um2 units the budget gives about 0.9 mV at fast, and run C gives
+1.34 mV.
+
+5. Crossings
+------------
+
+Each block's shortest bench ran once at the four crossings that the ranges
+allow (run X, ``make crossings``): ss MOS at 3.0 V and 85 C (slow_hot), ff
+MOS at 3.0 V and -40 C (fast_cold_low), and tt MOS at 3.3 V and 27 C with
+resistors and capacitors at wcs and at bcs. The table gives the figures
+against the limits that the column's rows set, held by rows of the crossings
+configuration's own (``benches/crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_cold_low
+     - passives_wcs
+     - passives_bcs
+   * - transfer slope, smallest (mV/dec)
+     - at least 30
+     - 57.6
+     - 39.4
+     - 50.6
+     - 50.6
+   * - settling of a 1.5 V column step (us)
+     - at most 2
+     - 0.575
+     - 0.495
+     - 0.545
+     - 0.524
+   * - driver phase margin (deg)
+     - at least 60
+     - 73.5
+     - 68.0
+     - 73.6
+     - 68.4
+   * - OTA phase margin (deg)
+     - at least 60
+     - 66.2
+     - 64.7
+     - 65.4
+     - 65.8
+   * - rows in a wrong state at power-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - coupling into a 1 nA pixel (mV)
+     - at most 1
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.000
+   * - coupling into a 100 pA pixel (mV)
+     - at most 1
+     - 0.050
+     - 0.291
+     - 0.080
+     - 0.080
+   * - select residual at S1, 100 pA (mV, printed)
+     -
+     - 5.76
+     - 2.59
+     - 4.09
+     - 4.09
+   * - sampling-stage gain (dsstage, printed)
+     -
+     - 0.9998
+     - 0.9997
+     - 0.9998
+     - 0.9997
+
+A first run on bb85e3e found 16 rows in a wrong state at power-up at
+fast_cold_low: the ground stack of the reset-drain switch leaked while VDDD
+was still at 0 V (design note 23). The stack was mended in 4fd6059, the table
+above is the rerun, and the case is kept as the project row
+powerup_cold_low. The block benches ``dsstage`` and ``rowline`` ran at every
+crossing with no failed measure.
+
+6. Runs
 -------
 
-The figures above come from the runs below, all schematic simulations in
-ngspice 45.
+The figures above come from the runs below, all in ngspice 45 with the kit's
+models.
 
 .. list-table::
    :header-rows: 1
@@ -161,23 +427,26 @@ ngspice 45.
      - Command and commit
      - What it gave
    * - A
-     - ``.ci/run`` on a clean clone of ffa41f2, the whole ``signoff run``
-       (GMIN 1e-15)
-     - every row but the frame, which stopped at its 30-minute time-out, and
-       one fpn sample at slow (seed 19), which stopped at power-up
+     - ``.ci/run`` on a clean clone of f15e34b: ``signoff run`` on
+       signoff/dumrdr.toml (pixel, colload and dssample extracted, every
+       other block schematic), pixel.toml, colload.toml and dssample.toml
+     - every row marked run A. Its FPN rows did not finish: one of 120
+       samples (typ, seed 29) stopped with a time step too small as a
+       reset-drain switch turned on, which design note 22 mends. Its planted
+       capacitor fault was not caught, because the stage it damages is
+       simulated from its layout there; it now sits in dssample.toml for LVS.
    * - B
      - ``signoff sim signoff/dumrdr.toml frame`` at typ, slow and fast on
-       29a5f5c
-     - nothing yet: still running after 77 minutes a corner
+       95555fd (2 ns clock edges, the code as it is now but for the long
+       device in each reset-drain stack, 4fd6059)
+     - the readout figures, the same as run A's to 0.01 mV
    * - C
-     - ``signoff sim signoff/dumrdr.toml fpn`` at typ, slow and fast on
-       29a5f5c (GMIN 1e-14), 40 samples each
+     - ``signoff sim signoff/dumrdr.toml fpn --corner typ,slow,fast`` on
+       4fd6059, 40 samples each, extracted core
      - the FPN rows
-   * - D
-     - ``signoff sim signoff/dumrdr.toml BENCH --corner C`` for the block
-       benches ``coupling``, ``powerup``, ``rowline`` and ``dsstage``, and
-       ``transfer`` with GMIN 1e-14
-     - the coupling, power-up and row-line figures
+   * - X
+     - ``make crossings`` on 4fd6059 (schematic)
+     - section 5
 
-Not run yet: the corner crossings (slow and hot, fast at low supply), any
-extracted netlist, and the sequencer's own bench.
+The code that lands is that of 4fd6059, with these documents added. Its own
+CI run repeats every row of run A on it.

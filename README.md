@@ -14,7 +14,10 @@ main figure is offset FPN after this reference-point correction.
 The IP is transistor level on sg13_hv MOS, cap_cmim and rppd at 3.3 V, with a
 SystemVerilog sequencer on sg13g2_stdcell at 1.2 V. Every block is a
 hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables that the
-project makes in ngspice (`doc/gmid/`, `make gmid`).
+project makes in ngspice (`doc/gmid/`, `make gmid`). The column core (pixel,
+column sink, sampling stage) is drawn with the kit's PCells by one KLayout
+script, `layout/core.py`, and the column is simulated on its extracted
+netlist.
 
 ## 1 Block diagram
 
@@ -33,11 +36,19 @@ project makes in ngspice (`doc/gmid/`, `make gmid`).
                                          colload <-- IBLOAD
 ```
 
-The pixel holds M1 (reset, 4.5 um / 4.5 um), M2 (follower) and M3 (select, between
-M2's source and COL). The leaf cells are pixel, colload, dssample, dsota,
-rdrbuf, rdrsw, rowdrv and lvlshift. `levels/column.sp`, `levels/rows.sp` and
-`levels/dumrdr.sp` are plain includes that assemble them, the last with the
-sequencer co-simulated by ngspice's d_cosim and Icarus.
+The pixel holds M1 (reset, 4.5 um / 4.5 um), M2 (follower, 1 um / 0.45 um)
+and M3 (select, between M2's source and COL). It is drawn at a pitch of
+15 um by 15 um with a 5.6 um square corner left open for the photodiode. The
+leaf cells are pixel, colload, dssample, dsota, rdrbuf, rdrsw, rowdrv and
+lvlshift. `levels/column.sp`, `levels/rows.sp` and `levels/dumrdr.sp` are
+plain includes that assemble them, the last with the sequencer co-simulated
+by ngspice's d_cosim and Icarus.
+
+The drawn cells are shown below (from `make layout-plots`).
+
+| pixel | colload | dssample |
+|---|---|---|
+| ![pixel](doc/layout_pixel.png) | ![colload](doc/layout_colload.png) | ![dssample](doc/layout_dssample.png) |
 
 ## 2 Ports
 
@@ -53,78 +64,78 @@ The IP's ports are listed below.
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
 | CLK, RST_N, MODE, START | logic in | 10 MHz clock, active-low reset, test mode (not sequenced yet), frame start |
-| OUT | analog out | VCM + G (S1 minus S2), valid from 5.0 us to 10.0 us of each row, loaded by 0.5 pF to 1 pF |
-| VALID | logic out | high while OUT holds a readout-frame sample |
+| OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 0.5 pF to 1 pF |
+| VALID | logic out | high while OUT holds a readout-frame sample, falls one clock before OUT is reset |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
 
 A START pulse runs one reset-only pass of the 16 rows and then one readout
 frame. While START stays high, readout frames follow back to back, so every
-pixel integrates for one frame (about 153 us). OUT rises with the sense node,
-so it falls as light grows.
+pixel integrates for one frame (152.9 us). Each row is selected one clock
+after the row before it has taken its reference sample, so its follower
+settles for 7.3 us before S1. OUT rises with the sense node, so it falls as
+light grows.
 
 ## 3 Results
 
-The table below gives the first cut's figures. All are schematic simulations
-in ngspice 45 with the kit's models. No layout exists yet, so no figure is
-extracted. The limits are the specification's. Unless a note says otherwise,
-a figure comes from run A, the whole sign-off `signoff run
-signoff/dumrdr.toml` through `.ci/run` on a clean clone of commit ffa41f2
-(47 minutes on 8 cores). Run A set GMIN to 1e-15. The design now uses 1e-14,
-which moves the transfer slope by less than 0.1 mV/dec (49.8 and 38.2 mV/dec
-at typical and slow with 1e-14). The readout row has no figure yet. Run A stopped the frame bench at its
-30-minute time-out, and run B, `signoff sim signoff/dumrdr.toml frame` at the
-three corners on commit 29a5f5c with a 150-minute time-out, had not finished
-after 77 minutes a corner. A 30 us cut of the frame bench at typical showed
-the co-simulated sequencer driving row 0 through its reset pass (RDR at
-1.400 V for the reference, 0 V for the pseudo-flash, SN soft-reset to
-2.37 V). The frame, fpn and lag outputs agree in level: 1.716 V at 10 pA,
-1.444 V at 1 nA and 1.336 V at 100 nA at typical (fpn and lag benches).
+The table below gives the figures of run A, `.ci/run` on a clean clone of
+commit f15e34b, the whole `signoff run` of signoff/dumrdr.toml and of the
+three configurations of the drawn core. The FPN rows come from run C,
+`signoff sim signoff/dumrdr.toml fpn --corner typ,slow,fast` (40 samples
+each) on 4fd6059, because one of run A's 120 fpn samples stopped on a time
+step that 4fd6059 mends. In every run the pixel, the column sink and the
+sampling stage are simulated from their extracted layouts (parasitic
+capacitance) and every other block from its schematic. signoff labels such a
+figure schematic, since not every block of the column is drawn. Run B, the
+frame bench at the three corners on 95555fd with the clock edges that the
+code now has, read the same readout figures to 0.01 mV. The limits are the
+specification's. The review (`doc/design_review.rst`, section 6) lists the
+runs and what changed between them.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA (frame, run B) | at least 30 mV | 29.3 (missed) | 24.2 (missed) | 37.5 |
-| transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 49.9 | 38.3 | 58.4 |
-| transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 49.7 | 38.3 | 45.3 |
-| offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.56 | 1.43 | 1.68 |
-| offset FPN, log (1 nA), corrected, 40 samples (run C) | at most 6 mV | 1.16 | 1.10 | 1.24 |
-| offset FPN, linear, uncorrected (run C) | printed | 4.60 | 4.43 | 4.74 |
-| offset FPN, log, uncorrected (run C) | printed | 3.81 | 3.80 | 3.80 |
-| test-mode gain | 0.7 to 0.95 V/V | 0.831 | 0.825 | 0.837 |
-| settling of a 1.5 V column step, worst of -40 C and 85 C | at most 2 us | 0.50 | 0.51 | 0.49 |
+| readout, smallest output step 10 pA to 100 nA, whole column and sequencer, typ alone | at least 30 mV | 47.72 |  |  |
+| readout at every corner | at least 30 mV | 47.72 | 37.35 | 57.41 |
+| transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 50.65 | 38.98 | 58.98 |
+| transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 48.87 | 38.00 | 44.59 |
+| offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.25 | 1.18 | 1.34 |
+| offset FPN, log (1 nA), corrected, 40 samples (run C) | at most 6 mV | 0.79 | 0.77 | 0.90 |
+| offset FPN, linear, uncorrected (run C) | printed | 10.55 | 10.47 | 10.63 |
+| offset FPN, log, uncorrected (run C) | printed | 10.34 | 9.91 | 10.75 |
+| test-mode gain | 0.7 to 0.95 V/V | 0.847 | 0.842 | 0.852 |
+| settling of a 1.5 V column step, worst of -40 C and 85 C (us) | at most 2 us | 0.565 | 0.581 | 0.550 |
 | image lag, 1 nA after 100 nA | at most 1 mV | 0.000 | 0.000 | 0.000 |
-| read noise at 85 C (.noise plus kT/C, an estimate) | at most 500 uV | 300 | 294 | 307 |
-| pixel reset noise at 85 C (printed) | printed | 371 | 368 | 374 |
-| column power | at most 200 uW at typ | 125.3 | | |
-| reset-drain driver power | at most 500 uW at typ | 322.7 | | |
-| driver phase margin, worst of REFBUS alone and with a row line | at least 60 deg | 77.5 | 80.2 | 74.6 |
-| OTA phase margin, worst of reset, amplify, hold and hold at 0.5 pF | at least 60 deg | 67.4 | 66.4 | 68.3 |
-| column coupling into an unselected 1 nA pixel (project row) | at most 1 mV | 0.013 | 0.010 | 0.025 |
-| the same at 100 pA (project row) | at most 1 mV | 0.21 | 0.58 | 0.26 |
+| read noise at 85 C (.noise plus kT/C, an estimate) | at most 500 uV | 272.3 | 270.2 | 276.0 |
+| pixel reset noise at 85 C | printed | 403.8 | 394.9 | 412.1 |
+| column power | at most 200 uW at typ | 126.4 |  |  |
+| reset-drain driver power | at most 500 uW at typ | 322.2 |  |  |
+| driver phase margin on its row line | at least 60 deg | 71.14 | 73.94 | 68.00 |
+| OTA phase margin, worst of its phases | at least 60 deg | 66.85 | 65.87 | 67.77 |
+| column coupling into an unselected 1 nA pixel (project row) | at most 1 mV | 0.000 | 0.000 | 0.000 |
+| the same at 100 pA (project row) | at most 1 mV | 0.096 | 0.253 | 0.170 |
+| image lag of a 10 pA pixel after 100 nA (project row) | at most 1 mV | 0.000 | 0.000 | 0.000 |
 | model slope against transistors | at most 3 mV/dec | not built | | |
+| logic bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 ns or more, 0 violations | not built | | |
 
-The coupling rows come from `signoff sim signoff/dumrdr.toml coupling` at each
-corner on commit 5447380. In run A one fpn sample of 40 at slow (seed 19)
-stopped with a time step too small at power-up, and GMIN moved to 1e-14 for
-that reason. The FPN rows therefore come from run C, `signoff sim
-signoff/dumrdr.toml fpn` at the three corners on commit 29a5f5c with GMIN
-1e-14, in which all 120 samples ran. The image lag is exactly zero
-in the schematic because the pseudo-flash takes the sense node to 0 V and so
-erases the bright frame. Test-mode gain is measured with the rows driven by
-bench sources, since the sequencer has no test mode yet. Row-driver power
-(RST and SEL drivers) is 5.8 uW and the logic supply 0.06 uW at typical; they
-are printed apart from the two power rows.
+The rows of the drawn core, each on its own extracted block with zero DRC
+errors and an LVS match (run A), are listed below.
 
-A whole CI run takes well over 80 minutes on 8 cores. The frame bench is the
-long pole at more than 77 minutes a corner, because it co-simulates the
-sequencer with a 10 MHz analog clock across about 1200 devices.
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| pixel slope on its sink, extracted pixel | at least 30 mV/dec | 50.65 | 38.98 | 58.98 |
+| 1.5 V step with the extracted sink, worst of -40 C and 85 C (us) | at most 2 us | 0.562 | 0.578 | 0.547 |
+| test-mode gain with the extracted stage | 0.7 to 0.95 V/V | 0.847 | 0.842 | 0.852 |
 
-One fpn run (one mismatch sample, 186 us of transient) takes 105 s at typical
-on this machine, over the 60 s that the plan allowed. With the sequencer
-co-simulated instead of its transitions as PWL sources it took 8.5 minutes.
+The frame bench took 35.5 minutes a corner on one core in run A and 39
+minutes in run B, with the sequencer co-simulated, each on a machine running
+about eleven simulations on its eight cores, against an aim of 20 minutes.
+One fpn run (one mismatch sample) takes 50 s at typ (the median of run C's 40 samples, with six other simulations on the machine). Run A took 39.8 minutes
+on 8 cores, with run B sharing the machine.
 
 Rows and parts that are not met or not built yet are listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The review of the plan, of the first cut
+and of the change to the row timing is in `doc/design_review.rst`, and each
+failure met while building is in `doc/design_notes.rst`.
 
 ## 4 Use
 
@@ -141,8 +152,10 @@ and the tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make sim BENCH=settle CORNER=slow` runs one bench at one corner. `.ci/run`
-installs what it uses, runs the tests and the whole sign-off.
+`make sim BENCH=settle CORNER=slow` runs one bench at one corner, `make layout`
+draws the core into `build/gds/`, and `make crossings` runs each block's
+shortest bench at the four crossed corners (outside CI). `.ci/run` installs
+what it uses, runs the tests and the whole sign-off.
 
 The scripts below serve the tester and the benches alike. Each fails with a
 clear message on a missing or garbled input.
@@ -156,10 +169,12 @@ clear message on a missing or garbled input.
 ## 5 Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3.11
-with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command on this machine. `signoff` judges every row of
-`signoff/dumrdr.limits.toml` (a copy of the locked limits) at the typical,
-slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is
+with NumPy and pytest, KLayout with its Python module, Magic and Netgen, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command on this
+machine. `signoff` judges every row of `signoff/dumrdr.limits.toml` (a copy of
+the locked limits) at the typical, slow and fast corners, and the drawn
+core's DRC, LVS and rows through `signoff/pixel.toml`, `colload.toml` and
+`dssample.toml`. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -169,10 +184,11 @@ signed off. SIGNOFF OPEN means that everything that failed stands in
 |---|---|
 | `cells/` | leaf cells, one subcircuit a file |
 | `levels/` | column, rows and the whole IP as includes |
+| `layout/` | the drawing script of the column core |
 | `rtl/` | sequencer (`sequencer.sv`) and the run that prints its transitions |
-| `benches/` | one ngspice deck per bench, the photodiode model, shared supplies |
+| `benches/` | one ngspice deck per bench, the photodiode model, shared supplies, the crossings configuration |
 | `benches/blocks/` | block benches run while designing |
 | `dumrdr/` | gm/ID tables, settling, FPN and tester scripts |
-| `tests/` | pytest cases, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, gm/ID tables |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | pytest cases, planted faults and lag records in `tests/faults/` |
+| `doc/` | design review, design notes, gm/ID tables, layout plots |
+| `signoff/` | sign-off configurations, locked limits, pending list |
