@@ -160,16 +160,17 @@ now covers it.
        was built as part of the change in section 3.
      - SN residual at S1 of a 100 pA pixel, block bench ``coupling``
        (``select_residual_100p_mv``) on 6157e4f: 4.1 mV (typ), 2.8 mV
-       (slow), 5.7 mV (fast). frame, run A:
-       47.7 mV (typ), 37.4 mV (slow), 57.4 mV
-       (fast), against 30 mV, and the same to 0.01 mV in run B. The aim of 36 mV at slow, a 20% margin, is met.
+       (slow), 5.7 mV (fast). frame, run A: 47.7 mV (typ), 37.4 mV
+       (slow), 57.4 mV (fast), against 30 mV, and the same to 0.01 mV in
+       run B. The aim of 36 mV at slow, a 20% margin, is met.
    * - DR-11
      - The frame bench took 72 to 90 minutes a corner, and CI 95 minutes.
      - serious
      - The reset-drain switch is four stacks driven straight from the row's
        level shifters (58 devices a row before, 9 now), with break-before-make
        from the sequencer's dead clocks. The column's phases rest outside
-       readout rows. The bench's clock is a sine with no breakpoints.
+       readout rows. The bench keeps 2 ns clock edges and sets a relative
+       tolerance of 1e-3 for itself (design note 21).
      - frame, one corner on one core with the sequencer co-simulated: 35.5
        minutes in run A and 39 minutes in run B, each on a machine running
        about eleven simulations on its eight cores (DR-11 asked for 20
@@ -205,7 +206,8 @@ now covers it.
      - minor
      - The leaner row circuits, and the column's phases at rest through the
        reset pass (design note 18).
-     - One fpn run: 50 s at typ (the median of run C's 40 samples, with six other simulations on the machine).
+     - One fpn run: 50 s at typ (the median of run C's 40 samples, with
+       six other simulations on the machine).
    * - DR-15
      - Linear FPN was 1.43 to 1.68 mV, with no margin at fast, and the
        capacitor ratio was missing from its budget.
@@ -213,16 +215,16 @@ now covers it.
      - The C1/C2 units are 333 um2 (0.5 pF) instead of 166 um2, the
        reset-drain buffer's input pair 400 um2 and its mirror 200 um2
        instead of 100 um2 each. The budget is recomputed in section 4.
-     - fpn, 40 samples, run C: 1.25 mV (typ), 1.18 mV
-       (slow), 1.34 mV (fast), against the 1.6 mV aim.
+     - fpn, 40 samples, run C: 1.25 mV (typ), 1.18 mV (slow), 1.34 mV
+       (fast), against the 1.6 mV aim.
    * - DR-16
      - The locked lag row at 1 nA cannot fail, since the log region erases
        any history.
      - moderate
      - A row of the project's own, lag_dim, reads a 10 pA pixel after a
        100 nA frame against its steady value, within 1 mV.
-     - lagdim, run A: 0.000, 0.000, 0.000 mV. The
-       plain soft reset of DR-13 fails it with 12.95 mV.
+     - lagdim, run A: 0.000 mV at every corner. The plain soft reset of
+       DR-13 fails it with 12.95 mV.
    * - DR-17
      - VALID fell on the edge that resets OUT.
      - minor
@@ -233,7 +235,7 @@ now covers it.
      - The README and the review table contradicted their own figures.
      - minor
      - Every figure names its run on the committed code.
-     - This table and the README's results, both from run A.
+     - This table and the README's results, from runs A, B, C and X.
 
 3. Review of the change to the architecture
 -------------------------------------------
