@@ -9,14 +9,15 @@ frame: whole column and sequencer reading a decade ladder
 .include ../levels/dumrdr.sp
 .include supplies.sp
 
-* This deck alone runs at a relative tolerance of 1e-3, which cut its run
-* time by 1.3 times; its effect on the figures is recorded in design note 21.
-* The clock keeps 2 ns edges. With slower edges or a sine the crossing that
-* reaches the co-simulated sequencer can fall in a time step that the solver
-* then rejects, and the sequencer stops on time running backwards.
+* This deck alone runs at a relative tolerance of 1e-3 (design note 21).
+* The clock is a digital 10 MHz oscillator: CLK enters only the co-simulated
+* sequencer, and an analog clock made the solver restart at the four corners
+* of each pulse, half of this deck's time points (design note 24).
 .option reltol=1e-3
-vclk     clk_src    0  pulse(0 {vddd} 50n 2n 2n 48n 100n)
-rclk     clk_src    clk  1k
+vclk_ctl clk_ctl  0  1
+aclk     clk_ctl  clk  clock_10m
+.model clock_10m d_osc (cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5
++ init_phase=0 rise_delay=5n fall_delay=5n)
 vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
 rstart   start_src  start  1k
 
@@ -60,6 +61,9 @@ cout     out    0  1p
 
 .control
 set noaskquit
+* ngspice lowers trtol to 1 when a deck holds XSPICE devices; this keeps
+* the configuration's 5 (design note 24)
+set xtrtol=5
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
 tran 10n 216u uic

@@ -250,3 +250,44 @@ ground stack, so FLASH at 0.7 V opened the short device and pulled RDR 0.15 V
 under VDD in all 16 rows (crossings, block bench ``powerup``). The long device
 now takes FLASH, and RDR stays within 15 mV of VDD. The case is kept as the
 project row powerup_cold_low, at 3.0 V and -40 C at every corner.
+
+24. Frame bench time: the clock and the truncation tolerance
+-------------------------------------------------------------
+
+The frame bench took 22.8 minutes at typ on a machine running two other
+simulations (frame_typ_t0 on 3df8a74), over the 20-minute aim. A 25 us
+window with ``rusage`` took 155 s and 8,410 time points, 34 a clock period:
+about ten restarts after each of the clock pulse's four corners, each cut to
+a tenth of the step before. Two findings:
+
+- CLK reaches nothing but the co-simulated sequencer, so its analog edges
+  bought nothing but those restarts. CLK is now a digital node driven by a
+  digital 10 MHz oscillator (``d_osc``), and the window took 73 s and 4,137
+  points. The sequencer's transitions kept their times within 2.5 ns of the
+  pulse clock's.
+- ngspice lowers trtol to 1 in a deck that holds XSPICE devices ("Reducing
+  trtol to 1"), so the frame deck never ran at the configured 5. It now sets
+  ``xtrtol`` to 5, the configuration's value.
+
+Whole runs at typ, each beside two or three other simulations:
+
+========================================  =======  ============  ==========
+run                                       minutes  min_step_mv   out_10p_v
+========================================  =======  ============  ==========
+pulse clock, trtol 1 (before)             22.8     47.720        1.7537
+digital clock, trtol 1                    11.8     47.716        1.75371
+digital clock, trtol 5 (adopted)          9.1      47.703        1.75371
+digital clock, trtol 5, 40 ns max step    5.7      47.713        1.75418
+========================================  =======  ============  ==========
+
+Every output level of the adopted run is within 0.05 mV of the first digital
+run. A 40 ns maximum step moved the 10 pA output by 0.47 mV and is not
+adopted. The fpn deck holds no XSPICE device and already ran at trtol 5, so
+its figures are unchanged.
+
+With the digital clock the co-simulation prints a few "time reversal in
+Icarus Shim VPI" lines a run (4 at typ, at tick 52 of a readout row, where the
+next row is selected): the solver rejected a step across a clock edge that the
+sequencer had already taken. Icarus does not step back; it holds its state
+until the solver's time passes the edge again, and the edge is not taken
+twice.

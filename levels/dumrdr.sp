@@ -9,18 +9,22 @@
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
-* The bridges switch at VDDD/2 with no unknown band. An unknown band between
-* two thresholds reaches the logic as 0-x-1, which Verilog counts as two
-* rising clock edges.
+* CLK is a digital (event) node that goes straight into the co-simulated
+* sequencer, so a bench drives it from a digital clock. An analog clock cost
+* the solver a restart at each of its four corners a period, half the frame
+* bench's time points (design note 24).
+* The other inputs are analog and cross one bridge at VDDD/2 with no unknown
+* band: an unknown band between two thresholds reaches the logic as 0-x-1,
+* which Verilog counts as two edges.
 
 .model sequencer_in  adc_bridge (in_low={vddd/2} in_high={vddd/2})
 .model sequencer_out dac_bridge (out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-ainputs  [CLK RST_N MODE START] [clk_d rst_n_d mode_d start_d] sequencer_in
+ainputs  [RST_N MODE START] [rst_n_d mode_d start_d] sequencer_in
 
 * d_cosim lists each vector port from its highest bit down
-asequencer [clk_d rst_n_d mode_d start_d]
+asequencer [CLK rst_n_d mode_d start_d]
 + [rsti15_d rsti14_d rsti13_d rsti12_d rsti11_d rsti10_d rsti9_d rsti8_d rsti7_d rsti6_d rsti5_d rsti4_d rsti3_d rsti2_d rsti1_d rsti0_d
 +  seli15_d seli14_d seli13_d seli12_d seli11_d seli10_d seli9_d seli8_d seli7_d seli6_d seli5_d seli4_d seli3_d seli2_d seli1_d seli0_d
 +  offi15_d offi14_d offi13_d offi12_d offi11_d offi10_d offi9_d offi8_d offi7_d offi6_d offi5_d offi4_d offi3_d offi2_d offi1_d offi0_d
