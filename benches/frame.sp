@@ -66,7 +66,8 @@ set noaskquit
 set xtrtol=5
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
-tran 10n 216u uic
+* largest step 10 ns, no more than the sequencer's output delay
+tran 10n 216u 0 10n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

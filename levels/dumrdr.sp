@@ -19,7 +19,13 @@
 
 .model sequencer_in  adc_bridge (in_low={vddd/2} in_high={vddd/2})
 .model sequencer_out dac_bridge (out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* d_cosim runs the sequencer forward only over a time step that the solver
+* has accepted. An output that falls more than its delay before the step's
+* end makes d_cosim cut the step back; if the solver then rejects the shorter
+* step, the sequencer is already past it ("time reversal"). With a delay of
+* 10 ns, the largest time step of a deck that holds this level, every output
+* goes out directly, 10 ns after the clock edge that made it.
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10n
 
 ainputs  [RST_N MODE START] [rst_n_d mode_d start_d] sequencer_in
 

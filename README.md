@@ -63,7 +63,8 @@ The IP's ports are listed below.
 | VLOG | reference in | VDD minus 0.5 V, sets the linear-logarithmic knee |
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
-| CLK, RST_N, MODE, START | logic in | 10 MHz clock, active-low reset, test mode (not sequenced yet), frame start |
+| CLK | logic in | 10 MHz clock; in the SPICE level (levels/dumrdr.sp) an XSPICE digital node that goes straight into the co-simulated sequencer, whose outputs follow a rising edge by 10 ns |
+| RST_N, MODE, START | logic in | active-low reset, test mode (not sequenced yet), frame start; analog pins at VDDD levels, read at VDDD/2 |
 | OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 0.5 pF to 1 pF |
 | VALID | logic out | high while OUT holds a readout-frame sample, falls one clock before OUT is reset |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
