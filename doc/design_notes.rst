@@ -226,7 +226,8 @@ tolerance of 1e-3 for itself alone (202 s for the window). The same option in
 a copy of the fpn deck moved the linear output by 0.34 mV to 0.38 mV and the
 log output by 0.06 mV at the three corners, the same at every sample, so it
 leaves the FPN rows as they are. Its effect on the frame's figures is given
-with DR-11 in the review.
+with DR-11 in the review. Note 24 found the cause of the time reversal and
+replaced the analog clock.
 
 22. Time step too small at a reset-drain switch
 -----------------------------------------------
@@ -251,43 +252,54 @@ under VDD in all 16 rows (crossings, block bench ``powerup``). The long device
 now takes FLASH, and RDR stays within 15 mV of VDD. The case is kept as the
 project row powerup_cold_low, at 3.0 V and -40 C at every corner.
 
-24. Frame bench time: the clock and the truncation tolerance
--------------------------------------------------------------
+24. Frame bench time: the clock, the truncation tolerance and d_cosim's delay
+------------------------------------------------------------------------------
 
-The frame bench took 22.8 minutes at typ on a machine running two other
-simulations (frame_typ_t0 on 3df8a74), over the 20-minute aim. A 25 us
+The frame bench took 22.8 minutes at typ beside two other simulations
+(frame_typ_t0, ``signoff sim`` on 3df8a74), over the 20-minute aim. A 25 us
 window with ``rusage`` took 155 s and 8,410 time points, 34 a clock period:
-about ten restarts after each of the clock pulse's four corners, each cut to
-a tenth of the step before. Two findings:
+about ten after each of the clock pulse's four corners, where the solver cuts
+its step to a tenth. Three findings:
 
 - CLK reaches nothing but the co-simulated sequencer, so its analog edges
-  bought nothing but those restarts. CLK is now a digital node driven by a
-  digital 10 MHz oscillator (``d_osc``), and the window took 73 s and 4,137
-  points. The sequencer's transitions kept their times within 2.5 ns of the
-  pulse clock's.
-- ngspice lowers trtol to 1 in a deck that holds XSPICE devices ("Reducing
-  trtol to 1"), so the frame deck never ran at the configured 5. It now sets
-  ``xtrtol`` to 5, the configuration's value.
+  bought only those restarts. CLK is now a digital node driven by a digital
+  10 MHz oscillator (``d_osc``). The window took 73 s and 4,137 points.
+- ngspice lowers trtol to 1 in any deck that holds XSPICE devices
+  ("Reducing trtol to 1"), so the frame deck never ran at the configured 5.
+  It now sets ``xtrtol`` to 5, the configuration's value.
+- With the digital clock, every run printed a few "time reversal in Icarus
+  Shim VPI" errors (4 to 19 a run), which signoff rightly counts as a failed
+  run. They came at edges where the sequencer's outputs change while a row
+  line or the column moves: SELECT_NEXT in the last reset row and in readout
+  rows, and where PHIA opens and PHIC closes. d_cosim runs
+  the sequencer only over a time step that the solver has accepted; an output
+  that came more than d_cosim's delay (1 ns) before the step's end made it
+  cut the step back to just after that output, and when the solver rejected
+  the shorter step too, the sequencer was already past its start. The 2 ns
+  pulse edges had hidden this, since the steps around them are far shorter
+  than 1 ns. The sine clock and the 10 ns edges of note 21 failed the same
+  way. The sequencer's outputs now follow their clock edge by 10 ns (d_cosim
+  ``delay=10n``, before 1 ns), and the frame deck sets its largest step to
+  10 ns (ngspice's default there too), so every output goes out directly and
+  no step is cut back. Every output moves 9 ns later together, so the dead
+  clocks and the read times, which the bench takes from VALID's edges, are
+  unchanged.
 
 Whole runs at typ, each beside two or three other simulations:
 
-========================================  =======  ============  ==========
-run                                       minutes  min_step_mv   out_10p_v
-========================================  =======  ============  ==========
-pulse clock, trtol 1 (before)             22.8     47.720        1.7537
-digital clock, trtol 1                    11.8     47.716        1.75371
-digital clock, trtol 5 (adopted)          9.1      47.703        1.75371
-digital clock, trtol 5, 40 ns max step    5.7      47.713        1.75418
-========================================  =======  ============  ==========
+============================================  =======  ===========  ==========  =========
+run                                           minutes  min_step_mv  out_10p_v   reversals
+============================================  =======  ===========  ==========  =========
+pulse clock, trtol 1 (before)                 22.8     47.720       1.75370     0
+digital clock, trtol 1                        11.8     47.716       1.75371     19
+digital clock, trtol 5                        9.1      47.703       1.75371     4
+digital clock, trtol 5, 40 ns largest step    5.7      47.713       1.75418     17
+digital clock, trtol 5, 10 ns delay (adopted) 8.9      47.760       1.75370     0
+============================================  =======  ===========  ==========  =========
 
-Every output level of the adopted run is within 0.05 mV of the first digital
-run. A 40 ns maximum step moved the 10 pA output by 0.47 mV and is not
-adopted. The fpn deck holds no XSPICE device and already ran at trtol 5, so
-its figures are unchanged.
-
-With the digital clock the co-simulation prints a few "time reversal in
-Icarus Shim VPI" lines a run (4 at typ, at tick 52 of a readout row, where the
-next row is selected): the solver rejected a step across a clock edge that the
-sequencer had already taken. Icarus does not step back; it holds its state
-until the solver's time passes the edge again, and the edge is not taken
-twice.
+The adopted run's five output levels are within 0.05 mV of the pulse clock's.
+A 40 ns largest step moved the 10 pA output by 0.47 mV and is not adopted.
+The fpn deck holds no XSPICE device and already ran at trtol 5, so its
+figures are unchanged. In the adopted run all 88 outputs of the sequencer
+made the same 236 transitions, each within 0.4 ns, as a run of the sequencer
+alone with the same clock and inputs and no analog circuit (frame_eq).

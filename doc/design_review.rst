@@ -160,23 +160,27 @@ now covers it.
        was built as part of the change in section 3.
      - SN residual at S1 of a 100 pA pixel, block bench ``coupling``
        (``select_residual_100p_mv``) on 6157e4f: 4.1 mV (typ), 2.8 mV
-       (slow), 5.7 mV (fast). frame, run A: 47.7 mV (typ), 37.4 mV
-       (slow), 57.4 mV (fast), against 30 mV, and the same to 0.01 mV in
-       run B. The aim of 36 mV at slow, a 20% margin, is met.
+       (slow), 5.7 mV (fast). frame, run F: 47.8 mV (typ), 37.3 mV
+       (slow), 57.4 mV (fast), against 30 mV (run A with the analog clock:
+       47.7, 37.4 and 57.4 mV). The aim of 36 mV at slow, a 20% margin, is
+       met.
    * - DR-11
      - The frame bench took 72 to 90 minutes a corner, and CI 95 minutes.
      - serious
      - The reset-drain switch is four stacks driven straight from the row's
        level shifters (58 devices a row before, 9 now), with break-before-make
        from the sequencer's dead clocks. The column's phases rest outside
-       readout rows. The bench keeps 2 ns clock edges and sets a relative
-       tolerance of 1e-3 for itself (design note 21).
-     - frame, one corner on one core with the sequencer co-simulated: 35.5
-       minutes in run A and 39 minutes in run B, each on a machine running
-       about eleven simulations on its eight cores (DR-11 asked for 20
-       minutes, which is not met, see design note 21). Run A took 39.8
-       minutes. Before these changes the frame took 72 to 90 minutes and CI
-       95.
+       readout rows. The bench sets a relative tolerance of 1e-3 for itself
+       (design note 21). CLK is a digital node driven by a digital clock, the
+       deck keeps the configured trtol of 5 that ngspice lowers to 1 beside
+       XSPICE devices, and the sequencer's outputs follow their clock edge by
+       10 ns, the deck's largest step, so that d_cosim never cuts a step back
+       (design note 24).
+     - frame, one corner on one core with the sequencer co-simulated: 8.8
+       minutes a corner in run F (three corners side by side). The analog
+       clock of runs A and B took 22.8 minutes at typ (run T0) and 35 to 39
+       minutes on a machine running about eleven simulations. Before these
+       changes the frame took 72 to 90 minutes and CI 95.
    * - DR-12
      - The noise bench took REFBUS noise as a fixed 80 uV and pixel reset
        noise from a fixed 25 fF.
@@ -272,8 +276,9 @@ and each is mended.
      - The frame bench still made about 372 points a microsecond, about
        41 minutes a corner.
      - moderate
-     - A sine clock with no breakpoints, and the measured time recorded.
-     - DR-11.
+     - A digital clock into the co-simulated sequencer, the configured
+       trtol kept, and a 10 ns output delay (design note 24).
+     - DR-11, run F: 8.8 minutes a corner.
    * - CR-3
      - In the reset pass no row is selected, so COL is at 0 V when row 0 is
        selected, and row 0 of the first frame read 3 mV off its later
@@ -296,6 +301,17 @@ clock between them; no sampling edge on a row-line edge; every row selected
 frame included; RDR floating only 100 ns at a time; RDR settling on REFBUS
 within 1 mV in 0.05 us at slow; the held OUT unmoved by the next row's level
 on COL; the buffer's phase margin of 67.9 deg at ff, 3.0 V, -40 C.
+
+The digital clock and the sequencer's 10 ns output delay (design note 24)
+were read by one reviewer after they were built and before they landed. The
+reviewer ran the sequencer alone in ngspice with the old pulse clock and with
+the new clock and delay: every traced output made the same transitions 6.9 ns
+later, so the dead clocks, VALID's end and the read times taken from VALID
+hold, and START still gives one reset pass and then the readout frame. No
+other bench, script or planted fault instantiates the column with a clock.
+The faults found were in the documents (stale clock text in the README and in
+DR-11, the port table stating the delay as a property of the IP, and the
+place of the time reversals in design note 24), and each is mended.
 
 4. Linear FPN budget
 --------------------
@@ -449,6 +465,18 @@ models.
    * - X
      - ``make crossings`` on 4fd6059 (schematic)
      - section 5
+   * - T0
+     - ``signoff sim signoff/dumrdr.toml frame --corner typ`` on 3df8a74
+       (analog clock), beside two other simulations
+     - 22.8 minutes, readout 47.72 mV
+   * - F
+     - ``signoff sim signoff/dumrdr.toml frame --corner typ,slow,fast -j 3``
+       on 8765dad (digital clock, 10 ns output delay)
+     - the readout figures, 8.8 minutes a corner
+   * - frame_eq
+     - the frame deck of run F by hand with the 88 sequencer outputs saved,
+       against the sequencer alone in ngspice with the same clock and inputs
+     - the same 236 output transitions, each within 0.4 ns
 
 The code that lands is that of 4fd6059, with these documents added. Its own
 CI run repeats every row of run A on it.

@@ -22,9 +22,9 @@
 * d_cosim runs the sequencer forward only over a time step that the solver
 * has accepted. An output that falls more than its delay before the step's
 * end makes d_cosim cut the step back; if the solver then rejects the shorter
-* step, the sequencer is already past it ("time reversal"). With a delay of
-* 10 ns, the largest time step of a deck that holds this level, every output
-* goes out directly, 10 ns after the clock edge that made it.
+* step, the sequencer is already past it ("time reversal"). The outputs
+* therefore follow their clock edge by 10 ns, and a deck that holds this level
+* must keep its largest time step at 10 ns or less.
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10n
 
 ainputs  [RST_N MODE START] [rst_n_d mode_d start_d] sequencer_in

@@ -63,12 +63,18 @@ The IP's ports are listed below.
 | VLOG | reference in | VDD minus 0.5 V, sets the linear-logarithmic knee |
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
-| CLK | logic in | 10 MHz clock; in the SPICE level (levels/dumrdr.sp) an XSPICE digital node that goes straight into the co-simulated sequencer, whose outputs follow a rising edge by 10 ns |
+| CLK | logic in | 10 MHz clock (an XSPICE digital node in levels/dumrdr.sp, see below) |
 | RST_N, MODE, START | logic in | active-low reset, test mode (not sequenced yet), frame start; analog pins at VDDD levels, read at VDDD/2 |
 | OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 0.5 pF to 1 pF |
 | VALID | logic out | high while OUT holds a readout-frame sample, falls one clock before OUT is reset |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
+
+In the SPICE level (levels/dumrdr.sp) CLK is an XSPICE digital node that
+goes straight into the co-simulated sequencer, so a testbench drives it from a
+digital clock. The co-simulated outputs follow the clock edge that makes them
+by 10 ns, a setting of the co-simulation rather than of the IP, and a deck
+that holds the level must keep its largest time step at 10 ns or less.
 
 A START pulse runs one reset-only pass of the 16 rows and then one readout
 frame. While START stays high, readout frames follow back to back, so every
@@ -87,16 +93,16 @@ each) on 4fd6059, because one of run A's 120 fpn samples stopped on a time
 step that 4fd6059 mends. In every run the pixel, the column sink and the
 sampling stage are simulated from their extracted layouts (parasitic
 capacitance) and every other block from its schematic. signoff labels such a
-figure schematic, since not every block of the column is drawn. Run B, the
-frame bench at the three corners on 95555fd with the clock edges that the
-code now has, read the same readout figures to 0.01 mV. The limits are the
+figure schematic, since not every block of the column is drawn. The readout
+rows come from run F, the frame bench at the three corners on 8765dad with
+the digital clock that the code now has (design note 24). The limits are the
 specification's. The review (`doc/design_review.rst`, section 6) lists the
 runs and what changed between them.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA, whole column and sequencer, typ alone | at least 30 mV | 47.72 |  |  |
-| readout at every corner | at least 30 mV | 47.72 | 37.35 | 57.41 |
+| readout, smallest output step 10 pA to 100 nA, whole column and sequencer, typ alone (run F) | at least 30 mV | 47.76 |  |  |
+| readout at every corner (run F) | at least 30 mV | 47.76 | 37.34 | 57.35 |
 | transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 50.65 | 38.98 | 58.98 |
 | transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 48.87 | 38.00 | 44.59 |
 | offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.25 | 1.18 | 1.34 |
@@ -127,11 +133,11 @@ errors and an LVS match (run A), are listed below.
 | 1.5 V step with the extracted sink, worst of -40 C and 85 C (us) | at most 2 us | 0.562 | 0.578 | 0.547 |
 | test-mode gain with the extracted stage | 0.7 to 0.95 V/V | 0.847 | 0.842 | 0.852 |
 
-The frame bench took 35.5 minutes a corner on one core in run A and 39
-minutes in run B, with the sequencer co-simulated, each on a machine running
-about eleven simulations on its eight cores, against an aim of 20 minutes.
-One fpn run (one mismatch sample) takes 50 s at typ (the median of run C's 40 samples, with six other simulations on the machine). Run A took 39.8 minutes
-on 8 cores, with run B sharing the machine.
+The frame bench, with the sequencer co-simulated, takes 8.8 minutes a corner
+on one core (run F, three corners side by side, 26 CPU-minutes in all), from
+22.8 minutes at typ with the analog clock before it (run T0). One fpn run
+(one mismatch sample) takes 50 s at typ (the median of run C's 40 samples,
+with six other simulations on the machine).
 
 Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. The review of the plan, of the first cut
