@@ -477,6 +477,11 @@ models.
      - the frame deck of run F by hand with the 88 sequencer outputs saved,
        against the sequencer alone in ngspice with the same clock and inputs
      - the same 236 output transitions, each within 0.4 ns
+   * - G
+     - ``.ci/run`` on a clean clone of 9d1fac2 with an empty HOME
+     - every row of run A again, to the same figures but for the readout
+       rows, which equal run F's; 19.4 minutes on 8 cores (144 CPU-minutes),
+       the frame bench 8.8 to 9.0 minutes a corner
 
-The code that lands is that of 4fd6059, with these documents added. Its own
-CI run repeats every row of run A on it.
+The code that lands is that of 9d1fac2, with these figures added to the
+documents.

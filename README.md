@@ -135,7 +135,10 @@ errors and an LVS match (run A), are listed below.
 
 The frame bench, with the sequencer co-simulated, takes 8.8 minutes a corner
 on one core (run F, three corners side by side, 26 CPU-minutes in all), from
-22.8 minutes at typ with the analog clock before it (run T0). One fpn run
+22.8 minutes at typ with the analog clock before it (run T0). Run G,
+`.ci/run` on a clean clone of 9d1fac2, repeated every figure of the tables
+above in 19.4 minutes on 8 cores (144 CPU-minutes), the frame bench taking
+8.8 to 9.0 minutes a corner. One fpn run
 (one mismatch sample) takes 50 s at typ (the median of run C's 40 samples,
 with six other simulations on the machine).
 
