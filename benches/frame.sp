@@ -10,9 +10,7 @@ frame: whole column and sequencer reading a decade ladder
 .include supplies.sp
 
 * This deck alone runs at a relative tolerance of 1e-3 (design note 21).
-* The clock is a digital 10 MHz oscillator: CLK enters only the co-simulated
-* sequencer, and an analog clock made the solver restart at the four corners
-* of each pulse, half of this deck's time points (design note 24).
+* CLK is a digital node of the level, driven by a digital 10 MHz clock.
 .option reltol=1e-3
 vclk_ctl clk_ctl  0  1
 aclk     clk_ctl  clk  clock_10m
