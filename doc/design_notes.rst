@@ -281,9 +281,9 @@ its step to a tenth. Three findings:
   way. The sequencer's outputs now follow their clock edge by 10 ns (d_cosim
   ``delay=10n``, before 1 ns), and the frame deck sets its largest step to
   10 ns (ngspice's default there too), so every output goes out directly and
-  no step is cut back. Every output moves 9 ns later together, so the dead
-  clocks and the read times, which the bench takes from VALID's edges, are
-  unchanged.
+  no step is cut back. With the new delay and the oscillator's phase every
+  output moves 6.9 ns later together, so the dead clocks and the read times,
+  which the bench takes from VALID's edges, are unchanged.
 
 Whole runs at typ, each beside two or three other simulations:
 
