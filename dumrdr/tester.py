@@ -11,6 +11,12 @@ from dumrdr.readers import InputError, read_columns
 
 LEVELS = 3
 
+# Taps of the reset-drain buffer's ladder (cells/rdrbuf.sp) as fractions of VDD
+LADDER = (0.47, 0.52, 0.57)
+
+# Test-mode gain of the specification
+GAIN_MIN, GAIN_MAX = 0.7, 0.95
+
 
 def fit(levels, outputs, reference, common_mode):
     """Least-squares line through the test points.
@@ -28,22 +34,48 @@ def fit(levels, outputs, reference, common_mode):
     return float(gain), float(intercept - common_mode)
 
 
+def ladder_levels(supply):
+    """T1, T2, T3 from the supply that the tester forces."""
+    if not 3.0 <= supply <= 3.6:
+        raise InputError(f"VDD of {supply} V is outside 3.0 V to 3.6 V")
+    return np.array(LADDER) * supply
+
+
+def fit_columns(table, supply, reference, common_mode):
+    """Gain and offset of each column, one line of three outputs a column."""
+    levels = ladder_levels(supply)
+    return [fit(levels, outputs, reference, common_mode) for outputs in table]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tester's fit of test-mode gain and offset.")
-    parser.add_argument("points", help="three lines: reset-drain level in V, output in V")
+    parser.add_argument("points", help="three lines of reset-drain level and output in V, "
+                                       "or with --vdd one line of three outputs in V for each column")
+    parser.add_argument("--vdd", type=float, help="forced VDD in V; the levels are then the ladder's taps")
     parser.add_argument("--vref", type=float, default=1.4, help="reference level in V (default 1.4)")
     parser.add_argument("--vcm", type=float, default=1.0, help="output common mode in V (default 1.0)")
     args = parser.parse_args(argv)
 
     try:
-        data = read_columns(args.points, 2)
-        gain, offset = fit(data[:, 0], data[:, 1], args.vref, args.vcm)
+        if args.vdd is None:
+            data = read_columns(args.points, 2)
+            gain, offset = fit(data[:, 0], data[:, 1], args.vref, args.vcm)
+            print(f"gain = {gain:.5f}")
+            print(f"offset_mv = {offset * 1e3:.3f}")
+            return 0
+        results = fit_columns(read_columns(args.points, LEVELS), args.vdd, args.vref, args.vcm)
     except InputError as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
-    print(f"gain = {gain:.5f}")
-    print(f"offset_mv = {offset * 1e3:.3f}")
-    return 0
+
+    failed = 0
+    print(f"{'column':>6}  {'gain':>7}  {'offset_mv':>9}  result")
+    for column, (gain, offset) in enumerate(results):
+        good = GAIN_MIN <= gain <= GAIN_MAX
+        failed += not good
+        print(f"{column:>6}  {gain:7.4f}  {offset * 1e3:9.2f}  {'pass' if good else 'FAIL'}")
+    print(f"failed_columns = {failed}")
+    return 2 if failed else 0
 
 
 if __name__ == "__main__":

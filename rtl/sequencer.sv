@@ -44,17 +44,20 @@ module sequencer #(
     // follower's channel charge has 7 us to leave the sense node before S1.
     localparam logic [6:0] SELECT_NEXT      = 51;
 
-    typedef enum logic [1:0] {IDLE, RESET_PASS, READ_PASS} pass_t;
+    // A test pass runs the first three rows with test levels T1, T2, T3
+    localparam int TEST_ROWS = 3;
+
+    typedef enum logic [1:0] {IDLE, RESET_PASS, READ_PASS, TEST_PASS} pass_t;
 
     // -----------------------------------------------------------------------
-    // Start synchroniser
+    // Input synchronisers
     // -----------------------------------------------------------------------
 
-    logic start_meta, start_sync;
+    logic start_meta, start_sync, mode_meta, mode_sync;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {start_sync, start_meta} <= '0;
-        else        {start_sync, start_meta} <= {start_meta, start};
+        if (!rst_n) {start_sync, start_meta, mode_sync, mode_meta} <= '0;
+        else        {start_sync, start_meta, mode_sync, mode_meta} <= {start_meta, start, mode_meta, mode};
 
     // -----------------------------------------------------------------------
     // Pass, row and tick counters
@@ -67,9 +70,12 @@ module sequencer #(
     logic [ROW_BITS-1:0]   row;
     logic [TICK_BITS-1:0]  tick;
     logic                  row_end, last_row, frame_end, read_next;
+    logic                  testing;
 
+    // MODE is read only when a pass starts from idle
+    assign testing   = pass == TEST_PASS;
     assign row_end   = tick == TICK_BITS'(TICKS - 1);
-    assign last_row  = row == ROW_BITS'(ROWS - 1);
+    assign last_row  = row == ROW_BITS'(testing ? TEST_ROWS - 1 : ROWS - 1);
     assign frame_end = row_end && last_row;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -82,14 +88,15 @@ module sequencer #(
             row       <= '0;
             tick      <= '0;
             read_next <= 1'b0;
-            if (start_sync) pass <= RESET_PASS;
+            if (start_sync && mode_sync) pass <= TEST_PASS;
+            else if (start_sync)         pass <= RESET_PASS;
         end else begin
             tick <= row_end ? '0 : tick + 1'b1;
             if (row_end) row <= row + 1'b1;
 
             // Back-to-back frames while START is held, so integration stays
             // one frame. The choice is made before row 0 is selected.
-            if (last_row && tick == TICK_BITS'(FLASH_START)) read_next <= pass == RESET_PASS || start_sync;
+            if (last_row && tick == TICK_BITS'(FLASH_START)) read_next <= pass == RESET_PASS || (pass == READ_PASS && start_sync);
             if (frame_end && read_next) pass <= READ_PASS;
             else if (frame_end)         pass <= IDLE;
         end
@@ -100,33 +107,38 @@ module sequencer #(
     // Each output is registered, so all move on the same edge. A row line and
     // a sampling edge never share a clock.
 
-    logic active, reading, next_read;
+    logic active, sampling, next_read;
+    logic [6:0] reset_from;
     logic next_rst, next_sel, next_sel_next, next_off, next_ref, next_gnd;
     logic next_phin, next_phir, next_phic, next_valid;
 
     assign active    = pass != IDLE;
-    assign reading   = pass == READ_PASS;
-    assign next_read = last_row ? read_next : reading;
+    assign sampling  = pass == READ_PASS || pass == TEST_PASS;
+    assign next_read = last_row ? read_next : sampling;
+
+    // A test row holds RST at VDD and RDR on REFBUS from its start, so S1
+    // reads the test level instead of the light signal.
+    assign reset_from = testing ? 7'd0 : REFERENCE_START;
 
     // Drain enables are one-hot with a dead clock between them, so the
     // reset-drain switches break before they make without logic of their own.
     always_comb begin
-        next_rst      = active && tick >= REFERENCE_START && tick < INTEGRATE_START;
-        next_off      = active && tick >= REFERENCE_START && tick <= SOFT_START;
-        next_ref      = active && tick >  REFERENCE_START && tick < FLASH_START;
-        next_gnd      = active && tick >  FLASH_START     && tick < SOFT_START;
+        next_rst      = active && tick >= reset_from && tick < INTEGRATE_START;
+        next_off      = active && tick >= reset_from && tick <= SOFT_START;
+        next_ref      = active && tick >  reset_from && tick < FLASH_START;
+        next_gnd      = active && tick >  FLASH_START && tick < SOFT_START;
         // The last row of a reset pass is selected as a readout row would
         // be, so row 0's follower meets COL at an S2 level like every other.
-        next_sel      = (reading || (pass == RESET_PASS && last_row)) && tick < FLASH_START;
+        next_sel      = (sampling || (pass == RESET_PASS && last_row)) && tick < FLASH_START;
         next_sel_next = active && next_read && tick >= SELECT_NEXT;
 
-        // The column samples only in readout rows and rests in its reset
-        // phase otherwise. PHIC closes only once PHIA is open, so C2 never
-        // ties VCM to OUT, also when a readout pass ends.
-        next_phin  = !reading || tick < SAMPLE_REFERENCE;
-        next_phir  = !reading || tick < SAMPLE_SIGNAL;
-        next_phic  = (!reading && !phia) || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
-        next_valid = reading && tick >= FLASH_START && tick < VALID_END;
+        // The column samples only in readout and test rows and rests in its
+        // reset phase otherwise. PHIC closes only once PHIA is open, so C2
+        // never ties VCM to OUT, also when a pass ends.
+        next_phin  = !sampling || tick < SAMPLE_REFERENCE;
+        next_phir  = !sampling || tick < SAMPLE_SIGNAL;
+        next_phic  = (!sampling && !phia) || (tick >= 7'd1 && tick < SAMPLE_SIGNAL);
+        next_valid = sampling && tick >= FLASH_START && tick < VALID_END;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -140,6 +152,7 @@ module sequencer #(
             phir      <= 1'b1;
             phic      <= 1'b1;
             valid     <= 1'b0;
+            ten       <= 1'b0;
         end else begin
             rst_high       <= '0;
             sel            <= '0;
@@ -156,6 +169,7 @@ module sequencer #(
             phir           <= next_phir;
             phic           <= next_phic;
             valid          <= next_valid;
+            ten            <= testing;
         end
 
     // -----------------------------------------------------------------------
@@ -172,11 +186,17 @@ module sequencer #(
     // -----------------------------------------------------------------------
     // Test levels
     // -----------------------------------------------------------------------
-    // Only normal mode is sequenced, so MODE is not read yet and the ladder
-    // stays off.
+    // The ladder is on for the whole test pass. REFBUS carries Tk (k = row
+    // + 1) until PHIA closes and VREF after it, so the select moves on the
+    // falling edge with PHIA and S2 reads VREF as in a readout row.
 
-    assign tsel0 = 1'b0;
-    assign tsel1 = 1'b0;
-    assign ten   = 1'b0;
+    logic [1:0] level;
+
+    assign level = 2'(row) + 2'd1;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)                     {tsel1, tsel0} <= 2'd0;
+        else if (ten && (phir || phic)) {tsel1, tsel0} <= level;
+        else                            {tsel1, tsel0} <= 2'd0;
 
 endmodule

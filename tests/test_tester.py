@@ -34,3 +34,28 @@ def test_printed_figures(tmp_path, capsys):
 def test_bad_input_fails(cases, capsys, name):
     assert tester.main([str(cases / name)]) == 1
     assert "tester:" in capsys.readouterr().err
+
+
+def test_columns_from_ladder(tmp_path, capsys):
+    table = np.vstack([outputs(0.83, 0.002), outputs(0.90, -0.003), outputs(0.60, 0.0)])
+    np.savetxt(tmp_path / "columns.txt", table)
+    assert tester.main([str(tmp_path / "columns.txt"), "--vdd", "3.3"]) == 2
+    lines = capsys.readouterr().out.splitlines()
+    first = lines[1].split()
+    assert float(first[1]) == pytest.approx(0.83, abs=1e-4)
+    assert float(first[2]) == pytest.approx(2.0, abs=0.01)
+    assert lines[2].split()[-1] == "pass"
+    assert lines[3].split()[-1] == "FAIL"
+    assert lines[-1] == "failed_columns = 1"
+
+
+@pytest.mark.parametrize("supply", [2.5, 4.0])
+def test_supply_out_of_range_fails(tmp_path, capsys, supply):
+    np.savetxt(tmp_path / "columns.txt", outputs(0.83, 0.0)[None, :])
+    assert tester.main([str(tmp_path / "columns.txt"), "--vdd", str(supply)]) == 1
+    assert "tester:" in capsys.readouterr().err
+
+
+def test_columns_of_two_outputs_fail(cases, capsys):
+    assert tester.main([str(cases / "tester_two_points.txt"), "--vdd", "3.3"]) == 1
+    assert "tester:" in capsys.readouterr().err
