@@ -7,7 +7,7 @@ CORNER  ?= typ
 BENCH   ?= frame
 PYTHON  ?= python3
 
-.PHONY: all rtl gmid layout layout-plots frame sim signoff crossings test clean
+.PHONY: all rtl gmid layout layout-plots frame sim signoff crossings timing-plot test clean
 
 all: rtl
 
@@ -89,6 +89,15 @@ crossings:
 	    || { cat $(CROSSINGS_DIR)/$$corner.txt; exit 1; }; \
 	  cat $(CROSSINGS_DIR)/$$corner.txt; \
 	done
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+
+timing-plot: doc/timing_rows.png
+
+doc/timing_rows.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
+	$(PYTHON) -m dumrdr.timing --out $@ rtl/sequencer.sv rtl/controls.sv
 
 test:
 	$(PYTHON) -m pytest -q tests

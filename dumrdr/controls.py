@@ -17,7 +17,7 @@ class ControlsError(RuntimeError):
     pass
 
 
-def transitions(sources, start_ns, stop_ns, end_ns):
+def transitions(sources, start_ns, stop_ns, end_ns, mode=0):
     """(time in ns, levels) for each change of the lines, from Icarus."""
     with tempfile.TemporaryDirectory() as folder:
         program = Path(folder, "controls.vvp")
@@ -25,7 +25,7 @@ def transitions(sources, start_ns, stop_ns, end_ns):
                                capture_output=True, text=True)
         if built.returncode:
             raise ControlsError(f"iverilog failed: {built.stderr.strip()}")
-        ran = subprocess.run(["vvp", "-n", str(program), f"+start_ns={start_ns}", f"+stop_ns={stop_ns}", f"+end_ns={end_ns}"],
+        ran = subprocess.run(["vvp", "-n", str(program), f"+start_ns={start_ns}", f"+stop_ns={stop_ns}", f"+end_ns={end_ns}", f"+mode={mode}"],
                              capture_output=True, text=True)
         if ran.returncode:
             raise ControlsError(f"vvp failed: {ran.stderr.strip()}")

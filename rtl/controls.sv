@@ -10,6 +10,7 @@ module controls;
     logic [15:0] rst_high, sel, drain_off, drain_ref, drain_gnd;
     logic        phin, phir, phic, phia, tsel0, tsel1, ten, valid;
     real         start_ns, stop_ns, end_ns;
+    int          test_mode;
 
     sequencer sequencer (
         .clk, .rst_n, .mode, .start, .rst_high, .sel, .drain_off, .drain_ref, .drain_gnd,
@@ -26,6 +27,8 @@ module controls;
         if (!$value$plusargs("start_ns=%f", start_ns)) start_ns = 5000;
         if (!$value$plusargs("stop_ns=%f", stop_ns))   stop_ns  = 6000;
         if (!$value$plusargs("end_ns=%f", end_ns))     end_ns   = 200000;
+        if (!$value$plusargs("mode=%d", test_mode))    test_mode = 0;
+        mode = test_mode != 0;
         #4000 rst_n = 1'b1;
         #(start_ns - 4000) start = 1'b1;
         #(stop_ns - start_ns) start = 1'b0;
