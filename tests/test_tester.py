@@ -37,7 +37,8 @@ def test_bad_input_fails(cases, capsys, name):
 
 
 def test_columns_from_ladder(tmp_path, capsys):
-    table = np.vstack([outputs(0.83, 0.002), outputs(0.90, -0.003), outputs(0.60, 0.0)])
+    taps = np.array([0.4696, 0.5201, 0.5706]) * 3.3
+    table = np.vstack([VCM + offset + gain * (taps - VREF) for gain, offset in [(0.83, 0.002), (0.90, -0.003), (0.60, 0.0)]])
     np.savetxt(tmp_path / "columns.txt", table)
     assert tester.main([str(tmp_path / "columns.txt"), "--vdd", "3.3"]) == 2
     lines = capsys.readouterr().out.splitlines()
