@@ -303,3 +303,15 @@ The fpn deck holds no XSPICE device and already ran at trtol 5, so its
 figures are unchanged. In the adopted run all 88 outputs of the sequencer
 made the same 236 transitions, each within 0.4 ns, as a run of the sequencer
 alone with the same clock and inputs and no analog circuit (frame_eq).
+
+25. Test ladder taps off their drawn ratios
+-------------------------------------------
+
+Once the testmode bench ran on the sequencer's own test pass, the tester's
+fit from the three outputs and the drawn ladder ratios (0.47, 0.52 and 0.57
+of VDD) gave a gain of 0.8564 at typ, where the fit against the levels read
+on RDR at S1 gave 0.8479. The taps sit at 0.4696, 0.5201 and 0.5706 of VDD at
+typ, slow and fast alike (within 0.0001), so the step between them is 1%
+wider than drawn. Each rppd segment adds its end resistance, which weighs
+most in the two short 21.4 um segments. The tester script now holds the
+ratios that the bench reads, and gives 0.8479 from the outputs alone.
