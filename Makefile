@@ -57,6 +57,26 @@ $(CORE_PLOTS) &: layout/core.py
 	$(PYTHON_EXE) layout/core.py build/gds $(CORE_CELLS) --png-dir doc
 
 # ---------------------------------------------------------------------------
+# OpenROAD flow of the sequencer
+# ---------------------------------------------------------------------------
+
+FLOW_GDS  := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+FLOW_PLOT := doc/layout_sequencer.png
+
+.PHONY: flow flow-plot
+
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
+$(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
+	$(PYTHON) flow/run.py --work build/flow
+
+flow-plot: $(FLOW_PLOT)
+
+$(FLOW_PLOT): $(FLOW_GDS) flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) $@
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
@@ -69,6 +89,35 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Sequencer testbench and reset test
+# ---------------------------------------------------------------------------
+# Each run prints its figure line on stdout and the rest of its log on
+# stderr. A failed compile or run, or a missing figure line, stops make.
+
+LOGIC_DIR ?= build/logic
+
+.PHONY: logic-bench
+
+logic-bench: $(LOGIC_DIR)/sequencer_tb.vvp $(LOGIC_DIR)/reset_tb.vvp
+	for run in sequencer_tb:failures reset_tb:unknown_outputs; do \
+	  bench=$${run%:*}; figure=$${run#*:}; log=$(LOGIC_DIR)/$$bench.log; \
+	  vvp -n $(LOGIC_DIR)/$$bench.vvp > $$log 2>&1 \
+	    || { cat $$log >&2; echo "logic-bench: $$bench failed to run" >&2; exit 1; }; \
+	  grep -v "^$$figure = " $$log >&2; \
+	  [ "$$(grep -cE "^$$figure = [0-9]+$$" $$log)" = 1 ] \
+	    || { echo "logic-bench: $$bench printed no single $$figure line" >&2; exit 1; }; \
+	  grep "^$$figure = " $$log; \
+	done
+
+$(LOGIC_DIR)/sequencer_tb.vvp: rtl/bench/sequencer_tb.sv rtl/bench/row_timing.sv rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_tb -o $@ $^
+
+$(LOGIC_DIR)/reset_tb.vvp: rtl/bench/reset_tb.sv rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s reset_tb -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Block benches at the crossed corners
@@ -98,6 +147,23 @@ timing-plot: doc/timing_rows.png
 
 doc/timing_rows.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
 	$(PYTHON) -m dumrdr.timing --out $@ rtl/sequencer.sv rtl/controls.sv
+
+# ---------------------------------------------------------------------------
+# Model curves
+# ---------------------------------------------------------------------------
+# The model bench at each corner (about half a minute each on one core), then
+# its transfer, FPN and SNR plots in doc/. Needs build/gds from make layout.
+
+MODEL_DIR     := build/model
+MODEL_CORNERS := typ slow fast
+MODEL_PARAMS  := $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/params.json)
+MODEL_DC      := $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/transfer/transfer.txt)
+
+model-curves:
+	set -e; for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/$$corner; \
+	done
+	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc > $(MODEL_DIR)/predictions.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

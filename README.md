@@ -64,7 +64,7 @@ The IP's ports are listed below.
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
 | CLK | logic in | 10 MHz clock (an XSPICE digital node in levels/dumrdr.sp, see below) |
-| RST_N, MODE, START | logic in | active-low reset, test mode (not sequenced yet), frame start; analog pins at VDDD levels, read at VDDD/2 |
+| RST_N, MODE, START | logic in | active-low reset, test pass when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
 | OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 0.5 pF to 1 pF |
 | VALID | logic out | high while OUT holds a readout-frame sample, falls one clock before OUT is reset |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
@@ -81,7 +81,10 @@ frame. While START stays high, readout frames follow back to back, so every
 pixel integrates for one frame (152.9 us). Each row is selected one clock
 after the row before it has taken its reference sample, so its follower
 settles for 7.3 us before S1. OUT rises with the sense node, so it falls as
-light grows.
+light grows. With MODE high, START opens a test pass instead: rows 0, 1
+and 2 read the ladder levels T1, T2 and T3 (0.47, 0.52 and 0.57 of VDD) in
+place of light, and the tester fits each column's gain and offset to the
+three outputs (`doc/datasheet.rst`, section 9).
 
 ## 3 Results
 
