@@ -159,11 +159,16 @@ MODEL_CORNERS := typ slow fast
 MODEL_PARAMS  := $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/params.json)
 MODEL_DC      := $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/transfer/transfer.txt)
 
+# The fpn bench's figures of a sign-off run, drawn as points when given
+FPN_VALUES    ?=
+FPN_RUN       ?= unnamed
+
 model-curves:
 	set -e; for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/$$corner; \
 	done
-	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc > $(MODEL_DIR)/predictions.txt
+	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc \
+	  $(if $(FPN_VALUES),--fpn $(FPN_VALUES) --fpn-run $(FPN_RUN)) > $(MODEL_DIR)/predictions.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import Column, ParameterError, load_parameters, log_slope_at_sn, photocurrents
+from .model import Column, ParameterError, load_parameters, log_slope_at_sn, photocurrents, spec_current
 from .readers import InputError, read_columns
 from .spice import SpiceError
 
@@ -40,10 +40,14 @@ LOG_PIXEL     = 1e-9
 DARK_27C      = 1e-15
 DARK_DOUBLING = 7.0
 
-# M1 leaves weak inversion above about 30 nA (SN falls 70 mV in the decade to
-# 100 nA at typ against 60 mV below), where the log law no longer holds.
-WINDOW        = (10e-12, 10e-9)
+# Log slope windows, the first one judged
+WINDOW        = (10e-12, 100e-9)
 WIDE_WINDOW   = (100e-12, 100e-9)
+WEAK_WINDOW   = (10e-12, 10e-9)
+
+# M1 is probed for its I_spec at the top of the window, in moderate inversion.
+# Near 1 nA its gms UT / I differs from 1 by 0.5%, too little to read I_spec.
+M1_PROBE      = 100e-9
 
 FAILURES = re.compile(r"^\s*(error\b|error:)|timestep too small|simulation\(s\) aborted|failed!|"
                       r"no such vector|warning from checkvalid|is not available|can't evaluate|"
@@ -203,9 +207,15 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
     checks["s1_lin_sim_v"] = s1_lin
     checks["residual_100p_sim_v"] = residual
 
-    # single devices
-    figures = simulate("devices", work / "devices", header, netlist)
-    sink_gm, sink_id, cgg_n, cgg_p = expect(figures, ["sink_gm_a_v", "sink_id_a", "switch_n_cgg_f", "switch_p_cgg_f"], "devices")
+    # single devices, M1 at its drawn size
+    m1 = device(pixel_cells, "xm1", "pixel")
+    probe = {"m1_w": m1["w_um"] * 1e-6, "m1_l": m1["l_um"] * 1e-6, "m1_current": M1_PROBE}
+    figures = simulate("devices", work / "devices", header, netlist, probe)
+    sink_gm, sink_id, cgg_n, cgg_p, m1_id, m1_gms = expect(
+        figures, ["sink_gm_a_v", "sink_id_a", "switch_n_cgg_f", "switch_p_cgg_f", "m1_id_a", "m1_gms_a_v"], "devices")
+    if abs(m1_id / M1_PROBE - 1) > 1e-3:
+        raise CharacteriseError(f"M1 alone carries {m1_id:g} A, not the {M1_PROBE:g} A asked")
+    m1_spec = spec_current(m1_id, m1_gms, temp_c)
 
     # sampling stage at the column's own levels
     sn, col = table[:, 0], table[:, 1]
@@ -246,6 +256,7 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
             "log_anchor_v": anchor,
             "lin_vt_sensitivity": gate_shift / gate_step,
             "log_vt_sensitivity": (shifted - anchor) / gate_step,
+            "m1_spec_current_a": m1_spec,
         },
         "follower": {
             "sn_v": table[:, 0].tolist(),
@@ -260,7 +271,7 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
             "nmos": kinds["nmos"],
             "pmos": kinds["pmos"],
             "cmim_area_um": cmim,
-            "m1": device(pixel_cells, "xm1", "pixel"),
+            "m1": m1,
             "m2": device(pixel_cells, "xm2", "pixel"),
             "m3": device(pixel_cells, "xm3", "pixel"),
             "sink_in_um2": area(device(sink_cells, "xmbi", "colload")),
@@ -298,8 +309,8 @@ def transistor_slope(transfer, low, high):
 def figures(column, transfer, checks):
     model_slope = column.dc_slope(*WINDOW)
     dc_slope = transistor_slope(transfer, *WINDOW)
-    model_wide = column.dc_slope(*WIDE_WINDOW)
-    dc_wide = transistor_slope(transfer, *WIDE_WINDOW)
+    wide_error = column.dc_slope(*WIDE_WINDOW) - transistor_slope(transfer, *WIDE_WINDOW)
+    weak_error = column.dc_slope(*WEAK_WINDOW) - transistor_slope(transfer, *WEAK_WINDOW)
     lin_raw, lin = column.fpn(LIN_PIXEL)
     log_raw, log = column.fpn(LOG_PIXEL)
     vref = column.p["levels"]["vref_v"]
@@ -308,7 +319,9 @@ def figures(column, transfer, checks):
         "model_slope_mv_dec":       1e3 * model_slope,
         "dc_slope_mv_dec":          1e3 * dc_slope,
         "sn_slope_mv_dec":          1e3 * log_slope_at_sn(column.temp_c),
-        "slope_error_wide_mv_dec":  1e3 * abs(model_wide - dc_wide),
+        "slope_error_wide_mv_dec":  1e3 * abs(wide_error),
+        "slope_error_weak_mv_dec":  1e3 * abs(weak_error),
+        "m1_spec_current_na":       1e9 * column.p["pixel"]["m1_spec_current_a"],
         "follower_gain":            column.test_follower_gain(),
         "follower_gain_s1":         float(column.follower_gain(column.sn_s1(LIN_PIXEL))),
         "follower_gain_s2":         float(column.follower_gain(vref)),

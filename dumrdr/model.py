@@ -46,6 +46,7 @@ SCHEMA = {
         "log_anchor_v":       NUMBER,
         "lin_vt_sensitivity": NUMBER,
         "log_vt_sensitivity": NUMBER,
+        "m1_spec_current_a":  NUMBER,
     },
     "follower": {
         "sn_v":                 NUMBERS,
@@ -143,6 +144,7 @@ def load_parameters(path):
         raise ParameterError(f"{path}: follower.sn_v does not rise")
     for where, value in (("pixel.sn_cap_f", parameters["pixel"]["sn_cap_f"]),
                          ("pixel.log_anchor_a", parameters["pixel"]["log_anchor_a"]),
+                         ("pixel.m1_spec_current_a", parameters["pixel"]["m1_spec_current_a"]),
                          ("stage.c2_f", parameters["stage"]["c2_f"]),
                          ("stage.open_loop_gain", parameters["stage"]["open_loop_gain"]),
                          ("levels.integration_s", parameters["levels"]["integration_s"])):
@@ -160,7 +162,7 @@ def thermal_voltage(temp_c):
 
 
 def log_slope_at_sn(temp_c):
-    """SN's fall per decade with M1's gate fixed, in V."""
+    """SN's fall per decade with M1's gate fixed, in weak inversion, in V."""
     return thermal_voltage(temp_c) * math.log(10)
 
 
@@ -168,8 +170,42 @@ def linear_sn(reset_v, current_a, time_s, cap_f):
     return reset_v - current_a * time_s / cap_f
 
 
-def log_sn(anchor_v, anchor_a, current_a, temp_c):
-    return anchor_v - thermal_voltage(temp_c) * np.log(current_a / anchor_a)
+# ---------------------------------------------------------------------------
+# M1 in weak and moderate inversion
+# ---------------------------------------------------------------------------
+# Charge-based EKV law of M1 in saturation, source referred to the bulk:
+#
+#     I = I_spec (q^2 + q),    (V_P - V_S) / UT = 2 q + ln q
+#
+# with q the normalised inversion charge at the source. SN falls UT ln 10 (1 + q)
+# per decade, so UT ln 10 well below I_spec and steeper above. The ln^2
+# interpolation of EKV does not fit M1, because the I_spec that M1's own gms/ID
+# gives with it moves by a factor of several hundred between 100 pA and 1 uA
+# at typ. With this form it moves by less than 15% from 1 nA to 1 uA at every
+# corner.
+
+def inversion_charge(level):
+    """q at the source for the inversion level I/I_spec = q^2 + q."""
+    level = np.asarray(level, dtype=float)
+    return 2 * level / (1 + np.sqrt(1 + 4 * level))
+
+
+def log_sn(anchor_v, anchor_a, current_a, temp_c, spec_a):
+    """SN with M1 carrying current_a, pinned to anchor_v at anchor_a."""
+    anchor = inversion_charge(anchor_a / spec_a)
+    charge = inversion_charge(np.asarray(current_a, dtype=float) / spec_a)
+    return anchor_v - thermal_voltage(temp_c) * (2 * (charge - anchor) + np.log(charge / anchor))
+
+
+def spec_current(current_a, gms_a_v, temp_c):
+    """I_spec from M1's source transconductance at one current, gms UT / I = 1 / (1 + q)."""
+    if not (current_a > 0 and gms_a_v > 0):
+        raise ParameterError(f"M1's current ({current_a:g} A) and gms ({gms_a_v:g} A/V) must be positive")
+    charge = current_a / (gms_a_v * thermal_voltage(temp_c)) - 1
+    if not charge > 0:
+        raise ParameterError(f"M1 is in weak inversion at {current_a:g} A (gms UT / I = {1 / (1 + charge):.4f}), "
+                             "which gives no I_spec")
+    return current_a / (charge * charge + charge)
 
 
 def kick_recovery(depth_v, current_a, time_s, cap_f, temp_c):
@@ -232,7 +268,8 @@ class Column:
     def sn_log(self, photo_a):
         pixel = self.p["pixel"]
         anchor_a = pixel["log_anchor_a"] + self.dark_current()
-        return log_sn(pixel["log_anchor_v"], anchor_a, self.total_current(photo_a), self.temp_c)
+        return log_sn(pixel["log_anchor_v"], anchor_a, self.total_current(photo_a), self.temp_c,
+                      pixel["m1_spec_current_a"])
 
     def in_log_region(self, photo_a):
         return self.sn_log(photo_a) > self.sn_linear(photo_a)
@@ -446,11 +483,16 @@ def photocurrents(per_decade=10, low=1e-12, high=1e-6):
 # Plots
 # ---------------------------------------------------------------------------
 
-def plot_curves(corners, folder):
+# Pixels of the fpn bench: the linear one at 10 pA, the log one at 1 nA
+FPN_POINTS = (("lin", 10e-12), ("log", 1e-9))
+
+
+def plot_curves(corners, folder, fpn=None, fpn_run=None):
     """Transfer, FPN and SNR against photocurrent as small PNGs in folder.
 
     corners holds (column, transistors) pairs, transistors being the DC
-    transfer of the same run (current, SN, COL) or None.
+    transfer of the same run (current, SN, COL) or None. fpn holds the fpn
+    bench's figures of a sign-off run by row and corner, or None.
     """
     import matplotlib
     matplotlib.use("Agg")
@@ -493,10 +535,22 @@ def plot_curves(corners, folder):
                       label=f"model, before correction (COL), {corner_name(name)}")
         axes.semilogx(currents, [1e3 * row["fpn_v"] for row in rows], color=colour,
                       label=f"model, after correction (OUT), {corner_name(name)}")
+        corner = corner_name(name)
+        if fpn is not None:
+            for region, current in FPN_POINTS:
+                for row, marker in ((f"fpn_{region}", "o"), (f"fpn_{region}_raw", "s")):
+                    if corner not in fpn.get(row, {}):
+                        raise ParameterError(f"the fpn figures hold no {row} at {corner}")
+                    axes.semilogx([current], fpn[row][corner], marker, color=colour, markersize=4,
+                                  markerfacecolor="none" if row.endswith("raw") else colour)
+    if fpn is not None:
+        axes.plot([], [], "o", color="grey", markersize=4, label=f"transistors, corrected, 40 samples (run {fpn_run})")
+        axes.plot([], [], "s", color="grey", markersize=4, markerfacecolor="none",
+                  label=f"transistors, uncorrected (run {fpn_run})")
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("offset FPN, sigma (mV)")
     axes.set_ylim(bottom=0)
-    axes.set_title("Offset FPN from the model", fontsize=9)
+    axes.set_title("Offset FPN: model lines" + (", fpn bench points" if fpn is not None else ""), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
@@ -530,6 +584,8 @@ def main(argv=None):
     parser.add_argument("--transistors", nargs="+", default=[],
                         help="DC transfer of the transistors for each parameter file: current, SN and COL columns")
     parser.add_argument("--plots", help="folder for the PNG plots")
+    parser.add_argument("--fpn", help="spec/values.csv of a sign-off run of the fpn bench, drawn as points")
+    parser.add_argument("--fpn-run", default="unnamed", help="name of that run in the plot's legend")
     arguments = parser.parse_args(argv)
 
     from .readers import InputError, read_columns
@@ -539,8 +595,12 @@ def main(argv=None):
         columns = [Column(load_parameters(path)) for path in arguments.parameters]
         transistors = [read_columns(path, 3) for path in arguments.transistors] or [None] * len(columns)
         tables = [column.predictions(photocurrents()) for column in columns]
+        fpn = None
+        if arguments.fpn:
+            from .results import read_values
+            fpn = read_values(arguments.fpn)
         if arguments.plots:
-            plot_curves(list(zip(columns, transistors)), arguments.plots)
+            plot_curves(list(zip(columns, transistors)), arguments.plots, fpn, arguments.fpn_run)
     except (ParameterError, InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

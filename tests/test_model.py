@@ -4,7 +4,8 @@
 # model_params.json is a synthetic column at 300 K: a follower of gain 0.8
 # (COL = 0.8 (SN - 1 V)), reset at 2.4 V on 20 fF for 100 us, log anchor 2.0 V
 # at 1 nA, no dark current and no kick, M1 of 3 um by 3 um with A_VT = 9 mV um
-# (3 mV sigma), and every other mismatch and noise term set to zero.
+# (3 mV sigma) and an I_spec of 1 A (weak inversion throughout), and every
+# other mismatch and noise term set to zero.
 
 import json
 import math
@@ -85,6 +86,50 @@ def test_kick_stays_in_linear_region(parameters, tmp_path):
     column = column_from(parameters, tmp_path)
     assert column.sn_s1(10e-12) == pytest.approx(2.35 - 0.014, abs=1e-12)
     assert column.sn_s1(10e-9) - column.sn_log(10e-9) > -1e-6
+
+
+# ---------------------------------------------------------------------------
+# M1 in moderate inversion
+# ---------------------------------------------------------------------------
+
+def test_charge_of_the_inversion_level():
+    # I/I_spec = q^2 + q: 2 at q = 1, 6 at q = 2, 1 at q = 0.618
+    assert model.inversion_charge(2.0) == pytest.approx(1.0, rel=1e-12)
+    assert model.inversion_charge(6.0) == pytest.approx(2.0, rel=1e-12)
+    assert model.inversion_charge(1.0) == pytest.approx((math.sqrt(5) - 1) / 2, rel=1e-12)
+    assert model.inversion_charge(1e-12) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_weak_inversion_falls_ut_ln10_a_decade(parameters, tmp_path):
+    parameters["pixel"]["m1_spec_current_a"] = 100e-9
+    column = column_from(parameters, tmp_path)
+    assert column.sn_log(1e-12) - column.sn_log(1e-11) == pytest.approx(0.059526, abs=5e-6)
+    assert column.sn_log(1e-9) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_moderate_inversion_is_steeper(parameters, tmp_path):
+    # from q = 1 to q = 2 SN falls UT (2 + ln 2); at I_spec the slope is 1.618 UT ln 10
+    parameters["pixel"]["m1_spec_current_a"] = 100e-9
+    column = column_from(parameters, tmp_path)
+    assert column.sn_log(200e-9) - column.sn_log(600e-9) == pytest.approx(UT_300K * (2 + math.log(2)), rel=1e-9)
+    step = 1e-4
+    local = (column.sn_log(100e-9 * 10 ** -step) - column.sn_log(100e-9 * 10 ** step)) / (2 * step)
+    assert local == pytest.approx(0.059526 * (1 + math.sqrt(5)) / 2, rel=1e-5)
+    assert column.dc_slope(1e-11, 1e-7) > column.dc_slope(1e-11, 1e-8) > 0.8 * 0.059526
+
+
+def test_spec_current_from_source_transconductance():
+    # gms UT / I = 1 / (1 + q): one half at q = 1, where I = 2 I_spec
+    assert model.spec_current(200e-9, 200e-9 / (2 * UT_300K), 26.85) == pytest.approx(100e-9, rel=1e-6)
+    golden = (1 + math.sqrt(5)) / 2
+    assert model.spec_current(150e-9, 150e-9 / (golden * UT_300K), 26.85) == pytest.approx(150e-9, rel=1e-6)
+
+
+def test_spec_current_needs_moderate_inversion():
+    with pytest.raises(model.ParameterError, match="weak inversion"):
+        model.spec_current(1e-9, 1.01e-9 / UT_300K, 26.85)
+    with pytest.raises(model.ParameterError, match="must be positive"):
+        model.spec_current(1e-9, 0.0, 26.85)
 
 
 # ---------------------------------------------------------------------------
@@ -188,6 +233,12 @@ def test_missing_key(cases):
 def test_text_value(cases):
     with pytest.raises(model.ParameterError, match="stage.c2_f is not a number"):
         model.load_parameters(cases / "model_text_value.json")
+
+
+def test_spec_current_not_positive(parameters, tmp_path):
+    parameters["pixel"]["m1_spec_current_a"] = 0.0
+    with pytest.raises(model.ParameterError, match="pixel.m1_spec_current_a must be positive"):
+        column_from(parameters, tmp_path)
 
 
 @pytest.mark.parametrize("name", ["model_garbled.json", "model_no_capacitance.json", "absent.json"])

@@ -167,8 +167,12 @@ python3 -m pip install -r requirements.txt && make test
 
 `make sim BENCH=settle CORNER=slow` runs one bench at one corner, `make layout`
 draws the core into `build/gds/`, and `make crossings` runs each block's
-shortest bench at the four crossed corners (outside CI). `.ci/run` installs
-what it uses, runs the tests and the whole sign-off.
+shortest bench at the four crossed corners (outside CI). `make logic-bench`
+runs the sequencer's own testbench and reset test in Icarus, `make flow` the
+stock OpenROAD flow on the sequencer (`make flow-plot` draws it), and
+`make model-curves` characterises the model at the three corners and draws
+its curves. `make timing-plot` draws the row timing from the RTL. `.ci/run`
+installs what it uses, runs the tests and the whole sign-off.
 
 The scripts below serve the tester and the benches alike. Each fails with a
 clear message on a missing or garbled input.
@@ -176,6 +180,9 @@ clear message on a missing or garbled input.
 | command | input | prints |
 |---|---|---|
 | `python3 -m dumrdr.tester POINTS` | three lines of reset-drain level and output, in V | `gain`, `offset_mv` |
+| `python3 -m dumrdr.tester OUTPUTS --vdd 3.3` | one line of three test-mode outputs a column, in V | each column's gain, offset and pass or fail |
+| `python3 -m dumrdr.model PARAMS` | a parameter file that the `model` bench writes | the model's figures (see `--help`) |
+| `python3 -m dumrdr.results VALUES ROWS... --run R --source S --out F` | a run's `spec/values.csv` and the files holding its rows | the datasheet's table of rows |
 | `python3 -m dumrdr.fpn TABLE --raw COLUMN --corrected COLUMN` | CSV, one pixel a row | sigma before and after correction |
 | `python3 -m dumrdr.settling WAVE --edges 2u 7u --step 1.5` | time and level columns | settling time of each step, `time_us` the worst |
 
@@ -199,9 +206,12 @@ signed off. SIGNOFF OPEN means that everything that failed stands in
 | `levels/` | column, rows and the whole IP as includes |
 | `layout/` | the drawing script of the column core |
 | `rtl/` | sequencer (`sequencer.sv`) and the run that prints its transitions |
+| `rtl/bench/` | the sequencer's testbench, its row-timing reference model and the reset test |
+| `flow/` | configuration, constraints and script of the OpenROAD flow of the sequencer |
 | `benches/` | one ngspice deck per bench, the photodiode model, shared supplies, the crossings configuration |
 | `benches/blocks/` | block benches run while designing |
-| `dumrdr/` | gm/ID tables, settling, FPN and tester scripts |
+| `benches/model/` | block decks of the model's characterisation |
+| `dumrdr/` | the column model and its characterisation, gm/ID tables, settling, FPN, tester and datasheet scripts |
 | `tests/` | pytest cases, planted faults and lag records in `tests/faults/` |
-| `doc/` | design review, design notes, gm/ID tables, layout plots |
+| `doc/` | datasheet, design review, design notes, gm/ID tables, layout, timing and model plots |
 | `signoff/` | sign-off configurations, locked limits, pending list |
