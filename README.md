@@ -189,7 +189,8 @@ clear message on a missing or garbled input.
 ## 5 Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3.11
-with NumPy and pytest, KLayout with its Python module, Magic and Netgen, the
+with NumPy, Matplotlib and pytest, KLayout with its Python module, Magic and
+Netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
 IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command on this
 machine. `signoff` judges every row of `signoff/dumrdr.limits.toml` (a copy of
 the locked limits) at the typical, slow and fast corners, and the drawn
