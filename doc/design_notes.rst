@@ -315,3 +315,22 @@ typ, slow and fast alike (within 0.0001), so the step between them is 1%
 wider than drawn. Each rppd segment adds its end resistance, which weighs
 most in the two short 21.4 um segments. The tester script now holds the
 ratios that the bench reads, and gives 0.8479 from the outputs alone.
+
+26. Log FPN below the model, a draw of the fixed seeds
+------------------------------------------------------
+
+The column model predicts 1.22, 1.16 and 1.29 mV of corrected log FPN at
+typ, slow and fast, and the fpn bench gives 0.79, 0.77 and 0.90 mV over its
+40 fixed-seed samples. The bench is not at fault. Over seeds 1 to 40 the
+threshold shift of the log pixel's M1 has a sigma of 1.071 mV, where the
+kit's coefficient gives 1.556 mV for its 4.5 um by 4.5 um, a draw with a
+chance of about 0.2%. The other fifteen pixel positions give 1.33 mV to
+1.77 mV over the same seeds and 1.552 mV pooled. The three corners draw the
+same 40 samples, so the three figures are one low draw seen three times
+(their outputs correlate by 0.93 to 0.96 sample by sample). Moving M1's
+threshold by 10 mV in the bench moves OUT by 0.718 mV per mV, the model's
+0.711. With the kit's sigma put back, run C's typ samples give 1.235 mV, and
+20 fresh seeds (41 to 60) give 1.248 mV, beside the model's 1.216 mV. The
+locked row stays on its 40 seeds, and the log FPN is read as about 1.2 mV
+to 1.3 mV, still far inside 6 mV. The runs are by hand, in build/fpninv of
+the working tree, and are not part of CI.
