@@ -4,6 +4,7 @@ testmode: test-mode gain from the sequencer's three test rows
 * ---------------------------------------------------------------------------
 
 .include photodiode.sp
+.include schematics.sp
 .include ../levels/column.sp
 .include ../levels/rows.sp
 .include ../levels/dumrdr.sp
