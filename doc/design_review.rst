@@ -482,6 +482,16 @@ models.
      - every row of run A again, to the same figures but for the readout
        rows, which equal run F's; 19.4 minutes on 8 cores (144 CPU-minutes),
        the frame bench 8.8 to 9.0 minutes a corner
+   * - H
+     - ``.ci/run`` on a clean clone of 5fa0947 with an empty HOME, with the
+       model, the sequencer's test mode, testbench, reset test and flow
+     - every row of signoff/dumrdr.toml and the three core configurations,
+       each SIGNOFF PASS, five planted faults caught; 34.3 minutes on
+       8 cores (226 CPU-minutes)
+   * - fpninv
+     - fpn decks of run C and 20 further seeds (41 to 60) at typ by hand,
+       with M1's threshold shifts printed (design note 26)
+     - the 40 fixed seeds draw the log pixel's M1 low, and 20 fresh seeds
+       give 1.25 mV of log FPN
 
-The code that lands is that of 9d1fac2, with these figures added to the
-documents.
+The figures of the README and the datasheet are those of run H.

@@ -1,0 +1,617 @@
+dumrdr datasheet
+================
+
+Linear-logarithmic pixel column with reset-drain actuation, IHP SG13G2
+
+1. Description
+--------------
+
+dumrdr is one column of a wide-dynamic-range image sensor for automotive and
+industrial cameras. Sixteen 3T active pixels share a 2 pF column line. The
+reset drain of each row (RDR) is a row line driven by the column's own
+reset-drain buffer instead of a tie to VDD. During integration RDR sits at
+VDD and the reset gate at VLOG, so the pixel integrates linearly until its
+sense node reaches the knee and then follows the logarithm of the light,
+with no signal above the supply. The same line sets the reference level
+(VREF) that the second sample reads, empties the sense node in a
+pseudo-flash reset before the soft reset to remove image lag, and carries
+three known test levels in a test mode that needs no light.
+
+The output is the difference of the signal sample (S1) and the reference
+sample (S2), both taken through the same follower, column line and
+switched-capacitor stage, so every offset of that path cancels. What is left
+is the spread of the reset transistor M1, which moves the reset level and
+the logarithmic level alike. The main figure is offset fixed-pattern noise
+(FPN) after this reference-point correction: 0.79 mV in the logarithmic
+region and 1.25 mV in the linear region at the typical corner, against
+limits of 6 mV and 2 mV.
+
+The analog blocks are sg13_hv MOS, cap_cmim and rppd at 3.3 V. The sequencer
+is SystemVerilog on sg13g2_stdcell at 1.2 V. The pixel, the column sink and
+the sampling stage are drawn, and the column is simulated on their
+extracted netlists.
+
+2. Block diagram
+----------------
+
+The blocks of the column and the signals between them are shown below.
+
+.. code-block:: text
+
+             row r (x16)                                 column
+   sequencer --buf--lvlshift--> RST_r  (VDD | VLOG) ------+
+   sequencer --buf--lvlshift--> SEL_r  (VDD | VSS) -------+----+
+   sequencer --buf--lvlshift--> rdrsw_r: VDD | GND | REFBUS --> RDR_r (4 pF)
+                                                          |    |
+   VREF, T1..T3 --> mux --> rdrbuf --> REFBUS             |    |
+                                                     +--pixel_r--+   (x16 on COL)
+                                                     | M1  M2  M3 |
+                                       SN_r (photodiode)
+                                             COL (2 pF) --> dssample + dsota --> OUT
+                                              |
+                                           colload <-- IBLOAD
+
+The leaf cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cell
+     - Contents
+   * - pixel
+     - M1 reset (4.5 um / 4.5 um), M2 follower (1 um / 0.45 um), M3 select
+       between M2's source and COL, drawn at 15 um by 15 um
+   * - colload
+     - cascoded nMOS sink and its mirror, 10 uA from 5 uA at IBLOAD
+   * - dssample
+     - C1 and C2 (two 0.5 pF cap_cmim units each, common centroid) and the
+       switches PHIN, PHIR, PHIC and PHIA
+   * - dsota
+     - folded-cascode OTA with a pMOS input pair
+   * - rdrbuf
+     - VREF and T1 to T3 multiplexer, rppd ladder, two-stage Miller buffer
+       in unity gain
+   * - rdrsw
+     - break-before-make switches VDD, GND and REFBUS onto RDR_r
+   * - rowdrv
+     - RST level switch (VDD or VLOG), SEL driver and their level shifters
+   * - lvlshift
+     - 1.2 V to 3.3 V level shifter with a defined power-up state
+
+3. Ports
+--------
+
+The ports of the IP are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Port
+     - Kind
+     - Description
+   * - VDD, VSS
+     - supply
+     - 3.3 V (3.0 V to 3.6 V)
+   * - VDDD
+     - supply
+     - 1.2 V logic (1.08 V to 1.32 V)
+   * - IBLOAD, IBOTA
+     - bias in
+     - 5 uA each, sunk by the IP from the pin to VSS
+   * - IBDRV
+     - bias in
+     - 5 uA, drawn out of the pin (a pMOS diode to VDD)
+   * - VLOG
+     - reference in
+     - VDD minus 0.5 V, sets the linear-logarithmic knee
+   * - VREF
+     - reference in
+     - 1.4 V, reference level of the reset drain
+   * - VCM
+     - reference in
+     - 1.0 V, output reference of the sampling stage
+   * - CLK
+     - logic in
+     - 10 MHz clock
+   * - RST_N
+     - logic in
+     - asynchronous reset, active low
+   * - MODE
+     - logic in
+     - high for a test pass, read when START opens a pass from idle
+   * - START
+     - logic in
+     - frame start, asynchronous (two-flop synchroniser)
+   * - OUT
+     - analog out
+     - VCM + G (S1 minus S2), valid while VALID is high, loaded by 0.5 pF
+       to 1 pF
+   * - VALID
+     - logic out
+     - high while OUT holds a sample of a readout or test row
+   * - COL, REFBUS
+     - analog, probe
+     - column line and reset-drain bus
+   * - SN0 to SN15
+     - analog
+     - sense nodes, where the photodiodes attach
+
+The logic inputs are read at VDDD/2. In the SPICE level (levels/dumrdr.sp)
+CLK is an XSPICE digital node that goes straight into the co-simulated
+sequencer, whose outputs follow their clock edge by 10 ns. That delay is a
+setting of the co-simulation, not of the IP.
+
+4. Operating conditions
+-----------------------
+
+Every figure of this datasheet is taken at one of the corners below, with
+the bias currents and references of section 3 from ideal sources through
+100 ohm (references) or 100 Mohm (bias currents).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 50
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Passives and logic supply
+   * - typ
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical, VDDD 1.2 V
+   * - slow
+     - ss
+     - 3.0 V
+     - -40 C
+     - resistors, capacitors and bipolars wcs, VDDD 1.08 V
+   * - fast
+     - ff
+     - 3.6 V
+     - 85 C
+     - resistors, capacitors and bipolars bcs, VDDD 1.32 V
+
+Rows that need the other end of the temperature range (settling, read noise,
+power-up) are run there as well, as section 6 states.
+
+5. Row timing
+-------------
+
+The sequencer runs one row in 100 clocks of 100 ns. A START pulse, seen high
+at a rising clock edge while the sequencer is idle, opens a pass two clocks
+later. With MODE low the pass is a reset pass of the 16 rows, followed at
+once by a readout frame. While START stays high, readout frames follow back
+to back, so every pixel integrates for one frame (152.9 us). With MODE high
+the pass is a test pass of rows 0, 1 and 2, after which the sequencer is idle
+again. MODE must be steady from a clock before START is first seen high until
+the pass has begun.
+
+The lines of one row are given below in microseconds from the row's start,
+the rising edge at which PHIR closes. Every output but PHIA and TSEL moves on
+a rising edge, and those two move on the falling edge half a clock later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Line
+     - Readout row
+     - Reset row
+     - Test row k (row k - 1)
+   * - SEL_r
+     - high 0.0 to 5.0, and from 5.1 in row r - 1
+     - only row 15, 0.0 to 5.0
+     - high 0.0 to 5.0, and rows 1 and 2 from 5.1 of the row before
+   * - RST_r at VDD
+     - 2.5 to 9.5
+     - 2.5 to 9.5
+     - 0.0 to 9.5
+   * - RDR_r off VDD
+     - 2.5 to 5.6
+     - 2.5 to 5.6
+     - 0.0 to 5.6
+   * - RDR_r on REFBUS
+     - 2.6 to 5.0
+     - 2.6 to 5.0
+     - 0.1 to 5.0
+   * - RDR_r to GND (pseudo-flash)
+     - 5.1 to 5.5
+     - 5.1 to 5.5
+     - 5.1 to 5.5
+   * - PHIR closed
+     - 0.0 to 2.4 (S1 at 2.4)
+     - always
+     - as readout
+   * - PHIC closed
+     - 0.1 to 2.4
+     - always
+     - as readout
+   * - PHIA closed
+     - 2.45 to 10.05
+     - never
+     - as readout
+   * - PHIN closed
+     - 0.0 to 4.9 (S2 at 4.9)
+     - always
+     - as readout
+   * - VALID
+     - 5.0 to 9.9
+     - low
+     - as readout
+   * - TEN
+     - low
+     - low
+     - high for the whole pass
+   * - REFBUS
+     - VREF
+     - VREF
+     - Tk from 0.05 to 2.45, VREF after it
+
+Each sample is taken one clock before the row lines move, and the drain
+switches of a row change with a dead clock between them, so they break
+before they make. Row r is selected from 5.1 us of row r - 1, a clock after
+that row has taken its reference sample, so its follower settles for 7.3 us
+before S1. The last row of a reset pass is selected as a readout row would
+be. VALID falls one clock before OUT is reset. In a test row RST is at VDD and
+RDR on REFBUS from the start, so M1 in triode forces the sense node to Tk
+for S1 and to VREF for S2, and the output is VCM + G (Tk minus VREF) plus
+the column's offset.
+
+The diagram below shows a readout row and the first test row as the
+sequencer RTL drives them in Icarus (``make timing-plot``).
+
+.. image:: timing_rows.png
+   :alt: Row timing of a readout row and a test row
+
+6. Electrical characteristics
+-----------------------------
+
+The figures below come from run H, ``.ci/run`` on a clean clone of
+5fa0947, the whole ``signoff run`` of signoff/dumrdr.toml. In it the
+pixel, the column sink and the sampling stage are simulated from their
+extracted layouts (parasitic capacitance) and every other block from its
+schematic, which the source column calls the extracted core. Each corner's
+figure is the worst of its temperatures where the row names two, and the
+margin is the distance of the worst corner from the limit. Rows marked
+stretch are printed and gate nothing. The model rows compare the model of
+section 7 with the transistors at the same corner, and the logic and flow
+rows are taken once (typ) for the RTL and the routed sequencer.
+
+.. include:: results_dumrdr.rst
+
+The rows of the drawn core, each on its own extracted block after zero DRC
+errors and an LVS match in the same run, are listed below.
+
+.. include:: results_core.rst
+
+The sequencer's own checks are listed below. The testbench compares all 88
+outputs with a reference model written from the row-timing table, 5 ns
+after every rising and falling clock edge, over a reset pass, readout
+frames with START held and released, single and back-to-back test passes
+and resets in mid-pass (44,400 compared instants). The flow routes the
+sequencer in 174 um by 174 um (522 cells, 106 flip-flops) and times it
+with only one corner loaded at a time, with a 5% derate. Its violation count
+is the detailed router's DRC count, the antenna check and the kit's
+KLayout rule deck on the routed GDS with the density rules left out,
+because metal and fill density belong to the chip's fill (the block alone
+misses 15 of them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Figure
+     - Corners
+   * - Testbench failures
+     - 0
+     - RTL
+   * - Outputs unknown after reset
+     - 0
+     - RTL
+   * - Worst setup slack
+     - 19.12 ns (slow)
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+   * - Worst hold slack
+     - 0.13 ns (fast)
+     - slow and fast
+   * - Routing and rule violations
+     - 0
+     - routed GDS
+
+Power-up (powerup_cold_low) is taken at 3.0 V and -40 C at each corner's
+process, settling at -40 C and 85 C, and read noise at 85 C, as the rows
+state.
+
+7. Offset FPN before and after correction
+-----------------------------------------
+
+Offset FPN is the sigma of a pixel's output over 40 fixed-seed mismatch
+samples of the column, two rows as transistors and the other fourteen tied
+to their idle levels. The linear pixel reads 10 pA and the logarithmic one
+1 nA, after one frame. Before correction the figure is the signal sample
+alone, which carries the follower's threshold and every other offset of the
+path. After correction it is the output, S1 minus S2 through the sampling
+stage, in which the offsets of the follower, the select switch, the line and
+the stage cancel. What is left is the spread of the reset transistor M1, the
+capacitor ratio on the pedestal S1 minus S2, and the reset-drain buffer's
+offset, which every row of the column shares.
+
+The transistor figures (fpn bench, run H, extracted core) and the
+model's predictions at the same corners (model bench, run H) are
+listed below, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Linear (10 pA), after correction, fpn bench
+     - 1.25
+     - 1.18
+     - 1.34
+   * - Linear, after correction, model
+     - 1.27
+     - 1.20
+     - 1.37
+   * - Logarithmic (1 nA), after correction, fpn bench
+     - 0.79
+     - 0.77
+     - 0.90
+   * - Logarithmic, after correction, model
+     - 1.22
+     - 1.16
+     - 1.29
+   * - Linear, before correction, fpn bench (COL at S1)
+     - 10.55
+     - 10.47
+     - 10.63
+   * - Linear, before correction, model (COL)
+     - 9.26
+     - 9.16
+     - 9.34
+   * - Logarithmic, before correction, fpn bench (COL at S1)
+     - 10.34
+     - 9.91
+     - 10.75
+   * - Logarithmic, before correction, model (COL)
+     - 9.21
+     - 9.09
+     - 9.31
+
+The model gives the corrected linear FPN within 2% at every corner and the
+uncorrected figures about 12% low, where the follower's threshold (8.9 mV) dominates. Its corrected logarithmic FPN is about
+1.5 times the bench's. The
+bench is not at fault: its 40 fixed seeds, which the three corners share,
+draw the threshold of the log pixel's M1 with a sigma of 1.071 mV, where the
+kit's coefficient gives 1.556 mV (design note 26). Twenty further seeds (41
+to 60, by hand at typ) give 1.25 mV, beside the model's 1.22 mV. The
+logarithmic FPN is therefore best read as about 1.2 mV to 1.3 mV, which
+still leaves a margin of more than 4.5 mV to its limit.
+
+The model's terms at typ (run H) are listed below in mV, before the correction at COL and after it at OUT. The follower's threshold, which dominates before, cancels but for the change of the follower's gain between the two samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - Linear, before (COL)
+     - Linear, after (OUT)
+     - Log, before (COL)
+     - Log, after (OUT)
+   * - M1 threshold
+     - 1.12
+     - 1.11
+     - 1.11
+     - 1.11
+   * - M1 current factor
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.03
+   * - M2 threshold
+     - 8.94
+     - 0.18
+     - 8.89
+     - 0.13
+   * - M2 current factor
+     - 1.15
+     - 0.01
+     - 1.14
+     - 0.01
+   * - M3 threshold
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - column sink
+     - 1.84
+     - 0.02
+     - 1.83
+     - 0.01
+   * - C1/C2 ratio on the pedestal
+     - 0.00
+     - 0.41
+     - 0.00
+     - 0.25
+   * - reset-drain buffer offset
+     - 0.00
+     - 0.42
+     - 0.00
+     - 0.42
+   * - switch charge
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.01
+   * - Sum (root of the sum of squares)
+     - 9.26
+     - 1.27
+     - 9.21
+     - 1.22
+
+8. Curves and layout
+--------------------
+
+The curves against photocurrent, from 1 pA to 1 uA, come from the model,
+characterised by its block simulations at each corner in run H. The plots
+were drawn from run H's parameter files and DC transfers by the plotting
+step of ``make model-curves`` (``python3 -m dumrdr.model ... --plots doc
+--fpn VALUES``). The model holds the pixel's linear region (the
+sense node falls by I T / C from its soft-reset level over the 152.9 us of
+integration), its logarithmic region (M1 with its gate at VLOG, UT ln 10
+per decade in weak inversion and steeper in moderate inversion, from M1's
+specific current in its own block run), the knee where the two meet, the
+follower's gain against the sense node, the sampling stage's gain C1/C2
+with its OTA's finite gain, each offset term and each noise term. The
+transfer plot below shows the model's DC level of COL as lines and the
+transistors' DC transfer of the same run as points, and the output after
+one integration time below it.
+
+.. image:: model_transfer.png
+   :alt: Transfer against photocurrent, model and transistors
+
+The FPN plot shows the model before and after correction as lines, and the
+fpn bench's 40-sample figures of run H at 10 pA and 1 nA as points.
+
+.. image:: model_fpn.png
+   :alt: Offset FPN against photocurrent, model and transistors
+
+The SNR plot comes from the model alone. It holds the shot noise of the
+photocurrent and the dark current, the read noise of the model's noise
+terms at the corner's temperature, the soft reset's kT/2C, and in the
+logarithmic region the noise of the log pixel referred through its slope.
+No transistor simulation gives SNR against light, because ngspice's devices
+are silent in a transient.
+
+.. image:: model_snr.png
+   :alt: SNR against photocurrent from the model
+
+The drawn core is shown below (``make layout-plots``), the pixel at a pitch
+of 15 um with its photodiode corner left open, the column sink with its
+interdigitated mirror and dummies, and the sampling stage with C1 and C2 in
+common centroid. Below them is the routed sequencer (``make flow-plot``).
+
+.. list-table::
+   :widths: 33 33 34
+
+   * - .. image:: layout_pixel.png
+     - .. image:: layout_colload.png
+     - .. image:: layout_dssample.png
+
+.. image:: layout_sequencer.png
+   :alt: Routed sequencer
+
+9. Test mode and tester procedure
+---------------------------------
+
+In test mode the reset drain carries three levels from the reset-drain
+buffer's rppd ladder instead of the light signal, so each column's gain and
+offset are measured without light. Test row k (rows 0, 1 and 2) holds its
+pixel's RST at VDD and its RDR on REFBUS for the first half of the row. M1
+is then in triode and forces the sense node to Tk for S1 and to VREF for S2,
+so the output of row k is
+
+.. code-block:: text
+
+   OUT_k = VCM + offset + G (Tk - VREF)
+
+The taps are fixed fractions of VDD, given below as the testmode bench reads
+them on RDR at S1 (the same at typ, slow and fast within 0.0001).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Level
+     - Fraction of VDD
+     - At VDD = 3.3 V
+     - Test row
+   * - T1
+     - 0.4696
+     - 1.550 V
+     - row 0
+   * - T2
+     - 0.5201
+     - 1.716 V
+     - row 1
+   * - T3
+     - 0.5706
+     - 1.883 V
+     - row 2
+
+The tester runs these steps for every column:
+
+1. Power the IP with VDD forced and measured, the references and bias
+   currents of section 3, and the clock running. The array may be dark or lit,
+   because the test rows do not read the light.
+2. Hold RST_N low for at least one clock, then release it.
+3. Set MODE high, then raise START for at least two clock periods and lower
+   it again within the first test row (10 us), because a START still high at
+   the end of the test pass opens another. MODE must stay high until VALID
+   first rises.
+4. Sample OUT once in each of the three VALID windows that follow (for
+   example 4 us after VALID rises), in the order T1, T2, T3.
+5. Set MODE low. The next START runs the normal reset pass and readout
+   frames.
+6. Fit the gain and offset with the tester script, one line of three
+   outputs a column:
+
+   .. code-block:: text
+
+      python3 -m dumrdr.tester OUTPUTS --vdd 3.3 [--vref 1.4] [--vcm 1.0]
+
+   It prints each column's gain and offset and marks a column whose gain
+   lies outside 0.7 V/V to 0.95 V/V as FAIL. It exits with 2 when any column
+   fails and with 1, and a message, on a missing or garbled file or a supply
+   outside 3.0 V to 3.6 V.
+
+A worked example follows, with the three outputs of the testmode bench at
+typ (run H, the whole column and sequencer with the extracted core). The file
+holds one line::
+
+   1.12827 1.26917 1.41089
+
+and ``python3 -m dumrdr.tester outputs.txt --vdd 3.3`` prints::
+
+   column     gain  offset_mv  result
+        0   0.8479       1.21  pass
+   failed_columns = 0
+
+The gain is the slope of the three outputs against T1, T2 and T3. The offset
+is the output at VREF less VCM, what remains of the column's offsets after
+the correction. The testmode bench fits the same outputs against the levels
+read on RDR and gives 0.848 V/V, the testmode_gain figure of
+section 6.
+
+10. What stays open
+-------------------
+
+Every row of the specification is built and met in run H, and
+signoff/pending is empty. The points below are not covered by a row, or are
+covered with a caveat.
+
+- Read noise is an estimate from .noise of each sampling phase plus the
+  sampled kT/C terms, because ngspice has no periodic noise analysis and its
+  devices are silent in a transient. The SNR curve of section 8 comes from
+  the model alone.
+- The model's logarithmic slope agrees with the transistors' DC slope over
+  10 pA to 100 nA. Its corrected logarithmic FPN is the model's expected
+  value, and the fpn bench's 40 seeds read low (section 7).
+- The routed sequencer's metal and fill density rules are left to the
+  chip's fill and are not counted in flow_violations. Its port budgets
+  (20 ns in, 20 ns out, 30 fF a pin) are the flow's assumptions, not figures
+  measured on the analog rows.
+- The test mode was checked by the sequencer's testbench and by the testmode
+  bench on the whole column at the three corners. It was not run at the
+  crossed corners of section 5 of the design review.
+- The dual-gain linear mode and the 16-column slice with a shared converter
+  are not part of this IP yet.

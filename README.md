@@ -88,67 +88,49 @@ three outputs (`doc/datasheet.rst`, section 9).
 
 ## 3 Results
 
-The table below gives the figures of run A, `.ci/run` on a clean clone of
-commit f15e34b, the whole `signoff run` of signoff/dumrdr.toml and of the
-three configurations of the drawn core. The FPN rows come from run C,
-`signoff sim signoff/dumrdr.toml fpn --corner typ,slow,fast` (40 samples
-each) on 4fd6059, because one of run A's 120 fpn samples stopped on a time
-step that 4fd6059 mends. In every run the pixel, the column sink and the
-sampling stage are simulated from their extracted layouts (parasitic
-capacitance) and every other block from its schematic. signoff labels such a
-figure schematic, since not every block of the column is drawn. The readout
-rows come from run F, the frame bench at the three corners on 8765dad with
-the digital clock that the code now has (design note 24). The limits are the
-specification's. The review (`doc/design_review.rst`, section 6) lists the
-runs and what changed between them.
+Run H, `.ci/run` on a clean clone of commit 5fa0947 with an empty HOME,
+signed off all four configurations: signoff/dumrdr.toml, pixel.toml,
+colload.toml and dssample.toml each end in SIGNOFF PASS. In it the pixel,
+the column sink and the sampling stage are simulated from their extracted
+layouts and every other block from its schematic (signoff labels the column's
+figures schematic, since not every block is drawn). The datasheet,
+`doc/datasheet.rst`, gives every row at each corner with its limit, margin,
+source and run, the row timing, the model's curves and the tester
+procedure. The main figures of run H are listed below, with the
+specification's limits.
 
-| row | limit | typ | slow | fast |
+| figure | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA, whole column and sequencer, typ alone (run F) | at least 30 mV | 47.76 |  |  |
-| readout at every corner (run F) | at least 30 mV | 47.76 | 37.34 | 57.35 |
-| transfer slope, 10 pA to 100 nA, DC | at least 30 mV/dec | 50.65 | 38.98 | 58.98 |
-| transfer slope, 1 pA to 1 uA (stretch) | 30 mV/dec, printed | 48.87 | 38.00 | 44.59 |
-| offset FPN, linear (10 pA), corrected, 40 samples (run C) | at most 2 mV | 1.25 | 1.18 | 1.34 |
-| offset FPN, log (1 nA), corrected, 40 samples (run C) | at most 6 mV | 0.79 | 0.77 | 0.90 |
-| offset FPN, linear, uncorrected (run C) | printed | 10.55 | 10.47 | 10.63 |
-| offset FPN, log, uncorrected (run C) | printed | 10.34 | 9.91 | 10.75 |
-| test-mode gain | 0.7 to 0.95 V/V | 0.847 | 0.842 | 0.852 |
-| settling of a 1.5 V column step, worst of -40 C and 85 C (us) | at most 2 us | 0.565 | 0.581 | 0.550 |
-| image lag, 1 nA after 100 nA | at most 1 mV | 0.000 | 0.000 | 0.000 |
-| read noise at 85 C (.noise plus kT/C, an estimate) | at most 500 uV | 272.3 | 270.2 | 276.0 |
-| pixel reset noise at 85 C | printed | 403.8 | 394.9 | 412.1 |
-| column power | at most 200 uW at typ | 126.4 |  |  |
-| reset-drain driver power | at most 500 uW at typ | 322.2 |  |  |
-| driver phase margin on its row line | at least 60 deg | 71.14 | 73.94 | 68.00 |
-| OTA phase margin, worst of its phases | at least 60 deg | 66.85 | 65.87 | 67.77 |
-| column coupling into an unselected 1 nA pixel (project row) | at most 1 mV | 0.000 | 0.000 | 0.000 |
-| the same at 100 pA (project row) | at most 1 mV | 0.096 | 0.253 | 0.170 |
-| image lag of a 10 pA pixel after 100 nA (project row) | at most 1 mV | 0.000 | 0.000 | 0.000 |
-| model slope against transistors | at most 3 mV/dec | not built | | |
-| logic bench, reset test, flow slack and violations | 0 failures, 0 unknown, slack 0 ns or more, 0 violations | not built | | |
+| readout, smallest output step 10 pA to 100 nA, whole column and sequencer | at least 30 mV | 47.76 | 37.34 | 57.35 |
+| offset FPN after correction, log region (1 nA), 40 samples | at most 6 mV | 0.79 | 0.77 | 0.90 |
+| offset FPN after correction, linear region (10 pA), 40 samples | at most 2 mV | 1.25 | 1.18 | 1.34 |
+| offset FPN before correction, log and linear | printed | 10.34, 10.55 | 9.91, 10.47 | 10.75, 10.63 |
+| test-mode gain, on the sequencer's own test pass | 0.7 to 0.95 V/V | 0.848 | 0.842 | 0.853 |
+| model's log slope against the transistors' DC slope, 10 pA to 100 nA | at most 3 mV/dec | 0.08 | 0.11 | 0.11 |
 
-The rows of the drawn core, each on its own extracted block with zero DRC
-errors and an LVS match (run A), are listed below.
+The column model predicts 1.22, 1.16 and 1.29 mV of log FPN, and design note
+26 shows that the bench's 40 fixed seeds draw the log pixel's reset device
+low. The sequencer's testbench finds 0 failures against its row-timing
+model and the reset test 0 unknown outputs. The routed sequencer has a worst
+setup slack of 19.12 ns and a worst hold slack of 0.13 ns over the slow and
+fast corners with a 5% derate, and 0 violations. Five planted faults are
+caught: a narrow Miller capacitor (driver_stability), a slip in the OTA's
+mirror (the model's test-mode gain, model_gain), S1 moved onto the row-line
+edge (the logic bench), a missing via in the pixel layout and a missing
+capacitor unit in the sampling stage (LVS).
 
-| row | limit | typ | slow | fast |
-|---|---|---|---|---|
-| pixel slope on its sink, extracted pixel | at least 30 mV/dec | 50.65 | 38.98 | 58.98 |
-| 1.5 V step with the extracted sink, worst of -40 C and 85 C (us) | at most 2 us | 0.562 | 0.578 | 0.547 |
-| test-mode gain with the extracted stage | 0.7 to 0.95 V/V | 0.847 | 0.842 | 0.852 |
+Run H took 34.3 minutes on 8 cores (226 CPU-minutes). The frame bench took
+12 to 13.5 minutes a corner there, with seven other simulations beside it
+(8.8 minutes a corner in run F, three side by side), the testmode bench on
+the whole column about 4 minutes a corner in each of its two
+configurations, the model bench 25 to 30 s a corner, and the flow
+2.5 minutes. One fpn run (one mismatch sample) takes about 50 s at typ.
 
-The frame bench, with the sequencer co-simulated, takes 8.8 minutes a corner
-on one core (run F, three corners side by side, 26 CPU-minutes in all), from
-22.8 minutes at typ with the analog clock before it (run T0). Run G,
-`.ci/run` on a clean clone of 9d1fac2, repeated every figure of the tables
-above in 19.4 minutes on 8 cores (144 CPU-minutes), the frame bench taking
-8.8 to 9.0 minutes a corner. One fpn run
-(one mismatch sample) takes 50 s at typ (the median of run C's 40 samples,
-with six other simulations on the machine).
-
-Rows and parts that are not met or not built yet are listed in
-`signoff/pending`, which CI prints. The review of the plan, of the first cut
-and of the change to the row timing is in `doc/design_review.rst`, and each
-failure met while building is in `doc/design_notes.rst`.
+Rows and parts that are not met or not built stand in `signoff/pending`,
+which CI prints; it is empty after run H. The review of the plan, of the
+first cut and of the change to the row timing is in
+`doc/design_review.rst`, and each failure met while building is in
+`doc/design_notes.rst`.
 
 ## 4 Use
 
