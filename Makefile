@@ -122,18 +122,23 @@ $(LOGIC_DIR)/reset_tb.vvp: rtl/bench/reset_tb.sv rtl/sequencer.sv
 # ---------------------------------------------------------------------------
 # Block benches at the crossed corners
 # ---------------------------------------------------------------------------
-# Run once by hand before the corners are closed, never in CI. Each bench runs
-# alone at each corner, so one ngspice process is busy at a time.
+# Run once by hand before the corners are closed, never in CI. Two benches
+# run side by side at each corner. The whole column's test pass runs at every
+# crossing, and ff at 3.6 V and -40 C runs the loops and the test pass alone.
 
 CROSSINGS_CONFIG  := benches/crossings.toml
 CROSSINGS_DIR     := build/crossings
 CROSSINGS_CORNERS := slow_hot fast_cold_low passives_wcs passives_bcs
-CROSSINGS_BENCHES := transfer settle dsstage stability rowline powerup coupling
+CROSSINGS_BENCHES := transfer settle dsstage stability rowline powerup coupling testmode
+CROSSINGS_LOOPS   := fast_cold_high
+CROSSINGS_LOOP_BENCHES := stability testmode
 
-crossings:
+crossings: rtl
 	mkdir -p $(CROSSINGS_DIR)
-	set -e; for corner in $(CROSSINGS_CORNERS); do \
-	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner \
+	set -e; for run in $(CROSSINGS_CORNERS:%=%:all) $(CROSSINGS_LOOPS:%=%:loops); do \
+	  corner=$${run%:*}; \
+	  benches="$(CROSSINGS_BENCHES)"; [ "$${run#*:}" = all ] || benches="$(CROSSINGS_LOOP_BENCHES)"; \
+	  signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corner \
 	    --out $(CROSSINGS_DIR)/$$corner -j 2 > $(CROSSINGS_DIR)/$$corner.txt 2>&1 \
 	    || { cat $(CROSSINGS_DIR)/$$corner.txt; exit 1; }; \
 	  cat $(CROSSINGS_DIR)/$$corner.txt; \

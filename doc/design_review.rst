@@ -33,18 +33,18 @@ labels schematic because not every block is drawn. Run X is schematic.
      - The sequencer's transitions from Icarus (``make rtl``): PHIR and PHIC
        open at 2.4 us, PHIN at 4.9 us, RST and RDR leave VDD at 2.5 us, RDR
        leaves REFBUS at 5.0 us. The drain enables are one-hot with a dead
-       clock between them (CR review, section 3). The sequencer's own bench
-       that checks every edge is not built yet (pending ``logic-bench``).
+       clock between them (CR review, section 3). The sequencer's own
+       testbench checks that no sample shares an edge with a row line, run
+       H: 0 failures (logic_bench), and the planted fault
+       sample_on_row_edge is caught with 830 failures.
    * - DR-2
      - Test mode kept RDR at VDD until 2.5 us, so every test step
        soft-reset SN to the same level and the fitted gain was zero.
      - serious
      - RDR is on REFBUS from 0.0 us of a test row, REFBUS carries Tk until
        2.45 us and VREF after it.
-     - testmode with the tester script, run A: gain 0.847
-       (typ), 0.842 (slow), 0.852 (fast). The
-       sequencer has no test mode yet, so the bench drives the rows (pending
-       ``test-mode-sequencing``).
+     - testmode on the sequencer's own test pass, with the tester script,
+       run H: gain 0.848 (typ), 0.842 (slow), 0.853 (fast).
    * - DR-3
      - COL at S2 fell under the sink's range at slow, so the follower ran at
        two currents between the samples.

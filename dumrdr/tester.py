@@ -44,6 +44,21 @@ def ladder_levels(supply):
     return np.array(LADDER) * supply
 
 
+def ladder_check(levels, outputs, supply, reference, common_mode):
+    """Fit of the same outputs against the ladder taps of the forced supply.
+
+    The points must come in ladder order (T1, T2, T3), as the test rows
+    read them. Returns the ladder fit's gain and offset, and its gain error
+    against the fit on the measured levels in percent.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != LEVELS or not np.all(np.diff(levels) > 0):
+        raise InputError("the measured levels are not in ladder order T1, T2, T3")
+    gain, _ = fit(levels, outputs, reference, common_mode)
+    ladder_gain, ladder_offset = fit(ladder_levels(supply), outputs, reference, common_mode)
+    return ladder_gain, ladder_offset, 100 * abs(ladder_gain / gain - 1)
+
+
 def fit_columns(table, supply, reference, common_mode):
     """Gain and offset of each column, one line of three outputs a column."""
     levels = ladder_levels(supply)
@@ -55,9 +70,13 @@ def main(argv=None):
     parser.add_argument("points", help="three lines of reset-drain level and output in V, "
                                        "or with --vdd one line of three outputs in V for each column")
     parser.add_argument("--vdd", type=float, help="forced VDD in V; the levels are then the ladder's taps")
+    parser.add_argument("--forced-vdd", type=float,
+                        help="with level and output points, also fit the outputs against the ladder taps of this VDD")
     parser.add_argument("--vref", type=float, default=1.4, help="reference level in V (default 1.4)")
     parser.add_argument("--vcm", type=float, default=1.0, help="output common mode in V (default 1.0)")
     args = parser.parse_args(argv)
+    if args.vdd is not None and args.forced_vdd is not None:
+        parser.error("--vdd and --forced-vdd exclude each other")
 
     try:
         if args.vdd is None:
@@ -65,6 +84,12 @@ def main(argv=None):
             gain, offset = fit(data[:, 0], data[:, 1], args.vref, args.vcm)
             print(f"gain = {gain:.5f}")
             print(f"offset_mv = {offset * 1e3:.3f}")
+            if args.forced_vdd is not None:
+                ladder_gain, ladder_offset, error = ladder_check(data[:, 0], data[:, 1], args.forced_vdd,
+                                                                 args.vref, args.vcm)
+                print(f"gain_ladder = {ladder_gain:.5f}")
+                print(f"offset_ladder_mv = {ladder_offset * 1e3:.3f}")
+                print(f"gain_ladder_error_pct = {error:.4f}")
             return 0
         results = fit_columns(read_columns(args.points, LEVELS), args.vdd, args.vref, args.vcm)
     except InputError as error:

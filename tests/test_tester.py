@@ -60,3 +60,35 @@ def test_supply_out_of_range_fails(tmp_path, capsys, supply):
 def test_columns_of_two_outputs_fail(cases, capsys):
     assert tester.main([str(cases / "tester_two_points.txt"), "--vdd", "3.3"]) == 1
     assert "tester:" in capsys.readouterr().err
+
+
+def test_ladder_check_agrees(tmp_path, capsys):
+    taps = np.array([0.4696, 0.5201, 0.5706]) * 3.0
+    points = np.column_stack([taps, VCM + 0.001 + 0.85 * (taps - VREF)])
+    np.savetxt(tmp_path / "points.txt", points)
+    assert tester.main([str(tmp_path / "points.txt"), "--forced-vdd", "3.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_ladder"]) == pytest.approx(0.85, rel=1e-6)
+    assert float(printed["gain_ladder_error_pct"]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("drift", [1.02, 0.98])
+def test_ladder_check_sees_a_drifted_ladder(drift):
+    # the ladder on the die is 2% wider or narrower than the taps the tester assumes
+    taps = np.array([0.4696, 0.5201, 0.5706]) * 3.3
+    measured = VREF + drift * (taps - VREF)
+    gain, _, error = tester.ladder_check(measured, VCM + 0.85 * (measured - VREF), 3.3, VREF, VCM)
+    assert gain == pytest.approx(0.85 * drift, rel=1e-6)
+    assert error == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ladder_check_needs_ladder_order(tmp_path, capsys):
+    taps = np.array([0.5706, 0.5201, 0.4696]) * 3.3
+    np.savetxt(tmp_path / "points.txt", np.column_stack([taps, VCM + 0.85 * (taps - VREF)]))
+    assert tester.main([str(tmp_path / "points.txt"), "--forced-vdd", "3.3"]) == 1
+    assert "tester:" in capsys.readouterr().err
+
+
+def test_ladder_check_of_a_garbled_file_fails(cases, capsys):
+    assert tester.main([str(cases / "garbled_waveform.txt"), "--forced-vdd", "3.3"]) == 1
+    assert "tester:" in capsys.readouterr().err
