@@ -145,6 +145,28 @@ crossings: rtl
 	done
 
 # ---------------------------------------------------------------------------
+# Offset FPN over more samples
+# ---------------------------------------------------------------------------
+# The fpn bench over 120 fixed seeds at each corner, outside CI (about
+# 360 runs of 35 s to 50 s on one core each), with its rows written as a
+# datasheet table. FPN_RUN names the run in that table.
+
+FPN_MANY_DIR     := build/fpn-many
+FPN_MANY_SAMPLES ?= 120
+FPN_MANY_TABLE   := doc/results_fpn_many.rst
+FPN_ROWS         := fpn_lin fpn_log fpn_lin_raw fpn_log_raw
+JOBS             ?= $(shell nproc)
+
+.PHONY: fpn-many
+
+fpn-many: rtl layout
+	signoff sim $(CONFIG) fpn --corner typ,slow,fast --samples $(FPN_MANY_SAMPLES) -j $(JOBS) \
+	  --out $(FPN_MANY_DIR) > $(FPN_MANY_DIR).log 2>&1 || { cat $(FPN_MANY_DIR).log; exit 1; }
+	cat $(FPN_MANY_DIR).log
+	$(PYTHON) -m dumrdr.results $(FPN_MANY_DIR)/spec/values.csv signoff/dumrdr.limits.toml \
+	  --only $(FPN_ROWS) --run $(FPN_RUN) --source "extracted core" --out $(FPN_MANY_TABLE)
+
+# ---------------------------------------------------------------------------
 # Datasheet plots
 # ---------------------------------------------------------------------------
 

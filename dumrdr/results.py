@@ -120,10 +120,17 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="name of the run in the datasheet")
     parser.add_argument("--source", required=True, help="model, schematic or extracted, as the run was")
     parser.add_argument("--out", required=True, help="reStructuredText file to write")
+    parser.add_argument("--only", nargs="+", metavar="ROW", help="these rows alone, in the files' order")
     args = parser.parse_args(argv)
 
     try:
-        text = table(read_rows(args.configurations), read_values(args.values), args.run, args.source)
+        rows = read_rows(args.configurations)
+        if args.only:
+            unknown = sorted(set(args.only) - {row["name"] for row in rows})
+            if unknown:
+                raise InputError(f"the configurations hold no row {', '.join(unknown)}")
+            rows = [row for row in rows if row["name"] in args.only]
+        text = table(rows, read_values(args.values), args.run, args.source)
     except InputError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

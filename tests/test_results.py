@@ -37,3 +37,17 @@ def test_row_without_figure_fails(cases, tmp_path, capsys):
     assert results.main([str(cases / "results_values.csv"), str(rows),
                          "--run", "Z", "--source", "schematic", "--out", str(tmp_path / "t.rst")]) == 1
     assert "row lag" in capsys.readouterr().err
+
+
+def test_only_the_named_rows(cases, tmp_path):
+    out = tmp_path / "table.rst"
+    assert results.main([str(cases / "results_values.csv"), str(cases / "results_rows.toml"), "--only", "settle",
+                         "--run", "Z", "--source", "schematic", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "(settle)" in text and "(gain)" not in text
+
+
+def test_only_an_unknown_row_fails(cases, tmp_path, capsys):
+    assert results.main([str(cases / "results_values.csv"), str(cases / "results_rows.toml"), "--only", "nosuchrow",
+                         "--run", "Z", "--source", "schematic", "--out", str(tmp_path / "t.rst")]) == 1
+    assert "nosuchrow" in capsys.readouterr().err
