@@ -67,27 +67,41 @@ lhold  shifted X 1g
 * supply
 vdd    vdd    0 {vdd}
 
+* both injections of one state and load
+.subckt otapair VDD phin=1 phir=0 phic=0 phia=1 cload=1p vout=1.0
+xv     VDD otaloop phin={phin} phir={phir} phic={phic} phia={phia} cload={cload} vout={vout} acv=1
+xi     VDD otaloop phin={phin} phir={phir} phic={phic} phia={phia} cload={cload} vout={vout} aci=1
+.ends otapair
+
+* OUT loads: 30 fF is OUT's own wiring with the multiplexer off, 0.15 pF a
+* selected bus, 0.5 pF and 1 pF the next stage. All four are plain bench
+* capacitors, since 30 fF is below the MIM area rule.
+
 * reset: unity feedback through PHIR
-xresv  vdd otaloop phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0 acv=1
-xresi  vdd otaloop phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0 aci=1
+xres_f30     vdd otapair phin=1 phir=1 phic=1 phia=0 cload=30f  vout=1.0
+xres_f150    vdd otapair phin=1 phir=1 phic=1 phia=0 cload=150f vout=1.0
+xres_f500    vdd otapair phin=1 phir=1 phic=1 phia=0 cload=500f vout=1.0
+xres_f1000   vdd otapair phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0
 
 * amplify: C2 feedback, C1 to the column, both ends of the swing
-xamplv vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8 acv=1
-xampli vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8 aci=1
-xamphv vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3 acv=1
-xamphi vdd otaloop phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3 aci=1
+xampl_f30    vdd otapair phin=1 phir=0 phic=0 phia=1 cload=30f  vout=0.8
+xampl_f150   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=150f vout=0.8
+xampl_f500   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=500f vout=0.8
+xampl_f1000  vdd otapair phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8
+xamph_f30    vdd otapair phin=1 phir=0 phic=0 phia=1 cload=30f  vout=2.3
+xamph_f150   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=150f vout=2.3
+xamph_f500   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=500f vout=2.3
+xamph_f1000  vdd otapair phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3
 
-* hold: C1 floating, 1 pF next stage
-xholv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8 acv=1
-xholi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8 aci=1
-xhohv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3 acv=1
-xhohi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3 aci=1
-
-* hold at 0.5 pF, the smallest OUT load that the IP supports
-xhmlv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=0.8 acv=1
-xhmli  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=0.8 aci=1
-xhmhv  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 acv=1
-xhmhi  vdd otaloop phin=0 phir=0 phic=0 phia=1 cload=0.5p vout=2.3 aci=1
+* hold: C1 floating
+xhol_f30     vdd otapair phin=0 phir=0 phic=0 phia=1 cload=30f  vout=0.8
+xhol_f150    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=150f vout=0.8
+xhol_f500    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=500f vout=0.8
+xhol_f1000   vdd otapair phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8
+xhoh_f30     vdd otapair phin=0 phir=0 phic=0 phia=1 cload=30f  vout=2.3
+xhoh_f150    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=150f vout=2.3
+xhoh_f500    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=500f vout=2.3
+xhoh_f1000   vdd otapair phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3
 
 * ---------------------------------------------------------------------------
 * Reset-drain buffer
@@ -138,10 +152,11 @@ xdrvalone vdd drvloop rowline=0
 
 .control
 save v(xdrvline.refbus) v(xdrvline.xbuf.vin) v(xdrvalone.refbus) v(xdrvalone.xbuf.vin)
-save v(xresv.oa) v(xresv.out) i(v.xresi.vinj)
-save v(xamplv.oa) v(xamplv.out) i(v.xampli.vinj) v(xamphv.oa) v(xamphv.out) i(v.xamphi.vinj)
-save v(xholv.oa) v(xholv.out) i(v.xholi.vinj) v(xhohv.oa) v(xhohv.out) i(v.xhohi.vinj)
-save v(xhmlv.oa) v(xhmlv.out) i(v.xhmli.vinj) v(xhmhv.oa) v(xhmhv.out) i(v.xhmhi.vinj)
+foreach state res ampl amph hol hoh
+  foreach load f30 f150 f500 f1000
+    save v(x{$state}_{$load}.xv.oa) v(x{$state}_{$load}.xv.out) i(v.x{$state}_{$load}.xi.vinj)
+  end
+end
 
 ac dec 40 1k 1g
 
@@ -149,31 +164,47 @@ ac dec 40 1k 1g
 * Sampling-stage OTA loop gain
 * ---------------------------------------------------------------------------
 * Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
-foreach state res ampl amph hol hoh hml hmh
-  let tv = -v(x{$state}v.oa)/v(x{$state}v.out)
-  let iret = i(v.x{$state}i.vinj)
-  let ti = iret/(1-iret)
-  let loop_{$state} = (tv*ti-1)/(tv+ti+2)
-  let mag_{$state} = db(loop_{$state})
-  let phase_{$state} = 180/pi*cph(loop_{$state})
-  meas ac ota_ugf_{$state}_hz when mag_{$state}=0 fall=1
-  meas ac ota_phase_{$state}_deg find phase_{$state} when mag_{$state}=0 fall=1
-  let pm_{$state} = 180 + ota_phase_{$state}_deg
+* A failed meas leaves its vector as it was, so each one starts from a value
+* that fails the row.
+let ugf_min = 1e12
+let ugf_max = 0
+foreach state res ampl amph hol hoh
+  let pm_state = 360
+  foreach load f30 f150 f500 f1000
+    let tv = -v(x{$state}_{$load}.xv.oa)/v(x{$state}_{$load}.xv.out)
+    let iret = i(v.x{$state}_{$load}.xi.vinj)
+    let ti = iret/(1-iret)
+    let loop = (tv*ti-1)/(tv+ti+2)
+    let mag = db(loop)
+    let phase = 180/pi*cph(loop)
+    let ota_ugf_{$state}_{$load}_hz = 0
+    let ota_phase_{$state}_{$load}_deg = -360
+    meas ac ota_ugf_{$state}_{$load}_hz when mag=0 fall=1
+    meas ac ota_phase_{$state}_{$load}_deg find phase when mag=0 fall=1
+    let pm = 180 + ota_phase_{$state}_{$load}_deg
+    let ugf = ota_ugf_{$state}_{$load}_hz/1e6
+    if pm < pm_state
+      let pm_state = pm
+    end
+    if ugf < ugf_min
+      let ugf_min = ugf
+    end
+    if ugf > ugf_max
+      let ugf_max = ugf
+    end
+  end
+  let pm_{$state} = pm_state
 end
 
-* worst of each state over the output swing
-let pm_reset    = pm_res
-let pm_amplify  = pm_ampl
-let pm_hold     = pm_hol
-let pm_holdmin  = pm_hml
+* worst of each state over the swing and the loads
+let pm_reset   = pm_res
+let pm_amplify = pm_ampl
+let pm_hold    = pm_hol
 if pm_amph < pm_amplify
   let pm_amplify = pm_amph
 end
 if pm_hoh < pm_hold
   let pm_hold = pm_hoh
-end
-if pm_hmh < pm_holdmin
-  let pm_holdmin = pm_hmh
 end
 let pm_ota = pm_reset
 if pm_amplify < pm_ota
@@ -182,23 +213,14 @@ end
 if pm_hold < pm_ota
   let pm_ota = pm_hold
 end
-if pm_holdmin < pm_ota
-  let pm_ota = pm_holdmin
-end
 
 echo "ota_pm_reset_deg = $&pm_reset"
 echo "ota_pm_amplify_deg = $&pm_amplify"
 echo "ota_pm_hold_deg = $&pm_hold"
-echo "ota_pm_hold_min_load_deg = $&pm_holdmin"
 echo "ota_pm_deg = $&pm_ota"
-let ugf_reset   = ota_ugf_res_hz/1e6
-let ugf_amplify = ota_ugf_ampl_hz/1e6
-let ugf_hold    = ota_ugf_hol_hz/1e6
-let ugf_holdmin = ota_ugf_hml_hz/1e6
-echo "ota_ugf_reset_mhz = $&ugf_reset"
-echo "ota_ugf_amplify_mhz = $&ugf_amplify"
-echo "ota_ugf_hold_mhz = $&ugf_hold"
-echo "ota_ugf_hold_min_load_mhz = $&ugf_holdmin"
+echo "ota_ugf_min_mhz = $&ugf_min"
+echo "ota_ugf_max_mhz = $&ugf_max"
+
 * ---------------------------------------------------------------------------
 * Reset-drain buffer loop gain
 * ---------------------------------------------------------------------------

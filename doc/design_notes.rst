@@ -334,3 +334,24 @@ threshold by 10 mV in the bench moves OUT by 0.718 mV per mV, the model's
 locked row stays on its 40 seeds, and the log FPN is read as about 1.2 mV
 to 1.3 mV, still far inside 6 mV. The runs are by hand, in build/fpninv of
 the working tree, and are not part of CI.
+
+27. OTA phase margin at a light OUT load
+----------------------------------------
+
+With only its own 30 fF on OUT, the OTA's hold loop crossed over at 18 MHz
+to 21 MHz and kept 45.8 deg to 48.1 deg at typ, slow, fast and ff at 3.6 V
+and -40 C. Two poles sat close to that crossover. The output mirror (8 um by
+4 um at 3 uA) put 210 fF of gate on its mirror node against 17 uS, a pole
+near 13 MHz, and the input pair (40 um by 2.5 um) had a transit frequency
+near 24 MHz. Shrinking the mirror alone reached only about 61 deg. The
+mirror is now 1.4 um by 0.7 um at the same gm/ID of 6, the pair 16 um by
+1 um at gm/ID 13.5 and the cascodes 3 um by 0.5 um, with the fold nodes
+raised to about 0.5 V. At equal current (18.00 uA against 17.95 uA) the
+worst margin over every state and OUT loads from 30 fF to 1 pF is 71.5 deg
+(slow, hold at 30 fF). The open-loop gain fell from 83.1 dB to 78.2 dB,
+which moves the stage gain in the fourth decimal, the read noise stayed at
+272.3 uV, and the low end of OUT's range rose from 0.39 V to 0.46 V at typ.
+The pair's smaller area raises its offset, which the stage's reset cancels.
+The runs are by hand with the schematic OTA and the extracted stage
+(stability, otasettle, dsstage, noise, power and model at typ), and are
+not part of CI.
