@@ -355,3 +355,23 @@ The pair's smaller area raises its offset, which the stage's reset cancels.
 The runs are by hand with the schematic OTA and the extracted stage
 (stability, otasettle, dsstage, noise, power and model at typ), and are
 not part of CI.
+
+28. Length spread of the pixel follower, missing from the model
+----------------------------------------------------------------
+
+The column model read the corrected linear FPN about 17% low against 80
+samples of the fpn bench. Each device of the fpn deck was shifted alone
+(typ, extracted core, the kit's mismatch off, 63 runs by hand) and the
+change of each figure was scaled by the kit's own sigma. The 3 nm length
+spread of M2, drawn at 0.45 um, was missing. M2's threshold follows its
+length by 1.1 mV per nm at COL, 15% less at S2 than at S1 because its drain
+voltage differs, and a longer M2 kicks SN harder at select. This leaves
+0.57 mV after correction in the linear pixel and 3.35 mV before it. The model
+had counted the length only in M2's current factor, about 0.7 mV before
+correction and nothing after. A 10 mV threshold shift on any device of rdrsw
+or rowdrv moved no figure by more than 0.01 mV, because RDR and RST carry no
+DC current at the soft reset or at S2. The model now takes the term from a
+follower pair with M2 10 nm shorter and longer in its dc bench, and gives
+1.40, 1.25 and 1.55 mV at typ, slow and fast, beside 1.41 mV from the summed
+sensitivities at typ. The sensitivity runs are in build/modelfpn of the
+working tree and are not part of CI.

@@ -49,6 +49,9 @@ WEAK_WINDOW   = (10e-12, 10e-9)
 # Near 1 nA its gms UT / I differs from 1 by 0.5%, too little to read I_spec.
 M1_PROBE      = 100e-9
 
+# M2 is shortened and lengthened by about three times the kit's length sigma
+LENGTH_STEP   = 10e-9
+
 FAILURES = re.compile(r"^\s*(error\b|error:)|timestep too small|simulation\(s\) aborted|failed!|"
                       r"no such vector|warning from checkvalid|is not available|can't evaluate|"
                       r"unable to open|undefined parameter|interrupted", re.I | re.M)
@@ -193,12 +196,14 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
 
     # follower curves and the log anchor
     gate_step, select_step, sink_step = 0.02, 0.02, 0.01
-    steps = {"gate_step": gate_step, "sel_step": select_step, "sink_step": sink_step}
+    m2, m3 = device(pixel_cells, "xm2", "pixel"), device(pixel_cells, "xm3", "pixel")
+    steps = {"gate_step": gate_step, "sel_step": select_step, "sink_step": sink_step, "length_step": LENGTH_STEP,
+             "m2_w": m2["w_um"] * 1e-6, "m2_l": m2["l_um"] * 1e-6, "m3_w": m3["w_um"] * 1e-6, "m3_l": m3["l_um"] * 1e-6}
     figures = simulate("dc", work / "dc", header, netlist, steps)
     anchor, shifted = expect(figures, ["log_anchor_v", "log_gate_shifted_v"], "dc")
-    table = read_columns(work / "dc" / "follower.txt", 6)
-    if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
-        raise CharacteriseError(f"{work}/dc/follower.txt: the three sweeps differ")
+    table = read_columns(work / "dc" / "follower.txt", 10)
+    if not all(np.array_equal(table[:, 0], table[:, column]) for column in (2, 4, 6, 8)):
+        raise CharacteriseError(f"{work}/dc/follower.txt: the five sweeps differ")
 
     # soft reset, kick and sense-node capacitance
     figures = simulate("pixel", work / "pixel", header, netlist, {"gate_step": gate_step})
@@ -263,8 +268,11 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
             "col_v": table[:, 1].tolist(),
             "col_select_lowered_v": table[:, 3].tolist(),
             "col_sink_raised_v": table[:, 5].tolist(),
+            "col_m2_shorter_v": table[:, 7].tolist(),
+            "col_m2_longer_v": table[:, 9].tolist(),
             "select_step_v": select_step,
             "sink_step": sink_step,
+            "length_step_m": LENGTH_STEP,
         },
         "stage": {"c1_f": c1, "c2_f": c2, "column_cap_f": COLUMN_CAP, "open_loop_gain": open_loop, "offset_v": offset},
         "mismatch": {
@@ -272,8 +280,8 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
             "pmos": kinds["pmos"],
             "cmim_area_um": cmim,
             "m1": m1,
-            "m2": device(pixel_cells, "xm2", "pixel"),
-            "m3": device(pixel_cells, "xm3", "pixel"),
+            "m2": m2,
+            "m3": m3,
             "sink_in_um2": area(device(sink_cells, "xmbi", "colload")),
             "sink_out_um2": area(device(sink_cells, "xmbo1", "colload")) + area(device(sink_cells, "xmbo2", "colload")),
             "sink_gm_id": sink_gm / sink_id,
@@ -313,6 +321,8 @@ def figures(column, transfer, checks):
     weak_error = column.dc_slope(*WEAK_WINDOW) - transistor_slope(transfer, *WEAK_WINDOW)
     lin_raw, lin = column.fpn(LIN_PIXEL)
     log_raw, log = column.fpn(LOG_PIXEL)
+    lin_length_raw, lin_length = column.offset_terms(LIN_PIXEL)["m2_length"]
+    log_length_raw, log_length = column.offset_terms(LOG_PIXEL)["m2_length"]
     vref = column.p["levels"]["vref_v"]
     return {
         "slope_error_mv_dec":       1e3 * abs(model_slope - dc_slope),
@@ -332,6 +342,10 @@ def figures(column, transfer, checks):
         "fpn_log_mv":               1e3 * log,
         "fpn_lin_raw_mv":           1e3 * lin_raw,
         "fpn_log_raw_mv":           1e3 * log_raw,
+        "fpn_m2_length_lin_mv":     1e3 * lin_length,
+        "fpn_m2_length_log_mv":     1e3 * log_length,
+        "fpn_m2_length_lin_raw_mv": 1e3 * lin_length_raw,
+        "fpn_m2_length_log_raw_mv": 1e3 * log_length_raw,
         "read_noise_uv":            1e6 * column.read_noise("noise"),
         "read_noise_85c_uv":        1e6 * column.read_noise("noise_85c"),
         "reset_level_v":            column.p["pixel"]["reset_v"],
@@ -345,6 +359,15 @@ def figures(column, transfer, checks):
         "snr_lin_db":               column.snr_db(LIN_PIXEL),
         "snr_log_db":               column.snr_db(LOG_PIXEL),
     }
+
+
+def write_terms(column, path):
+    """Offset terms of the fpn bench's two pixels, in mV."""
+    lin, log = column.offset_terms(LIN_PIXEL), column.offset_terms(LOG_PIXEL)
+    lines = ["term,lin_raw_mv,lin_mv,log_raw_mv,log_mv"]
+    for name in lin:
+        lines.append(",".join([name] + [f"{1e3 * value:.4f}" for value in (*lin[name], *log[name])]))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_predictions(column, path):
@@ -378,6 +401,7 @@ def main():
         column = Column(load_parameters(work / "params.json"))
         results = figures(column, transfer, checks)
         write_predictions(column, work / "predictions.csv")
+        write_terms(column, work / "offset_terms.csv")
     except (CharacteriseError, SpiceError, ParameterError, InputError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -53,8 +53,11 @@ SCHEMA = {
         "col_v":                NUMBERS,
         "col_select_lowered_v": NUMBERS,
         "col_sink_raised_v":    NUMBERS,
+        "col_m2_shorter_v":     NUMBERS,
+        "col_m2_longer_v":      NUMBERS,
         "select_step_v":        NUMBER,
         "sink_step":            NUMBER,
+        "length_step_m":        NUMBER,
     },
     "stage": {
         "c1_f":           NUMBER,
@@ -137,7 +140,8 @@ def load_parameters(path):
         raise ParameterError(f"{path}: not valid JSON ({error})") from None
     parameters = _checked(raw, SCHEMA, "", path)
     follower = parameters["follower"]
-    lengths = {len(follower[key]) for key in ("sn_v", "col_v", "col_select_lowered_v", "col_sink_raised_v")}
+    columns = ("sn_v", "col_v", "col_select_lowered_v", "col_sink_raised_v", "col_m2_shorter_v", "col_m2_longer_v")
+    lengths = {len(follower[key]) for key in columns}
     if len(lengths) != 1:
         raise ParameterError(f"{path}: the follower's columns differ in length")
     if np.any(np.diff(follower["sn_v"]) <= 0):
@@ -146,6 +150,7 @@ def load_parameters(path):
                          ("pixel.log_anchor_a", parameters["pixel"]["log_anchor_a"]),
                          ("pixel.m1_spec_current_a", parameters["pixel"]["m1_spec_current_a"]),
                          ("stage.c2_f", parameters["stage"]["c2_f"]),
+                         ("follower.length_step_m", follower["length_step_m"]),
                          ("stage.open_loop_gain", parameters["stage"]["open_loop_gain"]),
                          ("levels.integration_s", parameters["levels"]["integration_s"])):
         if value <= 0:
@@ -224,10 +229,12 @@ def pelgrom(coefficient, w_um, l_um):
     return coefficient / math.sqrt(w_um * l_um)
 
 
-def current_factor_sigma(kind, device):
-    return math.sqrt(pelgrom(kind["abeta_um"], device["w_um"], device["l_um"]) ** 2
-                     + (kind["dw_m"] / (device["w_um"] * 1e-6)) ** 2
-                     + (kind["dl_m"] / (device["l_um"] * 1e-6)) ** 2)
+def current_factor_sigma(kind, device, length=True):
+    """Relative spread of the current factor, without the drawn length's part if length is False."""
+    parts = [pelgrom(kind["abeta_um"], device["w_um"], device["l_um"]), kind["dw_m"] / (device["w_um"] * 1e-6)]
+    if length:
+        parts.append(kind["dl_m"] / (device["l_um"] * 1e-6))
+    return rss(parts)
 
 
 def rss(values):
@@ -247,6 +254,7 @@ class Column:
         self.col_table = follower["col_v"]
         self.select_table = (follower["col_select_lowered_v"] - follower["col_v"]) / -follower["select_step_v"]
         self.sink_table = (follower["col_sink_raised_v"] - follower["col_v"]) / math.log1p(follower["sink_step"])
+        self.length_table = (follower["col_m2_longer_v"] - follower["col_m2_shorter_v"]) / (2 * follower["length_step_m"])
         self.gain_table = np.gradient(self.col_table, self.sn_table)
 
     # -----------------------------------------------------------------------
@@ -278,16 +286,21 @@ class Column:
         """SN at S1 before the select kick: the higher of the two laws."""
         return np.maximum(self.sn_linear(photo_a), self.sn_log(photo_a))
 
-    def sn_s1(self, photo_a):
+    def sn_s1(self, photo_a, kick_scale=1.0):
         """SN at S1, the select kick taken off and M1 recovering where it conducts."""
         pixel = self.p["pixel"]
-        kick = abs(pixel["kick_v"])
+        kick = abs(pixel["kick_v"]) * kick_scale
         level = self.sn_integrated(photo_a)
         log_level = self.sn_log(photo_a)
         depth = log_level - (level - kick)
         recovered = log_level - kick_recovery(np.maximum(depth, 1e-12), self.total_current(photo_a),
                                               self.p["levels"]["select_settle_s"], pixel["sn_cap_f"], self.temp_c)
         return np.where(depth > 0, recovered, level - kick)
+
+    def kick_share(self, photo_a):
+        """SN's move at S1 per relative change of the select kick, in V."""
+        step = 1e-3
+        return float(self.sn_s1(photo_a, 1 + step) - self.sn_s1(photo_a)) / step
 
     # -----------------------------------------------------------------------
     # Follower and sampling stage
@@ -352,6 +365,7 @@ class Column:
         follower1, follower2 = float(self.follower_gain(sn1)), float(self.follower_gain(vref))
         select1, select2 = self._table(self.select_table, sn1), self._table(self.select_table, vref)
         sink1, sink2 = self._table(self.sink_table, sn1), self._table(self.sink_table, vref)
+        length1, length2 = self._table(self.length_table, sn1), self._table(self.length_table, vref)
         log_region = bool(self.in_log_region(photo_a))
         terms = {}
 
@@ -366,7 +380,7 @@ class Column:
         # follower, select and sink, cancelled but for their change between the samples
         m2, m3 = mismatch["m2"], mismatch["m3"]
         m2_vt = pelgrom(nmos["avt_v_um"], m2["w_um"], m2["l_um"])
-        m2_beta = current_factor_sigma(nmos, m2)
+        m2_beta = current_factor_sigma(nmos, m2, length=False)
         m3_vt = pelgrom(nmos["avt_v_um"], m3["w_um"], m3["l_um"])
         sink_areas = math.sqrt(1 / mismatch["sink_in_um2"] + 1 / mismatch["sink_out_um2"])
         sink = math.hypot(mismatch["sink_gm_id"] * nmos["avt_v_um"], nmos["abeta_um"]) * sink_areas
@@ -374,6 +388,17 @@ class Column:
         terms["m2_current_factor"] = (abs(sink1) * m2_beta, gain * abs(sink1 - sink2) * m2_beta)
         terms["m3_threshold"] = (abs(select1) * m3_vt, gain * abs(select1 - select2) * m3_vt)
         terms["sink"] = (abs(sink1) * sink, gain * abs(sink1 - sink2) * sink)
+
+        # follower length
+        # M2 is drawn at the minimum length, where the kit's length spread moves
+        # its threshold by roll-off and DIBL. The shift depends on M2's drain
+        # voltage, which differs between S1 and S2, so part of it survives the
+        # correction. Its share of the current factor is in the table too. The
+        # select kick is taken as M2's channel charge, in proportion to its
+        # length, and reaches S1 alone because SN is driven at S2.
+        kick1 = follower1 * self.kick_share(photo_a) / (m2["l_um"] * 1e-6)
+        m2_length = nmos["dl_m"]
+        terms["m2_length"] = (abs(length1 + kick1) * m2_length, gain * abs(length1 + kick1 - length2) * m2_length)
 
         # capacitor ratio on the pedestal S1 - S2
         unit = mismatch["cap_unit"]

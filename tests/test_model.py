@@ -10,6 +10,7 @@
 import json
 import math
 
+import numpy as np
 import pytest
 
 from dumrdr import model
@@ -190,6 +191,36 @@ def test_capacitor_ratio_on_the_pedestal(parameters, tmp_path):
     assert corrected == pytest.approx(0.001 * 0.76, rel=1e-6)
 
 
+def test_follower_length_survives_the_correction(parameters, tmp_path):
+    # 10 nm either way moves COL by 10 mV + 5 mV/V (SN - 1.4 V): 14.75 mV at S1
+    # (SN 2.35 V) and 10 mV at S2, so 3 nm gives 4.425 mV before, 1.425 mV after
+    parameters["mismatch"]["nmos"]["avt_v_um"] = 0.0
+    parameters["mismatch"]["nmos"]["dl_m"] = 3e-9
+    sn = np.array(parameters["follower"]["sn_v"])
+    col = np.array(parameters["follower"]["col_v"])
+    shift = 0.010 + 0.005 * (sn - 1.4)
+    parameters["follower"]["col_m2_shorter_v"] = (col + shift).tolist()
+    parameters["follower"]["col_m2_longer_v"] = (col - shift).tolist()
+    column = column_from(parameters, tmp_path)
+    raw, corrected = column.offset_terms(10e-12)["m2_length"]
+    assert raw == pytest.approx(4.425e-3, rel=1e-6)
+    assert corrected == pytest.approx(1.425e-3, rel=1e-6)
+
+
+def test_follower_length_through_the_kick(parameters, tmp_path):
+    # a 14 mV kick on 0.45 um grows 31.1 uV/nm, 74.7 uV at COL for 3 nm after
+    # the follower; the log pixel recovers from it
+    parameters["mismatch"]["nmos"]["avt_v_um"] = 0.0
+    parameters["mismatch"]["nmos"]["dl_m"] = 3e-9
+    parameters["pixel"]["kick_v"] = -0.014
+    column = column_from(parameters, tmp_path)
+    raw, corrected = column.offset_terms(10e-12)["m2_length"]
+    assert raw == pytest.approx(0.8 * 0.014 * 3 / 450, rel=1e-3)
+    assert corrected == pytest.approx(raw, rel=1e-9)
+    raw, corrected = column.offset_terms(1e-9)["m2_length"]
+    assert raw < 1e-9
+
+
 # ---------------------------------------------------------------------------
 # Noise and SNR
 # ---------------------------------------------------------------------------
@@ -238,6 +269,12 @@ def test_text_value(cases):
 def test_spec_current_not_positive(parameters, tmp_path):
     parameters["pixel"]["m1_spec_current_a"] = 0.0
     with pytest.raises(model.ParameterError, match="pixel.m1_spec_current_a must be positive"):
+        column_from(parameters, tmp_path)
+
+
+def test_length_step_not_positive(parameters, tmp_path):
+    parameters["follower"]["length_step_m"] = 0.0
+    with pytest.raises(model.ParameterError, match="follower.length_step_m must be positive"):
         column_from(parameters, tmp_path)
 
 

@@ -7,11 +7,16 @@ model dc: follower on its sink, and M1 at one log level
 .include cells.spice
 .include ../photodiode.sp
 
-.param vlog      = {vdd-0.5}
-.param sel_step  = 0.02
-.param gate_step = 0.02
-.param sink_step = 0.01
-.csparam sn_stop = {vdd}
+.param vlog        = {vdd-0.5}
+.param sel_step    = 0.02
+.param gate_step   = 0.02
+.param sink_step   = 0.01
+.param length_step = 1e-08
+.param m2_w        = 1e-06
+.param m2_l        = 4.5e-07
+.param m3_w        = 1.2e-05
+.param m3_l        = 4.5e-07
+.csparam sn_stop   = {vdd}
 
 vdd     vdd       0        {vdd}
 vvlog   vlog_src  0        {vlog}
@@ -27,10 +32,10 @@ ridle_sel  0         sel_idle  1k
 * ---------------------------------------------------------------------------
 * Followers with SN forced
 * ---------------------------------------------------------------------------
-* Three columns share the forced SN: as drawn, with SEL lowered by sel_step
-* (M3's threshold raised by as much), and with the sink's bias raised by
-* sink_step (M2's current factor lowered by as much). Each carries the 15
-* idle pixels of the line.
+* Three columns of the netlist's pixel share the forced SN: as drawn, with
+* SEL lowered by sel_step (M3's threshold raised by as much), and with the
+* sink's bias raised by sink_step (M2's current factor lowered by as much).
+* Each carries the 15 idle pixels of the line.
 
 vsn     sn  0  1.4
 
@@ -89,6 +94,30 @@ ibi     vdd  ibi  {5u*(1+sink_step)}
 rbi     vdd  ibi  100meg
 
 * ---------------------------------------------------------------------------
+* Follower with M2 shortened and lengthened
+* ---------------------------------------------------------------------------
+* M2 and M3 as single kit devices at the cell's drawn sizes, M2 once shorter
+* and once longer by length_step, for a centred difference. At 0.45 um M2's
+* threshold follows its length through roll-off and DIBL, and by a different
+* amount at the two samples because its drain-source voltage differs. The
+* response is curved (in the fpn bench its slope at +20 nm is a fifth below
+* that at 0), so a one-sided step would read low.
+
+xm2s    vdd  sn  src_s  0  sg13_hv_nmos  w={m2_w} l={m2_l-length_step}
+xm3s    src_s sel_src col_short 0  sg13_hv_nmos  w={m3_w} l={m3_l}
+xlines2 col_short rst_idle rdr_idle sel_idle vdd  line
+xloads2 col_short ibsh 0  colload
+ibsh    vdd  ibsh  5u
+rbsh    vdd  ibsh  100meg
+
+xm2l    vdd  sn  src_l  0  sg13_hv_nmos  w={m2_w} l={m2_l+length_step}
+xm3l    src_l sel_src col_long 0  sg13_hv_nmos  w={m3_w} l={m3_l}
+xlinel  col_long rst_idle rdr_idle sel_idle vdd  line
+xloadl  col_long ibl 0  colload
+ibl     vdd  ibl  5u
+rbl     vdd  ibl  100meg
+
+* ---------------------------------------------------------------------------
 * M1 in its log region
 * ---------------------------------------------------------------------------
 * Unselected pixels at the anchor photocurrent, one with RST at VLOG and one
@@ -109,7 +138,7 @@ let log_gate_shifted_v = v(sn_g)
 print log_anchor_v log_gate_shifted_v
 
 dc vsn 0.8 $&sn_stop 5m
-wrdata follower.txt v(col) v(col_sel) v(col_sink)
+wrdata follower.txt v(col) v(col_sel) v(col_sink) v(col_short) v(col_long)
 .endc
 
 .end
