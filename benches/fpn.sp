@@ -14,10 +14,14 @@ fpn: offset FPN of a linear and a logarithmic pixel, one frame
 * run from 8.5 minutes to 1.75 minutes at typical.
 .include $ROOT/build/rtl/controls_single.sp
 
+* The controls drive the rows and the column's phase shifters through a
+* buf_1's resistance instead of the 17 buf_1 cells (buffers=0). The cells'
+* 68 low-voltage devices cost a quarter of each Newton iteration, and their
+* sharp edges a fifth of the iterations.
 xdut rsti0 seli0 offi0 refi0 flashi0 rsti1 seli1 offi1 refi1 flashi1
 + phini phiri phici phiai tsel0i tsel1i teni
 + out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
-+ vddd vdd_col vdd_drv vdd_row 0  tworows
++ vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0
 
 xpd0  sn0 0  photodiode  iph=10p
 xpd1  sn1 0  photodiode  iph=1n
@@ -26,6 +30,9 @@ xpd1  sn1 0  photodiode  iph=1n
 ccol  col 0  2p
 cout  out 0  1p
 
+* KLU solves this matrix in two thirds of the time of the default solver,
+* with the same figures to the last printed digit.
+.option klu
 
 * ---------------------------------------------------------------------------
 * Run and figures
@@ -38,7 +45,9 @@ cout  out 0  1p
 set noaskquit
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
-tran 10n 186u 0 100n uic
+* The run ends 200 ns after the last read (OUT of row 1 at 184.3 us). Row 1's
+* reset and the next row's phases that follow cost 400 time points.
+tran 10n 184.5u 0 100n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

@@ -8,9 +8,10 @@
 .subckt tworows RSTI0 SELI0 OFFI0 REFI0 FLASHI0 RSTI1 SELI1 OFFI1 REFI1 FLASHI1
 + PHINI PHIRI PHICI PHIAI TSEL0I TSEL1I TENI
 + OUT COL REFBUS SN0 SN1 VLOG VREF VCM IBLOAD IBOTA IBDRV
-+ VDDD VDDCOL VDDDRV VDDROW VSS
++ VDDD VDDCOL VDDDRV VDDROW VSS  params: buffers=1
 
 * input buffers at VDDD
+.if (buffers == 1)
 xbuf_rsti0   rsti0_b  RSTI0   VDDD VSS  sg13g2_buf_1
 xbuf_seli0   seli0_b  SELI0   VDDD VSS  sg13g2_buf_1
 xbuf_offi0   offi0_b  OFFI0   VDDD VSS  sg13g2_buf_1
@@ -28,6 +29,29 @@ xbuf_phiai   phiai_b PHIAI   VDDD VSS  sg13g2_buf_1
 xbuf_tsel0i  tsel0i_b TSEL0I  VDDD VSS  sg13g2_buf_1
 xbuf_tsel1i  tsel1i_b TSEL1I  VDDD VSS  sg13g2_buf_1
 xbuf_teni    teni_b TENI    VDDD VSS  sg13g2_buf_1
+.else
+* The controls' PWL sources carry 1k already, so 470 ohm more brings each
+* line to about a buf_1's own drive (1.1k pulling low, 1.8k pulling high).
+* ngspice still draws the buffers' mismatch here, so a seed gives every
+* other device the same draw in both forms.
+rdrive_rsti0   RSTI0    rsti0_b    470
+rdrive_seli0   SELI0    seli0_b    470
+rdrive_offi0   OFFI0    offi0_b    470
+rdrive_refi0   REFI0    refi0_b    470
+rdrive_flashi0 FLASHI0  flashi0_b  470
+rdrive_rsti1   RSTI1    rsti1_b    470
+rdrive_seli1   SELI1    seli1_b    470
+rdrive_offi1   OFFI1    offi1_b    470
+rdrive_refi1   REFI1    refi1_b    470
+rdrive_flashi1 FLASHI1  flashi1_b  470
+rdrive_phini   PHINI    phini_b    470
+rdrive_phiri   PHIRI    phiri_b    470
+rdrive_phici   PHICI    phici_b    470
+rdrive_phiai   PHIAI    phiai_b    470
+rdrive_tsel0i  TSEL0I   tsel0i_b   470
+rdrive_tsel1i  TSEL1I   tsel1i_b   470
+rdrive_teni    TENI     teni_b     470
+.endif
 
 * driven rows
 xdrv0  rsti0_b seli0_b offi0_b refi0_b flashi0_b rst0 sel0 off0 ref0 refb0 flash0 flashb0 VLOG VDDD VDDROW VSS  rowdrv

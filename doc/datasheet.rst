@@ -126,7 +126,7 @@ The ports of the IP are listed below.
      - frame start, asynchronous (two-flop synchroniser)
    * - OUT
      - analog out
-     - VCM + G (S1 minus S2), valid while VALID is high, loaded by 0.5 pF
+     - VCM + G (S1 minus S2), valid while VALID is high, loaded by 30 fF
        to 1 pF
    * - VALID
      - logic out

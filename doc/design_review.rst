@@ -119,8 +119,8 @@ labels schematic because not every block is drawn. Run X is schematic.
    * - R2-3
      - The OTA's stability was not judged in hold, its fastest loop.
      - moderate (held)
-     - The stability bench judges reset, amplify and hold, and hold again at
-       the smallest OUT load of 0.5 pF, and reports the worst.
+     - The stability bench judges reset, amplify and hold, each at OUT loads
+       of 30 fF, 0.15 pF, 0.5 pF and 1 pF, and reports the worst (DR-21).
      - stability, run A: 66.9 deg (typ), 65.9
        deg (slow), 67.8 deg (fast).
    * - R2-4

@@ -65,7 +65,7 @@ The IP's ports are listed below.
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
 | CLK | logic in | 10 MHz clock (an XSPICE digital node in levels/dumrdr.sp, see below) |
 | RST_N, MODE, START | logic in | active-low reset, test pass when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
-| OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 0.5 pF to 1 pF |
+| OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 30 fF to 1 pF |
 | VALID | logic out | high while OUT holds a sample of a readout or test row, falls one clock before OUT is reset |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
