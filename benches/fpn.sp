@@ -30,8 +30,8 @@ xpd1  sn1 0  photodiode  iph=1n
 ccol  col 0  2p
 cout  out 0  1p
 
-* KLU solves this matrix in two thirds of the time of the default solver,
-* with the same figures to the last printed digit.
+* KLU factors and solves this matrix in about 70% of the default solver's
+* time, with the same figures to the last printed digit.
 .option klu
 
 * ---------------------------------------------------------------------------

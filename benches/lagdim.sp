@@ -16,7 +16,7 @@ lagdim: 10 pA pixel after a 100 nA frame and a pseudo-flash reset
 xdut rsti0 seli0 offi0 refi0 flashi0 rsti1 seli1 offi1 refi1 flashi1
 + phini phiri phici phiai tsel0i tsel1i teni
 + out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
-+ vddd vdd_col vdd_drv vdd_row 0  tworows
++ vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0
 
 * A 1 nA pixel reaches its log level early in the frame and forgets its
 * reset, so lag only shows in a pixel that stays linear for the whole frame.
@@ -30,6 +30,11 @@ cout  out 0  1p
 * light on row 0 drops from 100 nA to 10 pA as its pseudo-flash starts
 ibright  sn0 0  pwl(0 99.99n 170.35u 99.99n 170.37u 0)
 
+
+* The controls drive the rows through a resistor as in the fpn bench, and
+* KLU solves the matrix. With the input buffers' sharp edges the run stopped
+* at typ with a time step too small.
+.option klu
 
 * ---------------------------------------------------------------------------
 * Run and figures

@@ -375,3 +375,25 @@ follower pair with M2 10 nm shorter and longer in its dc bench, and gives
 1.40, 1.25 and 1.55 mV at typ, slow and fast, beside 1.41 mV from the summed
 sensitivities at typ. The sensitivity runs are in build/modelfpn of the
 working tree and are not part of CI.
+
+29. Run time of the fpn bench
+-----------------------------
+
+One fpn run took about 50 s at typ, and its 120 mismatch runs were about 100
+of CI's 226 CPU-minutes. Device evaluation took 85% of a run and the matrix
+solver 12%. The 17 sg13g2_buf_1 bench buffers in tworows.sp were a quarter
+of each Newton iteration, and their sharp output edges held the step near
+10 ps after every control edge. The fpn deck now sets buffers=0, which puts
+470 ohm in series in place of each buffer, so that with the controls' 1 k
+each line sees a buf_1's own drive (1.1 k pulling low, 1.8 k pulling high).
+The run also stops at 184.5 us, just after the last read, and uses KLU. A
+run takes about 30 s at each corner on a loaded machine, against 51 s to
+62 s before. Over 40 fixed seeds at typ the corrected outputs moved by
+-0.06 mV (standard deviation 0.02 mV) and the raw samples by under 0.04 mV,
+so no row moved by more than 0.3% of its figure. ngspice still draws the
+buffers' mismatch with buffers=0, so each seed keeps its draw for every other
+device. With the OTA of design note 27 the lag bench, whose controls still
+went through the buffers, stopped at typ with a time step too small, so the
+lag and lagdim benches drive their rows the same way. The power bench keeps
+the buffers, whose supply it counts. The runs are by hand in build/fpnprof
+of the working tree (the extracted core) and are not part of CI.
