@@ -30,9 +30,6 @@ xpd1  sn1 0  photodiode  iph=1n
 ccol  col 0  2p
 cout  out 0  1p
 
-* KLU factors and solves this matrix in about 70% of the default solver's
-* time, with the same figures to the last printed digit.
-.option klu
 
 * ---------------------------------------------------------------------------
 * Run and figures
