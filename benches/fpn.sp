@@ -43,11 +43,8 @@ set noaskquit
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
 * The run ends 200 ns after the last read (OUT of row 1 at 184.3 us). Row 1's
-* reset and the next row's phases that follow cost 400 time points. With a
-* 100 ns largest step 5 of 360 mismatch samples stopped with a time step too
-* small, at power-up or as a row's select lifts COL from 0 V, so the step is
-* held to 50 ns.
-tran 10n 184.5u 0 50n uic
+* reset and the next row's phases that follow cost 400 time points.
+tran 10n 184.5u 0 100n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u
