@@ -22,9 +22,10 @@ sample (S2), both taken through the same follower, column line and
 switched-capacitor stage, so every offset of that path cancels. What is left
 is the spread of the reset transistor M1, which moves the reset level and
 the logarithmic level alike. The main figure is offset fixed-pattern noise
-(FPN) after this reference-point correction: 0.79 mV in the logarithmic
-region and 1.25 mV in the linear region at the typical corner, against
-limits of 6 mV and 2 mV.
+(FPN) after this reference-point correction: at the typical corner 1.25 mV
+in the linear region and 0.79 mV in the logarithmic region over the 40
+fixed-seed samples that CI runs, and 1.44 mV and 1.12 mV over 120
+seeds (355 of the 360 runs of three corners), against limits of 2 mV and 6 mV.
 
 The analog blocks are sg13_hv MOS, cap_cmim and rppd at 3.3 V. The sequencer
 is SystemVerilog on sg13g2_stdcell at 1.2 V. The pixel, the column sink and
@@ -270,8 +271,8 @@ sequencer RTL drives them in Icarus (``make timing-plot``).
 6. Electrical characteristics
 -----------------------------
 
-The figures below come from run H, ``.ci/run`` on a clean clone of
-5fa0947, the whole ``signoff run`` of signoff/dumrdr.toml. In it the
+The figures below come from run I, ``.ci/run`` on a clean clone of
+4ef5f2b, the whole ``signoff run`` of signoff/dumrdr.toml. In it the
 pixel, the column sink and the sampling stage are simulated from their
 extracted layouts (parasitic capacitance) and every other block from its
 schematic, which the source column calls the extracted core. Each corner's
@@ -282,6 +283,53 @@ section 7 with the transistors at the same corner, and the logic and flow
 rows are taken once (typ) for the RTL and the routed sequencer.
 
 .. include:: results_dumrdr.rst
+
+The sampling stage's output drives the next stage directly. Its OTA keeps
+at least 60 deg of phase margin in reset, amplify and hold with any OUT load
+from its own 30 fF to 1 pF. The table below gives its output range and the
+time in which OUT, in hold, settles a 0.15 pF load (a selected bus) that
+starts 0.6 V away to within 0.6 mV, at gain 1 (the stage as drawn) and at a
+feedback factor of 0.12, from the otasettle and stability benches of run I
+(schematic OTA, extracted stage). The bus joins OUT through a transmission
+gate, and the worse of the two directions is given. The output range is
+where the stage at gain 1 stays within 1 mV of its straight line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - OUT range, low end (V)
+     - 0.463
+     - 0.452
+     - 0.512
+   * - OUT range, high end (V)
+     - 2.912
+     - 2.652
+     - 3.162
+   * - bus settling at gain 1 (ns)
+     - 48.4
+     - 46.7
+     - 49.2
+   * - bus settling at a feedback factor of 0.12 (ns)
+     - 488.3
+     - 462.0
+     - 498.9
+   * - OTA phase margin, worst of every state and load (deg)
+     - 72.3
+     - 71.5
+     - 73.2
+   * - the same at -40 C (deg)
+     - 71.7
+     - 71.5
+     - 72.4
+
+The high-gain case settles within the 575 ns of two conversion slots and
+gain 1 within the 275 ns that the first column of a row has, both as project
+rows. The OTA draws 18.0 uA from VDD at typ.
 
 The rows of the drawn core, each on its own extracted block after zero DRC
 errors and an LVS match in the same run, are listed below.
@@ -330,7 +378,7 @@ state.
 7. Offset FPN before and after correction
 -----------------------------------------
 
-Offset FPN is the sigma of a pixel's output over 40 fixed-seed mismatch
+Offset FPN is the sigma of a pixel's output over fixed-seed mismatch
 samples of the column, two rows as transistors and the other fourteen tied
 to their idle levels. The linear pixel reads 10 pA and the logarithmic one
 1 nA, after one frame. Before correction the figure is the signal sample
@@ -338,65 +386,94 @@ alone, which carries the follower's threshold and every other offset of the
 path. After correction it is the output, S1 minus S2 through the sampling
 stage, in which the offsets of the follower, the select switch, the line and
 the stage cancel. What is left is the spread of the reset transistor M1, the
-capacitor ratio on the pedestal S1 minus S2, and the reset-drain buffer's
-offset, which every row of the column shares.
+part of the follower's length spread that differs between the two samples,
+the capacitor ratio on the pedestal S1 minus S2, and the reset-drain
+buffer's offset, which every row of the column shares.
 
-The transistor figures (fpn bench, run H, extracted core) and the
-model's predictions at the same corners (model bench, run H) are
-listed below, in mV.
+The locked rows take 40 samples (seeds 1 to 40) at each corner, which CI
+runs (run I). ``make fpn-many`` runs the same bench over 120 samples (seeds
+1 to 120) at each corner outside CI (run M). In run M five of the 360 runs
+stopped with a time step too small (typ seeds 57, 67 and 101, fast seeds 47
+and 52, design note 29), and the make target fails on them. Its figures
+below are taken over the 117, 120 and 118 samples that ran, by
+``python3 -m dumrdr.fpn`` on the outputs that those runs printed. A sigma from 40 samples carries
+about 11% of standard error and one from 120 about 6.5%, and the three
+corners share their seeds. Both runs use the extracted core. The figures and
+the model's predictions at the same corners (model bench, run I) are listed
+below, in mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - Figure
      - typ
      - slow
      - fast
-   * - Linear (10 pA), after correction, fpn bench
+   * - Linear (10 pA), after correction, 40 samples (run I)
      - 1.25
-     - 1.18
-     - 1.34
+     - 1.17
+     - 1.33
+   * - Linear, after correction, run M
+     - 1.44
+     - 1.30
+     - 1.55
    * - Linear, after correction, model
-     - 1.27
-     - 1.20
-     - 1.37
-   * - Logarithmic (1 nA), after correction, fpn bench
+     - 1.40
+     - 1.25
+     - 1.55
+   * - Logarithmic (1 nA), after correction, 40 samples (run I)
      - 0.79
      - 0.77
      - 0.90
+   * - Logarithmic, after correction, run M
+     - 1.12
+     - 1.02
+     - 1.26
    * - Logarithmic, after correction, model
-     - 1.22
+     - 1.26
      - 1.16
-     - 1.29
-   * - Linear, before correction, fpn bench (COL at S1)
+     - 1.38
+   * - Linear, before correction, 40 samples (COL at S1, run I)
      - 10.55
      - 10.47
      - 10.63
+   * - Linear, before correction, run M
+     - 10.38
+     - 10.05
+     - 10.58
    * - Linear, before correction, model (COL)
-     - 9.26
-     - 9.16
-     - 9.34
-   * - Logarithmic, before correction, fpn bench (COL at S1)
+     - 9.81
+     - 9.44
+     - 10.17
+   * - Logarithmic, before correction, 40 samples (COL at S1, run I)
      - 10.34
      - 9.91
      - 10.75
+   * - Logarithmic, before correction, run M
+     - 10.12
+     - 9.76
+     - 10.58
    * - Logarithmic, before correction, model (COL)
-     - 9.21
-     - 9.09
+     - 9.68
      - 9.31
+     - 10.05
 
-The model gives the corrected linear FPN within 2% at every corner and the
-uncorrected figures about 12% low, where the follower's threshold (8.9 mV) dominates. Its corrected logarithmic FPN is about
-1.5 times the bench's. The
-bench is not at fault: its 40 fixed seeds, which the three corners share,
-draw the threshold of the log pixel's M1 with a sigma of 1.071 mV, where the
-kit's coefficient gives 1.556 mV (design note 26). Twenty further seeds (41
-to 60, by hand at typ) give 1.25 mV, beside the model's 1.22 mV. The
-logarithmic FPN is therefore best read as about 1.2 mV to 1.3 mV, which
-still leaves a margin of more than 4.5 mV to its limit.
+Against run M the model's corrected linear FPN is within
+-3.4% to +0.1% at the three corners and its uncorrected FPN within -6.0% to
+-3.8%, inside the 10% that the model is held to. Before the follower's
+length term (design note 28) the model read the corrected linear figure
+about 17% low and the uncorrected one about 13% low. The corrected
+logarithmic figure of the model is +9.5% to +13.6% off run M. The
+40 locked samples read the logarithmic FPN low and the uncorrected FPN high
+against run M (design note 26), so the model is compared with run M.
 
-The model's terms at typ (run H) are listed below in mV, before the correction at COL and after it at OUT. The follower's threshold, which dominates before, cancels but for the change of the follower's gain between the two samples.
+The model's terms at typ (model bench, run I) are listed below in mV, before
+the correction at COL and after it at OUT. The follower's threshold, which
+dominates before, cancels but for the change of the follower's gain between
+the two samples. The follower's length spread (design note 28) moves its
+threshold by roll-off, which depends on its drain voltage and so differs
+between S1 and S2, and it scales the select kick, which reaches S1 alone.
 
 .. list-table::
    :header-rows: 1
@@ -422,11 +499,16 @@ The model's terms at typ (run H) are listed below in mV, before the correction a
      - 0.18
      - 8.89
      - 0.13
-   * - M2 current factor
-     - 1.15
+   * - M2 current factor, without its length
+     - 0.88
      - 0.01
-     - 1.14
+     - 0.88
      - 0.01
+   * - M2 length
+     - 3.33
+     - 0.57
+     - 3.07
+     - 0.31
    * - M3 threshold
      - 0.00
      - 0.00
@@ -453,19 +535,19 @@ The model's terms at typ (run H) are listed below in mV, before the correction a
      - 0.00
      - 0.01
    * - Sum (root of the sum of squares)
-     - 9.26
-     - 1.27
-     - 9.21
-     - 1.22
+     - 9.81
+     - 1.40
+     - 9.68
+     - 1.26
 
 8. Curves and layout
 --------------------
 
 The curves against photocurrent, from 1 pA to 1 uA, come from the model,
-characterised by its block simulations at each corner in run H. The plots
-were drawn from run H's parameter files and DC transfers by the plotting
-step of ``make model-curves`` (``python3 -m dumrdr.model ... --plots doc
---fpn VALUES``). The model holds the pixel's linear region (the
+characterised by its block simulations at each corner in run I. The plots
+were drawn from run I's parameter files and DC transfers by the plotting
+step of ``make model-curves``, with the fpn figures of run M as points
+(``python3 -m dumrdr.model ... --plots doc --fpn VALUES``). The model holds the pixel's linear region (the
 sense node falls by I T / C from its soft-reset level over the 152.9 us of
 integration), its logarithmic region (M1 with its gate at VLOG, UT ln 10
 per decade in weak inversion and steeper in moderate inversion, from M1's
@@ -480,7 +562,7 @@ one integration time below it.
    :alt: Transfer against photocurrent, model and transistors
 
 The FPN plot shows the model before and after correction as lines, and the
-fpn bench's 40-sample figures of run H at 10 pA and 1 nA as points.
+fpn bench's 120-sample figures of run M at 10 pA and 1 nA as points.
 
 .. image:: model_fpn.png
    :alt: Offset FPN against photocurrent, model and transistors
@@ -575,7 +657,7 @@ The tester runs these steps for every column:
    outside 3.0 V to 3.6 V.
 
 A worked example follows, with the three outputs of the testmode bench at
-typ (run H, the whole column and sequencer with the extracted core). The file
+typ (run I, the whole column and sequencer with the extracted core). The file
 holds one line::
 
    1.12827 1.26917 1.41089
@@ -590,28 +672,39 @@ The gain is the slope of the three outputs against T1, T2 and T3. The offset
 is the output at VREF less VCM, what remains of the column's offsets after
 the correction. The testmode bench fits the same outputs against the levels
 read on RDR and gives 0.848 V/V, the testmode_gain figure of
-section 6.
+section 6. The bench also runs the tester's own fit against the taps of
+the VDD that the corner forces, so a drift of the ladder or of the
+reset-drain buffer reaches a row. In run I that fit gives 0.848, 0.842 and
+0.854 V/V at typ, slow and fast (testmode_ladder_gain), within 0.04% of the
+fit on the measured levels (testmode_ladder_agreement, at most 1%). The
+crossings of the design review (run X2) keep the two within 0.22%.
 
 10. What stays open
 -------------------
 
-Every row of the specification is built and met in run H, and
-signoff/pending is empty. The points below are not covered by a row, or are
-covered with a caveat.
+Every row of the column's lin-log operation is built and met in run I.
+signoff/pending lists the rows and parts of the specification that are not
+built yet: the dual-gain linear mode (rows linear_typ, linear,
+dual_gain_low and dual_gain_high), the shared 10-bit ADC with its readout
+path (adc_typ, adc and adcbuf_stability), the 16-column slice, and the
+column strip and the rest of the IP drawn. The points below are not covered
+by a row, or are covered with a caveat.
 
 - Read noise is an estimate from .noise of each sampling phase plus the
   sampled kT/C terms, because ngspice has no periodic noise analysis and its
   devices are silent in a transient. The SNR curve of section 8 comes from
   the model alone.
 - The model's logarithmic slope agrees with the transistors' DC slope over
-  10 pA to 100 nA. Its corrected logarithmic FPN is the model's expected
-  value, and the fpn bench's 40 seeds read low (section 7).
+  10 pA to 100 nA. Its corrected logarithmic FPN is +12.1% off the
+  120-sample figure at typ (section 7), and the locked 40 seeds read low.
 - The routed sequencer's metal and fill density rules are left to the
   chip's fill and are not counted in flow_violations. Its port budgets
   (20 ns in, 20 ns out, 30 fF a pin) are the flow's assumptions, not figures
   measured on the analog rows.
-- The test mode was checked by the sequencer's testbench and by the testmode
-  bench on the whole column at the three corners. It was not run at the
-  crossed corners of section 5 of the design review.
-- The dual-gain linear mode and the 16-column slice with a shared converter
-  are not part of this IP yet.
+- The OTA's margin at the crossed corners of the design review (run X2,
+  60.7 deg to 62.0 deg) comes from the stage's schematic, which lacks the
+  capacitance of the drawn stage on OUT. The column's own runs use the
+  extracted stage.
+- The bus settling and the output range of section 6 come from a bench
+  bus behind one transmission gate. The column multiplexer and the ADC's
+  buffer are not built yet.

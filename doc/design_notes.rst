@@ -395,6 +395,15 @@ device. KLU cut the solver's share by a third, but over 120 seeds at typ it
 stopped 4 runs (seeds 51, 63, 84 and 88) with a time step too small 140 ns
 after row 0 is selected, as COL rises from 0 V, and the default solver runs
 those seeds to the end in the same time, so the fpn deck keeps the default.
+Over 360 samples (make fpn-many) the default solver still stopped 5 runs:
+fast seeds 47 and 52 during power-up (0.68 us) and typ seeds 57, 67 and 101
+as a select lifts COL (160.5 us and 175.4 us). Each names a photodiode
+junction. With the largest step held to 50 ns those five ran to the end,
+but 3 others stopped during power-up (typ seeds 2 and 96, fast seed 88),
+seed 2 among the 40 that CI runs, so the deck keeps its 100 ns step. The
+stall is not mended. It stands in signoff/pending, and the 120-sample
+figures of the datasheet are taken over the 355 runs that finished. The
+40 seeds of the locked rows finish at every corner.
 With the OTA of design note 27 the lag bench, whose controls still
 went through the buffers, stopped at typ with a time step too small, so the
 lag and lagdim benches drive their rows the same way. The power bench keeps

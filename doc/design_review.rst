@@ -10,7 +10,7 @@ with the kit's model files. Their nine findings were folded into the plan
 before the first cut. A second review of the plan, again by reading only,
 added four cases (R2-1 to R2-4). The table below gives each case, its
 severity, the fix and the run that covers it, with the figure that run gave
-on the code as it is now. The runs are named in section 6. In runs A, B and
+on the code as it is now. The runs are named in section 7. In runs A, B and
 C the pixel, the sink and the sampling stage are simulated from their
 extracted layouts and every other block from its schematic, which signoff
 labels schematic because not every block is drawn. Run X is schematic.
@@ -121,8 +121,8 @@ labels schematic because not every block is drawn. Run X is schematic.
      - moderate (held)
      - The stability bench judges reset, amplify and hold, each at OUT loads
        of 30 fF, 0.15 pF, 0.5 pF and 1 pF, and reports the worst (DR-21).
-     - stability, run A: 66.9 deg (typ), 65.9
-       deg (slow), 67.8 deg (fast).
+     - stability, run I: 72.3, 71.5 and 73.2 deg (typ, slow, fast), worst of every
+       state and load.
    * - R2-4
      - No run judges the drawn core after extraction.
      - serious (held)
@@ -130,7 +130,7 @@ labels schematic because not every block is drawn. Run X is schematic.
        configuration of kind analog, and the column runs on their
        extracted netlists.
      - Run A: signoff/pixel.toml, colload.toml and dssample.toml with zero
-       DRC errors, an LVS match and their rows met (section 6).
+       DRC errors, an LVS match and their rows met (section 7).
 
 2. Review of the first cut
 --------------------------
@@ -218,7 +218,7 @@ now covers it.
      - moderate
      - The C1/C2 units are 333 um2 (0.5 pF) instead of 166 um2, the
        reset-drain buffer's input pair 400 um2 and its mirror 200 um2
-       instead of 100 um2 each. The budget is recomputed in section 4.
+       instead of 100 um2 each. The budget is recomputed in section 5.
      - fpn, 40 samples, run C: 1.25 mV (typ), 1.18 mV (slow), 1.34 mV
        (fast), against the 1.6 mV aim.
    * - DR-16
@@ -313,7 +313,109 @@ The faults found were in the documents (stale clock text in the README and in
 DR-11, the port table stating the delay as a property of the IP, and the
 place of the time reversals in design note 24), and each is mended.
 
-4. Linear FPN budget
+4. Review of the additions and of the built column
+--------------------------------------------------
+
+The plan of the additions (dual-gain linear mode, shared ADC, 16-column
+slice) was reviewed once by one reviewer who had no part in it and read only
+the specification and the plan, with the built column for reference
+(DR-19 to DR-23). The column as built in run H was then read by one reviewer
+who ran two short benches (DR-24 to DR-27). Each finding is listed below with
+its fix and the run that covers it. A case whose part is not built yet is
+held by the plan and stands in signoff/pending under the part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - DR-19
+     - A linear test row that reads Tk for S1 and VREF for S2 drives LG and
+       HG above the ADC's 2.4 V top at every supply, so the three-point fit
+       fails.
+     - serious
+     - A linear test row reads VREF for S1 and Tk for S2, and HG is fitted
+       only on levels within 0.35 V of VREF, with finer ladder taps if
+       needed.
+     - Not built yet (pending ``dual-gain-linear-mode``).
+   * - DR-20
+     - The column multiplexer put OUT_0 on its bus on the edge on which
+       PHIN opens, leaving up to 75 mV in OUT_0.
+     - serious
+     - No column reaches a bus before the clock after S2, and the slice
+       bench compares each code with OUT before the multiplexer first
+       connects it.
+     - Not built yet (pending ``shared-adc`` and ``slice-16``).
+   * - DR-21
+     - The OTA's hold loop kept 42 deg to 44 deg at 30 fF on OUT and 50 deg
+       to 53 deg at 0.15 pF, and restoring 0.5 pF on OUT slowed a bus in HG
+       to 552 ns.
+     - serious
+     - A faster non-dominant pole at equal current: a short input pair and
+       a small output mirror (design note 27). Even and odd columns will
+       use their own bus.
+     - stability over reset, amplify and hold at 30 fF, 0.15 pF, 0.5 pF
+       and 1 pF, run I: 72.3, 71.5 and 73.2 deg (typ, slow, fast), and
+       71.7, 71.5 and 72.4 deg at -40 C (ota_stability_cold). otasettle, run I:
+       a 0.15 pF bus from 0.6 V away settles to 0.6 mV in 48, 47 and 49 ns at
+       gain 1 and 488, 462 and 499 ns at a feedback factor of 0.12. The slice
+       bench is not built yet.
+   * - DR-22
+     - A 2 pF DAC has units below the kit's MIM rules, and its buffer took
+       the power budget.
+     - serious
+     - A DAC of about 2.7 pF with its bottom plates reset to VCMADC, adcbuf
+       and the comparator powered down outside the conversion windows.
+     - Not built yet (pending ``shared-adc``).
+   * - DR-23
+     - CI closed its budget only by cutting the 40-sample FPN rows.
+     - serious
+     - Every fpn run stays. One fpn run is cheaper (design note 29), and
+       linframe will replay the sequencer's transitions.
+     - CI log of run I: 22.7 minutes on 8 cores and 152
+       CPU-minutes, against 34.3 and 226 in run H, with all 120 fpn runs.
+       linframe is not built yet.
+   * - DR-24
+     - The test-mode gain row fitted OUT against RDR as measured, so a drift
+       of the ladder or of the buffer never reached it.
+     - minor
+     - The testmode bench also prints the tester's own fit against the
+       ladder taps of the forced VDD, held by the project rows
+       testmode_ladder_gain and testmode_ladder_agreement.
+     - testmode, run I: 0.848, 0.842 and 0.854 (typ, slow, fast), within
+       0.04 % of the measured-level fit. Crossings run X2: within
+       0.22 % at every crossing.
+   * - DR-25
+     - At ff, 3.6 V and -40 C the OTA kept 64.9 deg and the buffer 68.0 deg,
+       below every corner, and the crossings ran ff cold only at 3.0 V.
+     - minor
+     - The crossings add ff at 3.6 V and -40 C (fast_cold_high) for the
+       stability bench and the test pass, and the rows ota_stability_cold
+       and driver_stability_cold hold every corner at -40 C in CI.
+     - Run I at fast and -40 C: OTA 72.4 deg, buffer
+       68.0 deg. Run X2 (schematic stage): OTA 60.7 deg, buffer
+       68.0 deg (section 6).
+   * - DR-26
+     - This table still said that the sequencer had no bench and no test
+       mode, and the README that VALID rose only in readout rows.
+     - minor
+     - The texts are brought up to date.
+     - DR-1 and DR-2 above, and README section 2.
+   * - DR-27
+     - The locked FPN figures came from a low draw, and the model read the
+       linear FPN about 17 % low and the uncorrected FPN about 13 % low.
+     - minor
+     - ``make fpn-many`` runs 120 fixed seeds a corner outside CI, and the
+       model gains the length spread of the pixel follower (design note
+       28).
+     - Run M (120 samples) against the model, corrected linear and
+       uncorrected: -3.4% to +0.1% and -6.0% to -3.8% (datasheet section 7).
+
+5. Linear FPN budget
 --------------------
 
 The corrected output of a linear pixel carries a pedestal, S1 minus S2, of
@@ -349,19 +451,22 @@ committed).
 With the 333 um2 units the budget gives about 0.9 mV at fast, and run C gives
 1.34 mV.
 
-5. Crossings
+6. Crossings
 ------------
 
-Each block's shortest bench ran once at the four crossings that the ranges
-allow (run X, ``make crossings``): ss MOS at 3.0 V and 85 C (slow_hot), ff
-MOS at 3.0 V and -40 C (fast_cold_low), and tt MOS at 3.3 V and 27 C with
-resistors and capacitors at wcs and at bcs. The table gives the figures
-against the limits that the column's rows set, held by rows of the crossings
-configuration's own (``benches/crossings.toml``).
+Each block's shortest bench and the whole column's test pass ran once at
+the four crossings that the ranges allow (run X2, ``make crossings``): ss MOS
+at 3.0 V and 85 C (slow_hot), ff MOS at 3.0 V and -40 C (fast_cold_low), and
+tt MOS at 3.3 V and 27 C with resistors and capacitors at wcs and at bcs. The
+loops and the test pass also ran at ff, 3.6 V and -40 C (fast_cold_high), the
+crossing of DR-25. The crossings configuration (``benches/crossings.toml``)
+simulates every block from its schematic, the sampling stage included. The
+table gives the figures against the limits that the column's rows set, held
+by rows of that configuration's own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 30 12 11 12 11 11 13
 
    * - Figure
      - Limit
@@ -369,69 +474,104 @@ configuration's own (``benches/crossings.toml``).
      - fast_cold_low
      - passives_wcs
      - passives_bcs
+     - fast_cold_high
    * - transfer slope, smallest (mV/dec)
      - at least 30
      - 57.6
      - 39.4
      - 50.6
      - 50.6
+     - not run
    * - settling of a 1.5 V column step (us)
      - at most 2
      - 0.575
      - 0.495
      - 0.545
      - 0.524
+     - not run
    * - driver phase margin (deg)
      - at least 60
      - 73.5
      - 68.0
      - 73.6
      - 68.4
+     - 68.0
    * - OTA phase margin (deg)
      - at least 60
-     - 66.2
-     - 64.7
-     - 65.4
-     - 65.8
+     - 62.0
+     - 60.7
+     - 61.5
+     - 61.6
+     - 60.7
    * - rows in a wrong state at power-up
      - 0
      - 0
      - 0
      - 0
      - 0
+     - not run
    * - coupling into a 1 nA pixel (mV)
      - at most 1
      - 0.001
      - 0.000
      - 0.000
      - 0.000
+     - not run
    * - coupling into a 100 pA pixel (mV)
      - at most 1
      - 0.050
      - 0.291
      - 0.080
      - 0.080
+     - not run
    * - select residual at S1, 100 pA (mV, printed)
      -
      - 5.76
      - 2.59
      - 4.09
      - 4.09
+     - not run
    * - sampling-stage gain (dsstage, printed)
      -
-     - 0.9998
-     - 0.9997
-     - 0.9998
-     - 0.9997
+     - 0.9996
+     - 0.9996
+     - 0.9996
+     - 0.9996
+     - not run
+   * - test-mode gain, measured levels (V/V)
+     - 0.7 to 0.95
+     - 0.832
+     - 0.851
+     - 0.847
+     - 0.847
+     - 0.860
+   * - test-mode gain, the tester's fit on the ladder taps (V/V)
+     - 0.7 to 0.95
+     - 0.831
+     - 0.852
+     - 0.847
+     - 0.848
+     - 0.862
+   * - difference of the two fits (%)
+     - at most 1
+     - 0.16
+     - 0.21
+     - 0.08
+     - 0.11
+     - 0.22
 
 A first run on bb85e3e found 16 rows in a wrong state at power-up at
 fast_cold_low: the ground stack of the reset-drain switch leaked while VDDD
-was still at 0 V (design note 23). The stack was mended in 4fd6059, the table
-above is the rerun, and the case is kept as the project row
-powerup_cold_low. The block benches ``dsstage`` and ``rowline`` ran at every
-crossing with no failed measure.
+was still at 0 V (design note 23). The stack was mended in 4fd6059, and the
+case is kept as the project row powerup_cold_low. The table above is run X2. The block benches ``dsstage`` and ``rowline`` ran at every
+crossing with no failed measure. Run X2 repeats run X with the OTA of design
+note 27. Its OTA margins are lower than those of the column's own runs,
+because the crossings simulate the sampling stage from its schematic, which
+lacks the capacitance that the extracted stage puts on OUT (the worst state,
+hold at 30 fF, crosses over at 108 MHz at fast_cold_high against 63 MHz with
+the extracted stage). Every crossing still holds 60 deg.
 
-6. Runs
+7. Runs
 -------
 
 The figures above come from the runs below, all in ngspice 45 with the kit's
@@ -464,7 +604,7 @@ models.
      - the FPN rows
    * - X
      - ``make crossings`` on 4fd6059 (schematic)
-     - section 5
+     - section 6
    * - T0
      - ``signoff sim signoff/dumrdr.toml frame --corner typ`` on 3df8a74
        (analog clock), beside two other simulations
@@ -493,5 +633,18 @@ models.
        with M1's threshold shifts printed (design note 26)
      - the 40 fixed seeds draw the log pixel's M1 low, and 20 fresh seeds
        give 1.25 mV of log FPN
+   * - X2
+     - ``make crossings`` on 88d4970 (schematic), with ff at 3.6 V and
+       -40 C and the test pass added
+     - section 6
+   * - M
+     - ``make fpn-many`` on 4ef5f2b: the fpn bench over 120 fixed
+       seeds at typ, slow and fast, extracted core
+     - the 120-sample FPN figures of the datasheet, section 7
+   * - I
+     - ``.ci/run`` on a clean clone of 4ef5f2b with an empty HOME
+     - every row of signoff/dumrdr.toml and the three core configurations,
+       colload, dssample and pixel SIGNOFF PASS and dumrdr SIGNOFF OPEN, its seven failing rows all pending (the linear mode and the ADC); 22.7 minutes on 8 cores (152
+       CPU-minutes)
 
-The figures of the README and the datasheet are those of run H.
+The figures of the README and the datasheet are those of runs I and M.

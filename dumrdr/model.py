@@ -569,7 +569,7 @@ def plot_curves(corners, folder, fpn=None, fpn_run=None):
                     axes.semilogx([current], fpn[row][corner], marker, color=colour, markersize=4,
                                   markerfacecolor="none" if row.endswith("raw") else colour)
     if fpn is not None:
-        axes.plot([], [], "o", color="grey", markersize=4, label=f"transistors, corrected, 40 samples (run {fpn_run})")
+        axes.plot([], [], "o", color="grey", markersize=4, label=f"transistors, corrected (run {fpn_run})")
         axes.plot([], [], "s", color="grey", markersize=4, markerfacecolor="none",
                   label=f"transistors, uncorrected (run {fpn_run})")
     axes.set_xlabel("photocurrent (A)")

@@ -88,49 +88,63 @@ three outputs (`doc/datasheet.rst`, section 9).
 
 ## 3 Results
 
-Run H, `.ci/run` on a clean clone of commit 5fa0947 with an empty HOME,
-signed off all four configurations: signoff/dumrdr.toml, pixel.toml,
-colload.toml and dssample.toml each end in SIGNOFF PASS. In it the pixel,
-the column sink and the sampling stage are simulated from their extracted
-layouts and every other block from its schematic (signoff labels the column's
-figures schematic, since not every block is drawn). The datasheet,
-`doc/datasheet.rst`, gives every row at each corner with its limit, margin,
-source and run, the row timing, the model's curves and the tester
-procedure. The main figures of run H are listed below, with the
-specification's limits.
+Run I, `.ci/run` on a clean clone of commit 4ef5f2b with an empty HOME,
+signed off the drawn core and every row of the column that is built:
+signoff/pixel.toml, colload.toml and dssample.toml end in SIGNOFF PASS, and
+signoff/dumrdr.toml in SIGNOFF OPEN, whose only failing rows are the seven
+of the dual-gain linear mode and the shared ADC, not built yet and listed in
+`signoff/pending`. In it the pixel, the column sink and the sampling stage
+are simulated from their extracted layouts and every other block from its
+schematic (signoff labels the column's figures schematic, since not every
+block is drawn). The datasheet, `doc/datasheet.rst`, gives every row at each
+corner with its limit, margin, source and run, the row timing, the model's
+curves and the tester procedure. The main figures of run I, and of run M
+(`make fpn-many`, the fpn bench over 120 fixed seeds a corner outside CI),
+are listed below with the specification's limits.
 
 | figure | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA, whole column and sequencer | at least 30 mV | 47.76 | 37.34 | 57.35 |
+| readout, smallest output step 10 pA to 100 nA, whole column and sequencer | at least 30 mV | 47.72 | 37.35 | 57.36 |
 | offset FPN after correction, log region (1 nA), 40 samples | at most 6 mV | 0.79 | 0.77 | 0.90 |
-| offset FPN after correction, linear region (10 pA), 40 samples | at most 2 mV | 1.25 | 1.18 | 1.34 |
-| offset FPN before correction, log and linear | printed | 10.34, 10.55 | 9.91, 10.47 | 10.75, 10.63 |
+| offset FPN after correction, linear region (10 pA), 40 samples | at most 2 mV | 1.25 | 1.17 | 1.33 |
+| the same over 120 seeds (run M, 117, 120 and 118 ran), log and linear | printed | 1.12, 1.44 | 1.02, 1.30 | 1.26, 1.55 |
+| offset FPN before correction, log and linear, 40 samples | printed | 10.34, 10.55 | 9.91, 10.47 | 10.75, 10.63 |
 | test-mode gain, on the sequencer's own test pass | 0.7 to 0.95 V/V | 0.848 | 0.842 | 0.853 |
+| OTA phase margin, every state, OUT from 30 fF to 1 pF | at least 60 deg | 72.3 | 71.5 | 73.2 |
 | model's log slope against the transistors' DC slope, 10 pA to 100 nA | at most 3 mV/dec | 0.08 | 0.11 | 0.11 |
 
-The column model predicts 1.22, 1.16 and 1.29 mV of log FPN, and design note
-26 shows that the bench's 40 fixed seeds draw the log pixel's reset device
-low. The sequencer's testbench finds 0 failures against its row-timing
-model and the reset test 0 unknown outputs. The routed sequencer has a worst
-setup slack of 19.12 ns and a worst hold slack of 0.13 ns over the slow and
-fast corners with a 5% derate, and 0 violations. Five planted faults are
-caught: a narrow Miller capacitor (driver_stability), a slip in the OTA's
-mirror (the model's test-mode gain, model_gain), S1 moved onto the row-line
-edge (the logic bench), a missing via in the pixel layout and a missing
-capacitor unit in the sampling stage (LVS).
+The column model predicts corrected FPN of 1.40, 1.25 and 1.55 mV linear
+and 1.26, 1.16 and 1.38 mV log, and 9.81, 9.44 and 10.17 mV linear before
+correction, within -3.4% to +0.1% (corrected linear) and -6.0% to -3.8% (uncorrected) of run M. The sequencer's testbench finds 0 failures
+against its row-timing model and the reset test 0 unknown outputs. The
+routed sequencer has a worst setup slack of 19.12 ns and a worst hold slack
+of 0.13 ns over the slow and fast corners with a 5% derate, and 0
+violations. Five planted faults are caught: a narrow Miller capacitor
+(driver_stability), a slip in the OTA's mirror (the model's test-mode gain,
+model_gain), S1 moved onto the row-line edge (the logic bench), a missing
+via in the pixel layout and a missing capacitor unit in the sampling stage
+(LVS).
 
-Run H took 34.3 minutes on 8 cores (226 CPU-minutes). The frame bench took
-12 to 13.5 minutes a corner there, with seven other simulations beside it
-(8.8 minutes a corner in run F, three side by side), the testmode bench on
-the whole column about 4 minutes a corner in each of its two
-configurations, the model bench 25 to 30 s a corner, and the flow
-2.5 minutes. One fpn run (one mismatch sample) takes about 50 s at typ.
+Run I took 22.7 minutes on 8 cores and 152 CPU-minutes, against 34.3 minutes
+and 226 CPU-minutes in run H. The CPU time of each bench over its corners
+and samples in run I is listed below. The fpn bench keeps all 120 of its
+runs, each about 34 s under full load against about 50 s before.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| fpn | 120 | 67.7 |
+| frame (sequencer co-simulated) | 3 | 35.1 |
+| testmode, signoff/dumrdr.toml and dssample.toml | 6 | 21.0 |
+| lag and lagdim | 6 | 12.7 |
+| planted faults | 5 | 1.6 |
+| stability, otasettle, powerup, power, settle | 19 | 6.0 |
+| model, noise, transfer, coupling | 24 | 2.4 |
+| flow and logic (wall time) | 2 | 2.2 |
 
 Rows and parts that are not met or not built stand in `signoff/pending`,
-which CI prints; it is empty after run H. The review of the plan, of the
-first cut and of the change to the row timing is in
-`doc/design_review.rst`, and each failure met while building is in
-`doc/design_notes.rst`.
+which CI prints. The review of the plan, of the first cut, of the change to
+the row timing and of the additions is in `doc/design_review.rst`, and each
+failure met while building is in `doc/design_notes.rst`.
 
 ## 4 Use
 
@@ -153,7 +167,9 @@ shortest bench at the four crossed corners (outside CI). `make logic-bench`
 runs the sequencer's own testbench and reset test in Icarus, `make flow` the
 stock OpenROAD flow on the sequencer (`make flow-plot` draws it), and
 `make model-curves` characterises the model at the three corners and draws
-its curves. `make timing-plot` draws the row timing from the RTL. `.ci/run`
+its curves, and `make fpn-many` runs the fpn bench over 120 fixed seeds a
+corner and, when every run finishes, writes its datasheet table
+(`doc/results_fpn_many.rst`). `make timing-plot` draws the row timing from the RTL. `.ci/run`
 installs what it uses, runs the tests and the whole sign-off.
 
 The scripts below serve the tester and the benches alike. Each fails with a
