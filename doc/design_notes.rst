@@ -387,8 +387,9 @@ of each Newton iteration, and their sharp output edges held the step near
 470 ohm in series in place of each buffer, so that with the controls' 1 k
 each line sees a buf_1's own drive (1.1 k pulling low, 1.8 k pulling high).
 The run also stops at 184.5 us, just after the last read. A run takes
-about 30 s at each corner on a loaded machine, against 51 s to 62 s before. Over 40 fixed seeds at typ the corrected outputs moved by
--0.06 mV (standard deviation 0.02 mV) and the raw samples by under 0.04 mV,
+about 30 s at each corner on a loaded machine, against 51 s to 62 s before.
+Over 40 fixed seeds at typ the corrected outputs moved by -0.06 mV
+(standard deviation 0.02 mV) and the raw samples by under 0.04 mV,
 so no row moved by more than 0.3% of its figure. ngspice still draws the
 buffers' mismatch with buffers=0, so each seed keeps its draw for every other
 device. KLU cut the solver's share by a third, but over 120 seeds at typ it
@@ -406,6 +407,8 @@ figures of the datasheet are taken over the 355 runs that finished. The
 40 seeds of the locked rows finish at every corner.
 With the OTA of design note 27 the lag bench, whose controls still
 went through the buffers, stopped at typ with a time step too small, so the
-lag and lagdim benches drive their rows the same way. The power bench keeps
+lag and lagdim benches drive their rows the same way. They keep KLU, with
+which each of their one run a corner finishes at typ, slow and fast, but
+the stall above may reach them too after a change. The power bench keeps
 the buffers, whose supply it counts. The runs are by hand in build/fpnprof
 of the working tree (the extracted core) and are not part of CI.
