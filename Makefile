@@ -15,7 +15,7 @@ all: rtl
 # Sequencer for d_cosim
 # ---------------------------------------------------------------------------
 
-rtl: build/rtl/sequencer.vvp build/rtl/controls_single.sp build/rtl/controls_held.sp
+rtl: build/rtl/sequencer.vvp build/rtl/controls_single.sp build/rtl/controls_held.sp build/rtl/controls_linear.sp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
@@ -27,6 +27,10 @@ build/rtl/controls_single.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.p
 
 build/rtl/controls_held.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
 	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 500000 --end-ns 500000 rtl/sequencer.sv rtl/controls.sv
+
+# A linear reset pass and the read pass after it, rows 0 to 4
+build/rtl/controls_linear.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --rows 5 --lin --start-ns 5000 --stop-ns 6000 --end-ns 430000 rtl/sequencer.sv rtl/controls.sv
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -166,14 +170,32 @@ fpn-many: rtl layout
 	$(PYTHON) -m dumrdr.results $(FPN_MANY_DIR)/spec/values.csv signoff/dumrdr.limits.toml \
 	  --only $(FPN_ROWS) --run $(FPN_RUN) --source "extracted core" --out $(FPN_MANY_TABLE)
 
+# The same for the linear mode's FPN at both gains, whose rows are the
+# project's own and hold at typical in CI
+LINFPN_MANY_DIR   := build/linfpn-many
+LINFPN_MANY_TABLE := doc/results_linfpn_many.rst
+LINFPN_ROWS       := linear_fpn_hg linear_fpn_lg
+
+.PHONY: linfpn-many
+
+linfpn-many: rtl layout
+	signoff sim $(CONFIG) linfpn --corner typ,slow,fast --samples $(FPN_MANY_SAMPLES) -j $(JOBS) \
+	  --out $(LINFPN_MANY_DIR) > $(LINFPN_MANY_DIR).log 2>&1 || { cat $(LINFPN_MANY_DIR).log; exit 1; }
+	cat $(LINFPN_MANY_DIR).log
+	$(PYTHON) -m dumrdr.results $(LINFPN_MANY_DIR)/spec/values.csv $(CONFIG) \
+	  --only $(LINFPN_ROWS) --run $(FPN_RUN) --source "extracted core" --out $(LINFPN_MANY_TABLE)
+
 # ---------------------------------------------------------------------------
 # Datasheet plots
 # ---------------------------------------------------------------------------
 
-timing-plot: doc/timing_rows.png
+timing-plot: doc/timing_rows.png doc/timing_linear.png
 
 doc/timing_rows.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
 	$(PYTHON) -m dumrdr.timing --out $@ rtl/sequencer.sv rtl/controls.sv
+
+doc/timing_linear.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
+	$(PYTHON) -m dumrdr.timing --linear --out $@ rtl/sequencer.sv rtl/controls.sv
 
 # ---------------------------------------------------------------------------
 # Model curves

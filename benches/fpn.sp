@@ -18,9 +18,9 @@ fpn: offset FPN of a linear and a logarithmic pixel, one frame
 * buf_1's resistance instead of the 17 buf_1 cells (buffers=0). The cells'
 * 68 low-voltage devices cost a quarter of each Newton iteration, and their
 * sharp edges a fifth of the iterations.
-xdut rsti0 seli0 offi0 refi0 flashi0 rsti1 seli1 offi1 refi1 flashi1
-+ phini phiri phici phiai tsel0i tsel1i teni
-+ out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
+xdut rsti0 lowi0 seli0 offi0 refi0 flashi0 rsti1 lowi1 seli1 offi1 refi1 flashi1
++ phini phiri phici phiki phiai phixi lini tsel0i tsel1i teni
++ out col refbus sn0 sn1 vlog vlog vref vcm vcml ibload ibota ibdrv
 + vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0
 
 xpd0  sn0 0  photodiode  iph=10p

@@ -23,9 +23,9 @@ rstart   start_src  start  1k
 * Column, rows and sequencer
 * ---------------------------------------------------------------------------
 
-xdut clk rst_n mode start valid out col refbus
+xdut clk rst_n mode lin start valid gain out col refbus
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
-+ vlog vref vcm ibload ibota ibdrv vddd vdd_col 0  dumrdr
++ vlog vref vcm vcml ibload ibota ibdrv vddd vdd_col 0  dumrdr
 
 * decade ladder on rows 0 to 4, the other rows at 1 nA
 xpd0   sn0   0  photodiode  iph=10p

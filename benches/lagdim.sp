@@ -13,9 +13,9 @@ lagdim: 10 pA pixel after a 100 nA frame and a pseudo-flash reset
 * No clock or co-simulation then stops the solver every 50 ns.
 .include $ROOT/build/rtl/controls_held.sp
 
-xdut rsti0 seli0 offi0 refi0 flashi0 rsti1 seli1 offi1 refi1 flashi1
-+ phini phiri phici phiai tsel0i tsel1i teni
-+ out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
+xdut rsti0 lowi0 seli0 offi0 refi0 flashi0 rsti1 lowi1 seli1 offi1 refi1 flashi1
++ phini phiri phici phiki phiai phixi lini tsel0i tsel1i teni
++ out col refbus sn0 sn1 vlog vlog vref vcm vcml ibload ibota ibdrv
 + vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0
 
 * A 1 nA pixel reaches its log level early in the frame and forgets its

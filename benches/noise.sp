@@ -10,6 +10,7 @@ read noise of the column after the pixel node
 .param col_dc    = 1.0
 .csparam tsample = 2.5e-6
 .csparam tsoft   = 4e-6
+.csparam tlinear = 5.1e-6
 
 vdd    vdd 0 {vdd}
 
@@ -38,12 +39,29 @@ vvcmp  vcm_pix 0 {vcm_level}
 * PHIN and PHIA closed, PHIR and PHIC open. The inductor sets the charge on X
 * for the operating point and is open at every frequency of interest.
 vcola  col_a 0 dc {col_dc} ac 1
-xsa    col_a x_a out_a vcm_a sw_on sw_off sw_off sw_on sw_off sw_on sw_on sw_off vdd 0 dssample
+xsa    col_a x_a out_a vcm_a vcml_a sw_off sw_on sw_on sw_off sw_off sw_on sw_off sw_on
++ sw_off sw_on sw_on sw_off sw_on sw_off vdd 0 dssample
 xota   vcm_a x_a out_a ibota vdd 0 dsota
 lhold  out_a x_a 1g
 cout   out_a 0 1p
 vvcma  vcm_s 0 {vcm_level}
 rvcma  vcm_s vcm_a 100
+vvcml  vcml_s 0 2.2
+rvcml  vcml_s vcml_a 100
+
+* ---------------------------------------------------------------------------
+* OTA in the linear high-gain state
+* ---------------------------------------------------------------------------
+* PHIN, PHIA and PHIK closed, so only C2H feeds back and C2X hangs from X to
+* VCML. The low-gain state is the amplify state above.
+vcolh  col_h 0 dc {col_dc} ac 1
+xsh    col_h x_h out_h vcm_a vcml_a sw_on sw_off sw_on sw_off sw_off sw_on sw_off sw_on
++ sw_on sw_off sw_on sw_off sw_off sw_on vdd 0 dssample
+xotah  vcm_a x_h out_h ibotah vdd 0 dsota
+lholdh out_h x_h 1g
+couth  out_h 0 1p
+ibotah vdd ibotah 5u
+rbotah vdd ibotah 100meg
 ibota  vdd ibota 5u
 rbota  vdd ibota 100meg
 von    on_s 0 {vdd}
@@ -146,6 +164,32 @@ let total = onoise_total
 set ota_hi = "$&total"
 
 * ---------------------------------------------------------------------------
+* Linear mode: OTA at high gain, follower flicker over the longer S1 to S2
+* ---------------------------------------------------------------------------
+noise v(out_h) vcolh dec 50 1 200k
+setplot noise9
+let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tlinear)^2)
+let last = weighted[length(weighted)-1]
+set flicker_ota_hg = "$&last"
+
+noise v(out_h) vcolh dec 20 200k 1g
+setplot noise12
+let total = onoise_total
+set ota_hg_hi = "$&total"
+
+noise v(out_a) vcola dec 50 1 200k
+setplot noise13
+let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tlinear)^2)
+let last = weighted[length(weighted)-1]
+set flicker_ota_lg = "$&last"
+
+noise v(col) vsn dec 50 1 200k
+setplot noise15
+let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tlinear)^2)
+let last = weighted[length(weighted)-1]
+set flicker_pix_lin = "$&last"
+
+* ---------------------------------------------------------------------------
 * Reference path onto SN
 * ---------------------------------------------------------------------------
 * M1's channel noise spreads SN's spectrum far above the column's bandwidth,
@@ -201,6 +245,26 @@ let reset_uv    = reset_pix*1e6
 let c1_pf       = c1*1e12
 let sn_cap_ff   = csense*1e15
 
+* ---------------------------------------------------------------------------
+* Linear mode, referred to the sense node
+* ---------------------------------------------------------------------------
+* C1 holds eight units, C2H two and C2X six. X sees all three while PHIR is
+* closed, so its frozen charge reaches OUT over C2H at high gain and over
+* C2H + C2X at low gain. S2 reads the pixel's own reset level, so REFBUS
+* plays no part, and the two resets' kT/C on the sense node is given apart.
+let c2h        = c1/4
+let c2x        = 3*c1/4
+let ctotal     = c1 + c2h + c2x
+let hg         = c1/c2h
+let lg         = c1/(c2h + c2x)
+let x_charge   = sqrt(kt*ctotal)
+let phin_charge = sqrt(kt*cseries)
+let lin_read_hg = sqrt((x_charge/c2h)^2 + (phin_charge/c2h)^2 + $ota_hg_hi^2 + (sqrt(2)*$follower_hi*hg)^2 + $flicker_pix_lin*hg^2 + $flicker_ota_hg)
+let lin_read_lg = sqrt((x_charge/(c2h + c2x))^2 + (phin_charge/(c2h + c2x))^2 + ota^2 + (sqrt(2)*$follower_hi*lg)^2 + $flicker_pix_lin*lg^2 + $flicker_ota_lg)
+let linear_hg_sn_uv = 1e6*lin_read_hg/(follower_gain*hg)
+let linear_lg_sn_uv = 1e6*lin_read_lg/(follower_gain*lg)
+let linear_reset_sn_uv = 1e6*sqrt(2*kt/csense)
+
 echo "c1_pf = $&c1_pf"
 echo "sn_soft_v = $snsoft"
 echo "sn_cap_ff = $&sn_cap_ff"
@@ -213,5 +277,8 @@ echo "flicker_uv = $&flicker_uv"
 echo "refbus_uv = $&refbus_uv"
 echo "read_uv = $&read_uv"
 echo "reset_uv = $&reset_uv"
+echo "linear_hg_sn_uv = $&linear_hg_sn_uv"
+echo "linear_lg_sn_uv = $&linear_lg_sn_uv"
+echo "linear_reset_sn_uv = $&linear_reset_sn_uv"
 .endc
 .end

@@ -13,9 +13,9 @@ power: column and reset-drain driver over one row time
 * No clock or co-simulation then stops the solver every 50 ns.
 .include $ROOT/build/rtl/controls_single.sp
 
-xdut rsti0 seli0 offi0 refi0 flashi0 rsti1 seli1 offi1 refi1 flashi1
-+ phini phiri phici phiai tsel0i tsel1i teni
-+ out col refbus sn0 sn1 vlog vref vcm ibload ibota ibdrv
+xdut rsti0 lowi0 seli0 offi0 refi0 flashi0 rsti1 lowi1 seli1 offi1 refi1 flashi1
++ phini phiri phici phiki phiai phixi lini tsel0i tsel1i teni
++ out col refbus sn0 sn1 vlog vlog vref vcm vcml ibload ibota ibdrv
 + vddd vdd_col vdd_drv vdd_row 0  tworows
 
 xpd0  sn0 0  photodiode  iph=100n

@@ -11,12 +11,14 @@ stability of the column amplifiers and the reset-drain buffer
 * once with the shunt current injection, and the two are combined below.
 * Switches are transistors set by DC levels on their gates through 1 k.
 
-.param vcm_level = 1.0
-.param col_level = 1.0
+.param vcm_level  = 1.0
+.param vcml_level = 2.2
+.param col_level  = 1.0
 
-.subckt otaloop VDD phin=1 phir=0 phic=0 phia=1 cload=1p vout=1.0 acv=0 aci=0
+.subckt otaloop VDD phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 lin=0 cload=1p vout=1.0 acv=0 aci=0
 xota   VCM X oa ibota VDD 0 dsota
-xs     col X out VCM phin_g phinb_g phir_g phirb_g phic_g phicb_g phia_g phiab_g VDD 0 dssample
+xs     col X out VCM VCML lin_g linb_g phin_g phinb_g phir_g phirb_g phic_g phicb_g phik_g phikb_g
++      phia_g phiab_g phix_g phixb_g VDD 0 dssample
 
 * injection
 vinj   out oa dc 0 ac {acv}
@@ -25,26 +27,40 @@ iinj   0 out dc 0 ac {aci}
 * bias and reference, own per copy so that the copies never couple
 vvcm   vcm_s 0 {vcm_level}
 rvcm   vcm_s VCM 100
+vvcml  vcml_s 0 {vcml_level}
+rvcml  vcml_s VCML 100
 ibias  VDD ibota 5u
 rbias  VDD ibota 100meg
 
 * switch levels
+vlin   lin_s   0 {lin*vdd}
+vlinb  linb_s  0 {(1-lin)*vdd}
 vphin  phin_s  0 {phin*vdd}
 vphinb phinb_s 0 {(1-phin)*vdd}
 vphir  phir_s  0 {phir*vdd}
 vphirb phirb_s 0 {(1-phir)*vdd}
 vphic  phic_s  0 {phic*vdd}
 vphicb phicb_s 0 {(1-phic)*vdd}
+vphik  phik_s  0 {phik*vdd}
+vphikb phikb_s 0 {(1-phik)*vdd}
 vphia  phia_s  0 {phia*vdd}
 vphiab phiab_s 0 {(1-phia)*vdd}
+vphix  phix_s  0 {phix*vdd}
+vphixb phixb_s 0 {(1-phix)*vdd}
+rlin   lin_s   lin_g   1k
+rlinb  linb_s  linb_g  1k
 rphin  phin_s  phin_g  1k
 rphinb phinb_s phinb_g 1k
 rphir  phir_s  phir_g  1k
 rphirb phirb_s phirb_g 1k
 rphic  phic_s  phic_g  1k
 rphicb phicb_s phicb_g 1k
+rphik  phik_s  phik_g  1k
+rphikb phikb_s phikb_g 1k
 rphia  phia_s  phia_g  1k
 rphiab phiab_s phiab_g 1k
+rphix  phix_s  phix_g  1k
+rphixb phixb_s phixb_g 1k
 
 * column line and next stage
 vcol   col_s 0 {col_level}
@@ -68,9 +84,11 @@ lhold  shifted X 1g
 vdd    vdd    0 {vdd}
 
 * both injections of one state and load
-.subckt otapair VDD phin=1 phir=0 phic=0 phia=1 cload=1p vout=1.0
-xv     VDD otaloop phin={phin} phir={phir} phic={phic} phia={phia} cload={cload} vout={vout} acv=1
-xi     VDD otaloop phin={phin} phir={phir} phic={phic} phia={phia} cload={cload} vout={vout} aci=1
+.subckt otapair VDD phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 lin=0 cload=1p vout=1.0
+xv     VDD otaloop phin={phin} phir={phir} phic={phic} phik={phik} phia={phia} phix={phix} lin={lin}
++      cload={cload} vout={vout} acv=1
+xi     VDD otaloop phin={phin} phir={phir} phic={phic} phik={phik} phia={phia} phix={phix} lin={lin}
++      cload={cload} vout={vout} aci=1
 .ends otapair
 
 * OUT loads: 30 fF is OUT's own wiring with the multiplexer off, 0.15 pF a
@@ -78,30 +96,65 @@ xi     VDD otaloop phin={phin} phir={phir} phic={phic} phia={phia} cload={cload}
 * capacitors, since 30 fF is below the MIM area rule.
 
 * reset: unity feedback through PHIR
-xres_f30     vdd otapair phin=1 phir=1 phic=1 phia=0 cload=30f  vout=1.0
-xres_f150    vdd otapair phin=1 phir=1 phic=1 phia=0 cload=150f vout=1.0
-xres_f500    vdd otapair phin=1 phir=1 phic=1 phia=0 cload=500f vout=1.0
-xres_f1000   vdd otapair phin=1 phir=1 phic=1 phia=0 cload=1p   vout=1.0
+xres_f30     vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 cload=30f  vout=1.0
+xres_f150    vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 cload=150f vout=1.0
+xres_f500    vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 cload=500f vout=1.0
+xres_f1000   vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 cload=1p   vout=1.0
 
 * amplify: C2 feedback, C1 to the column, both ends of the swing
-xampl_f30    vdd otapair phin=1 phir=0 phic=0 phia=1 cload=30f  vout=0.8
-xampl_f150   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=150f vout=0.8
-xampl_f500   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=500f vout=0.8
-xampl_f1000  vdd otapair phin=1 phir=0 phic=0 phia=1 cload=1p   vout=0.8
-xamph_f30    vdd otapair phin=1 phir=0 phic=0 phia=1 cload=30f  vout=2.3
-xamph_f150   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=150f vout=2.3
-xamph_f500   vdd otapair phin=1 phir=0 phic=0 phia=1 cload=500f vout=2.3
-xamph_f1000  vdd otapair phin=1 phir=0 phic=0 phia=1 cload=1p   vout=2.3
+xampl_f30    vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=30f  vout=0.8
+xampl_f150   vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=150f vout=0.8
+xampl_f500   vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=500f vout=0.8
+xampl_f1000  vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=1p   vout=0.8
+xamph_f30    vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=30f  vout=2.3
+xamph_f150   vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=150f vout=2.3
+xamph_f500   vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=500f vout=2.3
+xamph_f1000  vdd otapair phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 cload=1p   vout=2.3
 
 * hold: C1 floating
-xhol_f30     vdd otapair phin=0 phir=0 phic=0 phia=1 cload=30f  vout=0.8
-xhol_f150    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=150f vout=0.8
-xhol_f500    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=500f vout=0.8
-xhol_f1000   vdd otapair phin=0 phir=0 phic=0 phia=1 cload=1p   vout=0.8
-xhoh_f30     vdd otapair phin=0 phir=0 phic=0 phia=1 cload=30f  vout=2.3
-xhoh_f150    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=150f vout=2.3
-xhoh_f500    vdd otapair phin=0 phir=0 phic=0 phia=1 cload=500f vout=2.3
-xhoh_f1000   vdd otapair phin=0 phir=0 phic=0 phia=1 cload=1p   vout=2.3
+xhol_f30     vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=30f  vout=0.8
+xhol_f150    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=150f vout=0.8
+xhol_f500    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=500f vout=0.8
+xhol_f1000   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=1p   vout=0.8
+xhoh_f30     vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=30f  vout=2.3
+xhoh_f150    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=150f vout=2.3
+xhoh_f500    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=500f vout=2.3
+xhoh_f1000   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 cload=1p   vout=2.3
+
+* Linear mode, C2 plates reset to VCML
+* HG amplify and hold keep C2X on VCML (feedback factor near 0.12 and 0.24),
+* and LG closes PHIX after PHIK, which is the lin-log hold on another level.
+xlres_f30    vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 lin=1 cload=30f  vout=1.0
+xlres_f150   vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 lin=1 cload=150f vout=1.0
+xlres_f500   vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 lin=1 cload=500f vout=1.0
+xlres_f1000  vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 lin=1 cload=1p   vout=1.0
+
+xhgal_f30    vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=30f  vout=0.8
+xhgal_f150   vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=150f vout=0.8
+xhgal_f500   vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=500f vout=0.8
+xhgal_f1000  vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=1p   vout=0.8
+xhgah_f30    vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=30f  vout=2.2
+xhgah_f150   vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=150f vout=2.2
+xhgah_f500   vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=500f vout=2.2
+xhgah_f1000  vdd otapair phin=1 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=1p   vout=2.2
+
+xhghl_f30    vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=30f  vout=0.8
+xhghl_f150   vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=150f vout=0.8
+xhghl_f500   vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=500f vout=0.8
+xhghl_f1000  vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=1p   vout=0.8
+xhghh_f30    vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=30f  vout=2.2
+xhghh_f150   vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=150f vout=2.2
+xhghh_f500   vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=500f vout=2.2
+xhghh_f1000  vdd otapair phin=0 phir=0 phic=0 phik=1 phia=1 phix=0 lin=1 cload=1p   vout=2.2
+
+xlghl_f30    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=30f  vout=0.8
+xlghl_f150   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=150f vout=0.8
+xlghl_f500   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=500f vout=0.8
+xlghl_f1000  vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=1p   vout=0.8
+xlghh_f30    vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=30f  vout=2.2
+xlghh_f150   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=150f vout=2.2
+xlghh_f500   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=500f vout=2.2
+xlghh_f1000  vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=1p   vout=2.2
 
 * ---------------------------------------------------------------------------
 * Reset-drain buffer
@@ -152,7 +205,7 @@ xdrvalone vdd drvloop rowline=0
 
 .control
 save v(xdrvline.refbus) v(xdrvline.xbuf.vin) v(xdrvalone.refbus) v(xdrvalone.xbuf.vin)
-foreach state res ampl amph hol hoh
+foreach state res ampl amph hol hoh lres hgal hgah hghl hghh lghl lghh
   foreach load f30 f150 f500 f1000
     save v(x{$state}_{$load}.xv.oa) v(x{$state}_{$load}.xv.out) i(v.x{$state}_{$load}.xi.vinj)
   end
@@ -168,7 +221,7 @@ ac dec 40 1k 1g
 * that fails the row.
 let ugf_min = 1e12
 let ugf_max = 0
-foreach state res ampl amph hol hoh
+foreach state res ampl amph hol hoh lres hgal hgah hghl hghh lghl lghh
   let pm_state = 360
   foreach load f30 f150 f500 f1000
     let tv = -v(x{$state}_{$load}.xv.oa)/v(x{$state}_{$load}.xv.out)
@@ -206,6 +259,28 @@ end
 if pm_hoh < pm_hold
   let pm_hold = pm_hoh
 end
+let pm_hg_amplify = pm_hgal
+let pm_hg_hold    = pm_hghl
+let pm_lg_hold    = pm_lghl
+if pm_hgah < pm_hg_amplify
+  let pm_hg_amplify = pm_hgah
+end
+if pm_hghh < pm_hg_hold
+  let pm_hg_hold = pm_hghh
+end
+if pm_lghh < pm_lg_hold
+  let pm_lg_hold = pm_lghh
+end
+let pm_linear = pm_lres
+if pm_hg_amplify < pm_linear
+  let pm_linear = pm_hg_amplify
+end
+if pm_hg_hold < pm_linear
+  let pm_linear = pm_hg_hold
+end
+if pm_lg_hold < pm_linear
+  let pm_linear = pm_lg_hold
+end
 let pm_ota = pm_reset
 if pm_amplify < pm_ota
   let pm_ota = pm_amplify
@@ -213,10 +288,18 @@ end
 if pm_hold < pm_ota
   let pm_ota = pm_hold
 end
+if pm_linear < pm_ota
+  let pm_ota = pm_linear
+end
 
 echo "ota_pm_reset_deg = $&pm_reset"
 echo "ota_pm_amplify_deg = $&pm_amplify"
 echo "ota_pm_hold_deg = $&pm_hold"
+echo "ota_pm_linear_reset_deg = $&pm_lres"
+echo "ota_pm_hg_amplify_deg = $&pm_hg_amplify"
+echo "ota_pm_hg_hold_deg = $&pm_hg_hold"
+echo "ota_pm_lg_hold_deg = $&pm_lg_hold"
+echo "ota_pm_linear_deg = $&pm_linear"
 echo "ota_pm_deg = $&pm_ota"
 echo "ota_ugf_min_mhz = $&ugf_min"
 echo "ota_ugf_max_mhz = $&ugf_max"

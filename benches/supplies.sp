@@ -19,6 +19,8 @@ vvref    vref_src  0  pwl(0 0 2u 1.4)
 rvref    vref_src  vref  100
 vvcm     vcm_src   0  pwl(0 0 2u 1.0)
 rvcm     vcm_src   vcm   100
+vvcml    vcml_src  0  pwl(0 0 2u 2.2)
+rvcml    vcml_src  vcml  100
 
 * bias currents
 ibload   vdd_col  ibload  pwl(0 0 2u 5u)
@@ -28,11 +30,13 @@ rbota    vdd_col  ibota   100meg
 ibdrv    ibdrv    0       pwl(0 0 2u 5u)
 rbdrv    ibdrv    0       100meg
 
-* reset and mode
+* reset, mode and linear mode
 vrstn    rstn_src  0  pwl(0 0 4u 0 4.002u {vddd})
 rrstn    rstn_src  rst_n  1k
 vmode    mode_src  0  0
 rmode    mode_src  mode  1k
+vlin     lin_src   0  0
+rlin     lin_src   lin   1k
 
 * ---------------------------------------------------------------------------
 * Sink compliance

@@ -3,55 +3,7 @@ testmode: test-mode gain from the sequencer's three test rows
 * testmode.sp    whole column and sequencer in test mode, tester fit
 * ---------------------------------------------------------------------------
 
-.include photodiode.sp
-.include schematics.sp
-.include ../levels/column.sp
-.include ../levels/rows.sp
-.include ../levels/dumrdr.sp
-.include supplies.sp
-
-* CLK is a digital node of the level, driven as in the frame bench
-vclk_ctl clk_ctl  0  1
-aclk     clk_ctl  clk  clock_10m
-.model clock_10m d_osc (cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5
-+ init_phase=0 rise_delay=5n fall_delay=5n)
-
-* MODE is high before START, so the pass that START opens is a test pass.
-* The supplies' own MODE source stays on its unused node.
-vtest    test_src   0  pwl(0 0 2u 0 3u {vddd})
-rtest    test_src   test_mode  1k
-vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
-rstart   start_src  start  1k
-
-* ---------------------------------------------------------------------------
-* Column, rows and sequencer
-* ---------------------------------------------------------------------------
-
-xdut clk rst_n test_mode start valid out col refbus
-+ sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
-+ vlog vref vcm ibload ibota ibdrv vddd vdd_col 0  dumrdr
-
-* every pixel at 1 nA, which the test rows override
-xpd0   sn0   0  photodiode  iph=1n
-xpd1   sn1   0  photodiode  iph=1n
-xpd2   sn2   0  photodiode  iph=1n
-xpd3   sn3   0  photodiode  iph=1n
-xpd4   sn4   0  photodiode  iph=1n
-xpd5   sn5   0  photodiode  iph=1n
-xpd6   sn6   0  photodiode  iph=1n
-xpd7   sn7   0  photodiode  iph=1n
-xpd8   sn8   0  photodiode  iph=1n
-xpd9   sn9   0  photodiode  iph=1n
-xpd10  sn10  0  photodiode  iph=1n
-xpd11  sn11  0  photodiode  iph=1n
-xpd12  sn12  0  photodiode  iph=1n
-xpd13  sn13  0  photodiode  iph=1n
-xpd14  sn14  0  photodiode  iph=1n
-xpd15  sn15  0  photodiode  iph=1n
-
-* loads
-ccol     col    0  2p
-cout     out    0  1p
+.include testcolumn.sp
 
 * ---------------------------------------------------------------------------
 * Run and figures
@@ -59,15 +11,18 @@ cout     out    0  1p
 * Test row k puts Tk on its RDR line until S1 and VREF after it. The tester
 * script fits the three (RDR at S1, OUT) points written below, RDR read 50 ns
 * before S1 and OUT 4 us after VALID rises.
+* Linear test row k (k = 0 to 3) reads VREF at S1 and Tk at S2 (T0 is VREF
+* itself) and raises VALID twice, for its high-gain and its low-gain window.
+* Each row writes RDR 50 ns before S1 and S2 and OUT 4 us into each window.
 
 .control
 set noaskquit
 * ngspice lowers trtol to 1 when a deck holds XSPICE devices
 set xtrtol=5
 
-save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) i(vcopy) v(col_copy)
+save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) v(xdut.rdr3) i(vcopy) v(col_copy)
 * largest step 10 ns, no more than the sequencer's output delay
-tran 10n 35u 0 10n uic
+tran 10n 119u 0 10n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u
@@ -105,6 +60,51 @@ while k < 3
     echo "$&level $&output" > testmode.txt
   else
     echo "$&level $&output" >> testmode.txt
+  end
+  let k = k + 1
+end
+
+* linear test pass
+let k = 0
+while k < 4
+  let edge_hg = 4 + 2*k
+  let edge_lg = 5 + 2*k
+  meas tran valid_hg when v(valid)=0.6 rise=$&edge_hg
+  meas tran valid_lg when v(valid)=0.6 rise=$&edge_lg
+  let s1_at = valid_hg - 5.25u
+  let s2_at = valid_hg - 0.15u
+  let read_hg = valid_hg + 4u
+  let read_lg = valid_lg + 4u
+  if k = 0
+    meas tran level_s1 find v(xdut.rdr0) at=$&s1_at
+    meas tran level_s2 find v(xdut.rdr0) at=$&s2_at
+  end
+  if k = 1
+    meas tran level_s1 find v(xdut.rdr1) at=$&s1_at
+    meas tran level_s2 find v(xdut.rdr1) at=$&s2_at
+  end
+  if k = 2
+    meas tran level_s1 find v(xdut.rdr2) at=$&s1_at
+    meas tran level_s2 find v(xdut.rdr2) at=$&s2_at
+  end
+  if k = 3
+    meas tran level_s1 find v(xdut.rdr3) at=$&s1_at
+    meas tran level_s2 find v(xdut.rdr3) at=$&s2_at
+  end
+  meas tran output_hg find v(out) at=$&read_hg
+  meas tran output_lg find v(out) at=$&read_lg
+  meas tran col_s1 find v(col) at=$&s1_at
+  meas tran col_s2 find v(col) at=$&s2_at
+  if col_s1 < worst_s1
+    let worst_s1 = col_s1
+  end
+  if col_s2 < worst_s2
+    let worst_s2 = col_s2
+  end
+  if k = 0
+    echo "$&level_s1 $&level_s2 $&output_hg $&output_lg" > testmode_linear.txt
+  else
+    echo "$&level_s1 $&level_s2 $&output_hg $&output_lg" >> testmode_linear.txt
   end
   let k = k + 1
 end

@@ -36,6 +36,13 @@ LOG_ANCHOR    = 1e-9
 LIN_PIXEL     = 10e-12                  # the fpn bench's two pixels
 LOG_PIXEL     = 1e-9
 
+# Linear mode. A frame is 16 rows of 200 clocks of 100 ns, RST leaves VDD at
+# tick 71 and S1 falls at tick 24 of the next frame: 3153 clocks.
+VCML               = 2.2
+LINEAR_INTEGRATION = 315.3e-6
+LINEAR_STEP        = 0.2                # S2 - S1 on COL in the stage run, HG near 1.4 V
+LINEAR_PIXEL       = 10e-12
+
 # The photodiode bench model's dark current, a design assumption
 DARK_27C      = 1e-15
 DARK_DOUBLING = 7.0
@@ -207,8 +214,9 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
 
     # soft reset, kick and sense-node capacitance
     figures = simulate("pixel", work / "pixel", header, netlist, {"gate_step": gate_step})
-    reset, s1_lin, kick, gate_shift, residual, cap = expect(
-        figures, ["reset_v", "s1_lin_v", "kick_v", "gate_shift_v", "residual_v", "sn_cap_f"], "pixel")
+    reset, s1_lin, kick, gate_shift, residual, cap, reset_linear, cap_linear = expect(
+        figures, ["reset_v", "s1_lin_v", "kick_v", "gate_shift_v", "residual_v", "sn_cap_f",
+                  "reset_lin_v", "sn_cap_lin_f"], "pixel")
     checks["s1_lin_sim_v"] = s1_lin
     checks["residual_100p_sim_v"] = residual
 
@@ -222,27 +230,41 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
         raise CharacteriseError(f"M1 alone carries {m1_id:g} A, not the {M1_PROBE:g} A asked")
     m1_spec = spec_current(m1_id, m1_gms, temp_c)
 
-    # sampling stage at the column's own levels
+    # sampling stage at the column's own levels, in lin-log and linear reads
     sn, col = table[:, 0], table[:, 1]
     levels = [ratio * vdd for ratio in TEST_RATIOS]
-    stage_levels = {"s2_level": float(np.interp(VREF, sn, col)),
+    stage_levels = {"vcml_level": VCML,
+                    "s2_level": float(np.interp(VREF, sn, col)),
                     "s1_low": float(np.interp(levels[0], sn, col)),
-                    "s1_high": float(np.interp(levels[-1], sn, col))}
+                    "s1_high": float(np.interp(levels[-1], sn, col)),
+                    "s2_linear": float(np.interp(reset_linear, sn, col)),
+                    "lin_step": LINEAR_STEP}
     figures = simulate("stage", work / "stage", header, netlist, stage_levels)
-    c1, c2, open_loop, gain_sim, offset = expect(
-        figures, ["c1_f", "c2_f", "open_loop_gain", "stage_gain_sim", "stage_offset_v"], "stage")
-    checks["stage_gain_sim"] = gain_sim
+    gain_sim, offset, gain_hg_sim, gain_lg_sim, ratio_sim = expect(
+        figures, ["stage_gain_sim", "stage_offset_v", "stage_gain_hg_sim", "stage_gain_lg_sim", "gain_ratio_sim"],
+        "stage")
+    checks.update(stage_gain_sim=gain_sim, stage_gain_hg_sim=gain_hg_sim, stage_gain_lg_sim=gain_lg_sim,
+                  gain_ratio_sim=ratio_sim)
+
+    # capacitors, OTA gain and output range of the stage
+    figures = simulate("probes", work / "probes", header, netlist, {"vcml_level": VCML})
+    c1, c2, c2h, c2x, input_cap, open_loop, out_low = expect(
+        figures, ["c1_f", "c2_f", "c2h_f", "c2x_f", "input_cap_f", "open_loop_gain", "range_low_v"], "probes")
 
     # noise terms at the corner and at 85 C
     noise = {}
     for section, extra in (("noise", ""), ("noise_85c", ".temp 85")):
-        figures = simulate("noise", work / section, header, netlist, extra=extra)
+        figures = simulate("noise", work / section, header, netlist, {"vcml_level": VCML}, extra=extra)
         names = ["temperature_c", "follower_v", "ota_v", "flicker_pixel_v2", "flicker_ota_v2", "refbus_noise_v",
-                 "buffer_pair_gm_a_v", "buffer_pair_id_a", "buffer_mirror_gm_a_v", "buffer_mirror_id_a"]
+                 "buffer_pair_gm_a_v", "buffer_pair_id_a", "buffer_mirror_gm_a_v", "buffer_mirror_id_a",
+                 "ota_hg_v", "flicker_pixel_lin_v2", "flicker_ota_lin_v2", "flicker_ota_hg_v2"]
         values = dict(zip(names, expect(figures, names, section)))
         noise[section] = {"temp_c": values["temperature_c"], "follower_v": values["follower_v"],
                           "ota_v": values["ota_v"], "flicker_pixel_v2": values["flicker_pixel_v2"],
-                          "flicker_ota_v2": values["flicker_ota_v2"], "refbus_v": values["refbus_noise_v"]}
+                          "flicker_ota_v2": values["flicker_ota_v2"], "refbus_v": values["refbus_noise_v"],
+                          "ota_hg_v": values["ota_hg_v"], "flicker_pixel_lin_v2": values["flicker_pixel_lin_v2"],
+                          "flicker_ota_lin_v2": values["flicker_ota_lin_v2"],
+                          "flicker_ota_hg_v2": values["flicker_ota_hg_v2"]}
         if section == "noise":
             buffer = values
     if abs(noise["noise"]["temp_c"] - temp_c) > 0.01 or abs(noise["noise_85c"]["temp_c"] - 85) > 0.01:
@@ -274,7 +296,8 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
             "sink_step": sink_step,
             "length_step_m": LENGTH_STEP,
         },
-        "stage": {"c1_f": c1, "c2_f": c2, "column_cap_f": COLUMN_CAP, "open_loop_gain": open_loop, "offset_v": offset},
+        "stage": {"c1_f": c1, "c2_f": c2, "column_cap_f": COLUMN_CAP, "open_loop_gain": open_loop, "offset_v": offset,
+                  "c2h_f": c2h, "c2x_f": c2x, "input_cap_f": input_cap, "out_low_v": out_low},
         "mismatch": {
             "nmos": kinds["nmos"],
             "pmos": kinds["pmos"],
@@ -298,6 +321,8 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
         },
         "noise": noise["noise"],
         "noise_85c": noise["noise_85c"],
+        "linear": {"integration_s": LINEAR_INTEGRATION, "vcml_v": VCML, "reset_v": reset_linear,
+                   "sn_cap_f": cap_linear},
     }, checks
 
 
@@ -324,6 +349,13 @@ def figures(column, transfer, checks):
     lin_length_raw, lin_length = column.offset_terms(LIN_PIXEL)["m2_length"]
     log_length_raw, log_length = column.offset_terms(LOG_PIXEL)["m2_length"]
     vref = column.p["levels"]["vref_v"]
+    linear = column.p["linear"]
+    ratio, ratio_sim = column.gain_ratio(), checks["gain_ratio_sim"]
+    if not ratio_sim > 0:
+        raise CharacteriseError(f"the stage run gives an HG/LG ratio of {ratio_sim:g}")
+    snr_hg, snr_lg = column.linear_snr_db(LINEAR_PIXEL, "hg"), column.linear_snr_db(LINEAR_PIXEL, "lg")
+    if math.isnan(snr_hg) or math.isnan(snr_lg):
+        raise CharacteriseError(f"a linear read of {LINEAR_PIXEL:g} A clips, so it gives no SNR")
     return {
         "slope_error_mv_dec":       1e3 * abs(model_slope - dc_slope),
         "model_slope_mv_dec":       1e3 * model_slope,
@@ -358,6 +390,23 @@ def figures(column, transfer, checks):
         "residual_100p_sim_mv":     1e3 * checks["residual_100p_sim_v"],
         "snr_lin_db":               column.snr_db(LIN_PIXEL),
         "snr_log_db":               column.snr_db(LOG_PIXEL),
+        "gain_ratio":               ratio,
+        "gain_ratio_sim":           ratio_sim,
+        "ratio_error_pct":          100 * abs(ratio / ratio_sim - 1),
+        "stage_gain_hg":            column.linear_stage_gain("hg"),
+        "stage_gain_hg_sim":        checks["stage_gain_hg_sim"],
+        "stage_gain_lg":            column.linear_stage_gain("lg"),
+        "stage_gain_lg_sim":        checks["stage_gain_lg_sim"],
+        "reset_level_lin_v":        linear["reset_v"],
+        "sn_cap_lin_ff":            1e15 * linear["sn_cap_f"],
+        "out_range_low_v":          column.p["stage"]["out_low_v"],
+        "reset_noise_lin_uv":       1e6 * column.linear_reset_noise(),
+        "read_noise_hg_sn_uv":      1e6 * column.linear_read_noise_at_sn("hg"),
+        "read_noise_lg_sn_uv":      1e6 * column.linear_read_noise_at_sn("lg"),
+        "full_scale_lin_v":         column.linear_full_scale(),
+        "dynamic_range_lin_db":     column.linear_dynamic_range_db(),
+        "snr_hg_db":                snr_hg,
+        "snr_lg_db":                snr_lg,
     }
 
 

@@ -20,12 +20,16 @@ TEXT = "text"
 
 DEVICE = {"w_um": NUMBER, "l_um": NUMBER}
 NOISE = {
-    "temp_c":           NUMBER,
-    "follower_v":       NUMBER,
-    "ota_v":            NUMBER,
-    "flicker_pixel_v2": NUMBER,
-    "flicker_ota_v2":   NUMBER,
-    "refbus_v":         NUMBER,
+    "temp_c":               NUMBER,
+    "follower_v":           NUMBER,
+    "ota_v":                NUMBER,
+    "flicker_pixel_v2":     NUMBER,
+    "flicker_ota_v2":       NUMBER,
+    "refbus_v":             NUMBER,
+    "ota_hg_v":             NUMBER,
+    "flicker_pixel_lin_v2": NUMBER,
+    "flicker_ota_lin_v2":   NUMBER,
+    "flicker_ota_hg_v2":    NUMBER,
 }
 
 SCHEMA = {
@@ -65,6 +69,10 @@ SCHEMA = {
         "column_cap_f":   NUMBER,
         "open_loop_gain": NUMBER,
         "offset_v":       NUMBER,
+        "c2h_f":          NUMBER,
+        "c2x_f":          NUMBER,
+        "input_cap_f":    NUMBER,
+        "out_low_v":      NUMBER,
     },
     "mismatch": {
         "nmos": {"avt_v_um": NUMBER, "abeta_um": NUMBER, "dw_m": NUMBER, "dl_m": NUMBER},
@@ -89,7 +97,19 @@ SCHEMA = {
     },
     "noise": NOISE,
     "noise_85c": NOISE,
+    "linear": {
+        "integration_s": NUMBER,
+        "vcml_v":        NUMBER,
+        "reset_v":       NUMBER,
+        "sn_cap_f":      NUMBER,
+    },
 }
+
+GAINS = ("hg", "lg")
+
+# The follower's range ends where its gain falls to this share of its gain at
+# the linear reset level, as the column sink leaves saturation.
+FOLLOWER_FLOOR = 0.9
 
 
 class ParameterError(ValueError):
@@ -146,15 +166,26 @@ def load_parameters(path):
         raise ParameterError(f"{path}: the follower's columns differ in length")
     if np.any(np.diff(follower["sn_v"]) <= 0):
         raise ParameterError(f"{path}: follower.sn_v does not rise")
+    if np.any(np.diff(follower["col_v"]) <= 0):
+        raise ParameterError(f"{path}: follower.col_v does not rise")
+    stage, linear = parameters["stage"], parameters["linear"]
     for where, value in (("pixel.sn_cap_f", parameters["pixel"]["sn_cap_f"]),
                          ("pixel.log_anchor_a", parameters["pixel"]["log_anchor_a"]),
                          ("pixel.m1_spec_current_a", parameters["pixel"]["m1_spec_current_a"]),
                          ("stage.c2_f", parameters["stage"]["c2_f"]),
                          ("follower.length_step_m", follower["length_step_m"]),
                          ("stage.open_loop_gain", parameters["stage"]["open_loop_gain"]),
-                         ("levels.integration_s", parameters["levels"]["integration_s"])):
+                         ("levels.integration_s", parameters["levels"]["integration_s"]),
+                         ("stage.c2h_f", stage["c2h_f"]),
+                         ("stage.c2x_f", stage["c2x_f"]),
+                         ("linear.integration_s", linear["integration_s"]),
+                         ("linear.sn_cap_f", linear["sn_cap_f"])):
         if value <= 0:
             raise ParameterError(f"{path}: {where} must be positive")
+    if stage["input_cap_f"] < 0:
+        raise ParameterError(f"{path}: stage.input_cap_f is negative")
+    if not follower["sn_v"][0] < linear["reset_v"] < follower["sn_v"][-1]:
+        raise ParameterError(f"{path}: linear.reset_v lies outside the follower's table")
     return parameters
 
 
@@ -223,6 +254,23 @@ def kick_recovery(depth_v, current_a, time_s, cap_f, temp_c):
 def stage_gain(c1, c2, open_loop_gain):
     """C1/C2 with the loss of an OTA of finite gain, feedback factor C2/(C1 + C2)."""
     return (c1 / c2) / (1 + (c1 + c2) / (c2 * open_loop_gain))
+
+
+def feedback_gain(c1, feedback, total, open_loop_gain):
+    """C1/C_feedback over 1 + 1/(A beta), with beta = C_feedback/total at X."""
+    beta = feedback / total
+    return (c1 / feedback) / (1 + 1 / (open_loop_gain * beta))
+
+
+def sample_difference(follower_gain, current_a, time_s, cap_f):
+    """S1 - S2 of a linear read, -g I T / C_sn."""
+    return -follower_gain * current_a * time_s / cap_f
+
+
+def delta_reset_noise(cap_f, temp_c):
+    """S1 - S2 noise at SN when both samples follow a soft reset, kT/2C each, in V rms."""
+    soft_reset = BOLTZMANN * (temp_c + KELVIN) / (2 * cap_f)
+    return math.sqrt(2 * soft_reset)
 
 
 def pelgrom(coefficient, w_um, l_um):
@@ -478,6 +526,123 @@ class Column:
         return math.sqrt(low * high)
 
     # -----------------------------------------------------------------------
+    # Dual-gain linear mode
+    # -----------------------------------------------------------------------
+
+    def feedback_cap(self, gain):
+        stage = self.p["stage"]
+        if gain == "hg":
+            return stage["c2h_f"]
+        if gain == "lg":
+            return stage["c2h_f"] + stage["c2x_f"]
+        raise ParameterError(f"no gain {gain!r}; the linear mode reads {' and '.join(GAINS)}")
+
+    def linear_stage_gain(self, gain):
+        """C1/C2H (HG) or C1/(C2H + C2X) (LG), each with the OTA's finite gain."""
+        stage = self.p["stage"]
+        total = stage["c1_f"] + stage["c2h_f"] + stage["c2x_f"] + stage["input_cap_f"]
+        return feedback_gain(stage["c1_f"], self.feedback_cap(gain), total, stage["open_loop_gain"])
+
+    def gain_ratio(self):
+        return self.linear_stage_gain("hg") / self.linear_stage_gain("lg")
+
+    def linear_swing(self, photo_a):
+        """SN's fall from the linear reset level at S1, I T / C_sn."""
+        linear = self.p["linear"]
+        return float(self.total_current(photo_a)) * linear["integration_s"] / linear["sn_cap_f"]
+
+    def linear_difference(self, photo_a):
+        """S1 - S2, the follower's gain taken as its chord over the swing."""
+        linear = self.p["linear"]
+        reset, swing = linear["reset_v"], self.linear_swing(photo_a)
+        if swing > 0:
+            follower = float(self.col(reset) - self.col(reset - swing)) / swing
+        else:
+            follower = float(self.follower_gain(reset))
+        return sample_difference(follower, float(self.total_current(photo_a)), linear["integration_s"],
+                                 linear["sn_cap_f"])
+
+    def linear_output(self, photo_a, gain):
+        return self.p["linear"]["vcml_v"] + self.linear_stage_gain(gain) * self.linear_difference(photo_a)
+
+    def follower_floor(self):
+        """Lowest SN that the follower reads in the linear mode."""
+        reset = self.p["linear"]["reset_v"]
+        limit = FOLLOWER_FLOOR * float(self.follower_gain(reset))
+        below = (self.sn_table < reset) & (self.gain_table < limit)
+        return float(self.sn_table[below].max()) if below.any() else float(self.sn_table[0])
+
+    def linear_clipped(self, photo_a, gain):
+        """True where SN leaves the follower's range or OUT falls below the stage's range."""
+        if self.p["linear"]["reset_v"] - self.linear_swing(photo_a) < self.follower_floor():
+            return True
+        return self.linear_output(photo_a, gain) < self.p["stage"]["out_low_v"]
+
+    def linear_full_scale(self):
+        """Largest SN swing that LG reads, to the follower's floor or the low end of OUT."""
+        linear, stage = self.p["linear"], self.p["stage"]
+        reset = linear["reset_v"]
+        lowest_col = float(self.col(reset)) - (linear["vcml_v"] - stage["out_low_v"]) / self.linear_stage_gain("lg")
+        lowest_sn = float(np.interp(lowest_col, self.col_table, self.sn_table))
+        return reset - max(self.follower_floor(), lowest_sn)
+
+    def linear_noise_terms(self, gain, section="noise"):
+        """Read noise terms at OUT in one linear read, in V rms, at the temperature of that section."""
+        noise, stage = self.p[section], self.p["stage"]
+        c1, line = stage["c1_f"], stage["column_cap_f"]
+        feedback = self.feedback_cap(gain)
+        total = c1 + stage["c2h_f"] + stage["c2x_f"]
+        kt = BOLTZMANN * (noise["temp_c"] + KELVIN)
+        ratio = c1 / feedback
+        if gain == "hg":
+            ota, flicker_ota = noise["ota_hg_v"], noise["flicker_ota_hg_v2"]
+        else:
+            ota, flicker_ota = noise["ota_v"], noise["flicker_ota_lin_v2"]
+        return {
+            "reset_x":  math.sqrt(kt * total) / feedback,
+            "phin":     math.sqrt(kt * c1 * line / (c1 + line)) / feedback,
+            "ota":      ota,
+            "follower": math.sqrt(2) * noise["follower_v"] * ratio,
+            "flicker":  math.sqrt(noise["flicker_pixel_lin_v2"] * ratio ** 2 + flicker_ota),
+        }
+
+    def linear_read_noise(self, gain, section="noise"):
+        return rss(self.linear_noise_terms(gain, section).values())
+
+    def linear_read_noise_at_sn(self, gain, sn_v=None, section="noise"):
+        """Read noise referred to SN through the stage and the follower's gain at sn_v (the reset level if None)."""
+        sn_v = self.p["linear"]["reset_v"] if sn_v is None else sn_v
+        return self.linear_read_noise(gain, section) / (float(self.follower_gain(sn_v)) * self.linear_stage_gain(gain))
+
+    def linear_reset_noise(self):
+        return delta_reset_noise(self.p["linear"]["sn_cap_f"], self.temp_c)
+
+    def linear_snr_db(self, photo_a, gain):
+        """Signal over temporal noise at SN in one linear read, NaN where that read clips."""
+        photo_a = float(photo_a)
+        if not photo_a > 0:
+            raise ParameterError(f"the SNR needs a photocurrent above zero, not {photo_a:g} A")
+        if self.linear_clipped(photo_a, gain):
+            return math.nan
+        linear = self.p["linear"]
+        cap, time = linear["sn_cap_f"], linear["integration_s"]
+        sn1 = linear["reset_v"] - self.linear_swing(photo_a)
+        shot = CHARGE * float(self.total_current(photo_a)) * time / cap ** 2
+        noise = math.sqrt(shot + self.linear_reset_noise() ** 2 + self.linear_read_noise_at_sn(gain, sn1) ** 2)
+        return 20 * math.log10(photo_a * time / cap / noise)
+
+    def linear_noise_floor(self):
+        """Dark temporal noise at SN in an HG read, in V rms."""
+        linear = self.p["linear"]
+        cap, time = linear["sn_cap_f"], linear["integration_s"]
+        shot = CHARGE * self.dark_current() * time / cap ** 2
+        return math.sqrt(shot + self.linear_reset_noise() ** 2 + self.linear_read_noise_at_sn("hg") ** 2)
+
+    def linear_dynamic_range_db(self):
+        """LG's full scale over HG's dark noise, both at SN."""
+        return 20 * math.log10(self.linear_full_scale() / self.linear_noise_floor())
+
+    # -----------------------------------------------------------------------
     # Predictions
     # -----------------------------------------------------------------------
 
@@ -495,6 +660,8 @@ class Column:
                 "fpn_raw_v":    raw,
                 "fpn_v":        corrected,
                 "snr_db":       self.snr_db(current),
+                "snr_hg_db":    self.linear_snr_db(current, "hg"),
+                "snr_lg_db":    self.linear_snr_db(current, "lg"),
             })
         return rows
 
@@ -584,12 +751,16 @@ def plot_curves(corners, folder, fpn=None, fpn_run=None):
 
     figure, axes = plt.subplots(**size)
     for name, colour, rows, _ in curves:
-        axes.semilogx(currents, [row["snr_db"] for row in rows], color=colour, label=f"model, {name}")
+        axes.semilogx(currents, [row["snr_db"] for row in rows], color=colour, label=f"lin-log, {name}")
+        axes.semilogx(currents, [row["snr_hg_db"] for row in rows], color=colour, linestyle="--")
+        axes.semilogx(currents, [row["snr_lg_db"] for row in rows], color=colour, linestyle=":")
+    axes.plot([], [], "--", color="grey", label="linear mode, high gain, up to its clipping")
+    axes.plot([], [], ":", color="grey", label="linear mode, low gain, up to its full scale")
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("SNR (dB)")
-    axes.set_title("SNR from the model", fontsize=9)
+    axes.set_title("SNR from the model, lin-log and the dual-gain linear mode", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(folder / "model_snr.png")
     plt.close(figure)
@@ -633,11 +804,18 @@ def main(argv=None):
     for column, rows in zip(columns, tables):
         corner = column.p["corner"]
         print(f"# model, {corner['name']}, {corner['vdd_v']:g} V, {corner['temp_c']:g} C")
-        print(f"{'current_a':>10} {'region':>6} {'out_v':>8} {'fpn_raw_mv':>10} {'fpn_mv':>7} {'snr_db':>7}")
+        print(f"# linear mode: HG/LG {column.gain_ratio():.4f}, dynamic range {column.linear_dynamic_range_db():.1f} dB")
+        print(f"{'current_a':>10} {'region':>6} {'out_v':>8} {'fpn_raw_mv':>10} {'fpn_mv':>7} {'snr_db':>7} "
+              f"{'snr_hg_db':>9} {'snr_lg_db':>9}")
         for row in rows:
             print(f"{row['current_a']:10.3g} {row['region']:>6} {row['out_v']:8.4f} "
-                  f"{1e3 * row['fpn_raw_v']:10.3f} {1e3 * row['fpn_v']:7.3f} {row['snr_db']:7.1f}")
+                  f"{1e3 * row['fpn_raw_v']:10.3f} {1e3 * row['fpn_v']:7.3f} {row['snr_db']:7.1f} "
+                  f"{decibels(row['snr_hg_db']):>9} {decibels(row['snr_lg_db']):>9}")
     return 0
+
+
+def decibels(value):
+    return "clip" if math.isnan(value) else f"{value:.1f}"
 
 
 if __name__ == "__main__":

@@ -35,19 +35,21 @@ set_timing_derate -late  1.05 -net_delay
 # Each output drives one level shifter in the analog rows, whose thick-oxide
 # input device is about 14 fF, and up to 200 um of wire beside the column.
 
-set inputs  [get_ports {rst_n mode start}]
-set rising  [get_ports {rst_high[*] sel[*] drain_off[*] drain_ref[*] drain_gnd[*] phin phir phic ten valid}]
-set falling [get_ports {phia tsel0 tsel1}]
+set inputs  [get_ports {rst_n mode lin start}]
+set rising  [get_ports {rst_high[*] rst_low[*] sel[*] drain_off[*] drain_ref[*] drain_gnd[*]
+                        phin phir phic phik linear ten valid gain}]
+set falling [get_ports {phia phix tsel0 tsel1}]
 
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n mode start}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n mode lin start}]
 set_load 0.03 [all_outputs]
 
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-# START and MODE are quasi-static and pass through two-flop synchronisers,
-# and the release of RST_N is timed by the recovery and removal checks of
-# every flop. All three may arrive up to a fifth of the period after the edge.
+# START, MODE and LIN are quasi-static and pass through two-flop
+# synchronisers, and the release of RST_N is timed by the recovery and
+# removal checks of every flop. All four may arrive up to a fifth of the
+# period after the edge.
 
 set outside [at_mean_arrival clk]
 
@@ -58,9 +60,9 @@ set_input_delay {*}$outside -min 0.0  $inputs
 # Outputs
 # ---------------------------------------------------------------------------
 # The level shifters and row switches take the rest of the clock, so every
-# output must settle within a fifth of the period after its own edge. PHIA and
-# the test-level selects come from falling-edge flops, so they are held to
-# the falling edge.
+# output must settle within a fifth of the period after its own edge. PHIA,
+# PHIX and the test-level selects come from falling-edge flops, so they are
+# held to the falling edge.
 
 set_output_delay {*}$outside -max 80.0 $rising
 set_output_delay {*}$outside -min 0.0  $rising

@@ -405,58 +405,53 @@ def draw_colload(layout):
 # ---------------------------------------------------------------------------
 
 def draw_dssample(layout):
-    unit   = 18.3                                       # cap_cmim side, um, 0.5 pF
+    unit   = 9.08                                       # cap_cmim side, um, 0.125 pF
     nmos   = {"w": "1u", "l": "0.45u", "ng": "1"}       # sg13_hv_nmos switch
     pmos   = {"w": "2u", "l": "0.4u", "ng": "1"}        # sg13_hv_pmos switch
     lane   = 2.0                                        # Metal5 gap between plates
     margin = 0.6                                        # Metal5 plate beyond MIM
     joiner = 1.75                                       # X joiner onto each top plate
-    bridge = 1.0                                        # dummy bridge onto each top plate
-    tracks = (2.9, 3.0)                                 # bottom-plate taps in from outer, inner edge
+    stride = 3.0                                        # switch to switch in a chain
+    offset = {"colp": 1.5, "yh": 4.54, "yx": 7.58}      # bottom-plate track in a unit
+
+    # Net of each unit's bottom plate, one list per column from the left, bottom up
+    # Every net's units are symmetric about the centre, and each net has on
+    # average one side on the array's edge per unit, as the whole array has,
+    # so the outer units' fringe leaves both gain ratios alone.
+    plan = [["yx",   "yh",   "yx",   "colp"],
+            ["colp", "yx",   "colp", "colp"],
+            ["colp", "colp", "yx",   "colp"],
+            ["colp", "yx",   "yh",   "yx"]]
 
     top = layout.create_cell("dssample")
     pitch = unit + 2 * margin + lane
     centre = 1.5 * pitch + unit / 2
-    plate = unit + margin
+    outer = 3 * pitch + unit + margin
 
     # Capacitor array
-    # C1 and C2 sit on the diagonals of a 2x2 core, inside a ring of twelve
-    # dummy units whose plates both go to VSS.
     cap = device(layout, "cmim", w=f"{unit}u", l=f"{unit}u")
     inset = boxes(cap, "TopMetal1")[0].left
     for i in range(4):
         for j in range(4):
             place(top, cap, i * pitch, j * pitch)
 
-    # Dummy ring plates on VSS
-    outer, inner = 3 * pitch + plate, pitch - margin - lane
-    hole = 2 * pitch + plate + lane
-    rect(top, "Metal5", -margin, -margin, outer, inner)
-    rect(top, "Metal5", -margin, hole, outer, outer)
-    rect(top, "Metal5", -margin, inner, inner, hole)
-    rect(top, "Metal5", hole, inner, outer, hole)
-    gap = pitch - unit
-    bridges = [(i * pitch + unit + gap / 2, j * pitch + unit / 2, True) for i in range(3) for j in (0, 3)]
-    bridges += [(i * pitch + unit / 2, j * pitch + unit + gap / 2, False) for i in (0, 3) for j in range(3)]
-    for x, y, across in bridges:
-        reach = gap / 2 + inset + bridge
-        half = (reach, 1.0) if across else (1.0, reach)
-        rect(top, "TopMetal1", x - half[0], y - half[1], x + half[0], y + half[1])
-        via(top, x, y, "Metal5", "TopMetal1", pad_to="Metal5")
-
-    # X, top plates joined at the centre and down to Metal4
+    # X, top plates joined at every inner corner, down to Metal4 at the top middle one
     # The joiner overlaps each plate by 1.75 um. With 1 um, the step it leaves
     # in TopMetal1 at each plate corner failed TM1.a (1.64 um width).
     reach = (pitch - unit) / 2 + inset + joiner
-    rect(top, "TopMetal1", centre - reach, centre - reach, centre + reach, centre + reach)
-    via(top, centre, centre, "Metal4", "TopMetal1", pad_to="Metal5")
+    corners = [i * pitch + unit + (pitch - unit) / 2 for i in range(3)]
+    for x in corners:
+        for y in corners:
+            rect(top, "TopMetal1", x - reach, y - reach, x + reach, y + reach)
+    via(top, centre, corners[2], "Metal4", "TopMetal1", pad_to="Metal5")
 
-    # Bottom plates down to Metal3, mirrored about the centre
-    x_colp_top, x_y_bottom = pitch + tracks[0], pitch + unit - tracks[1]
-    x_colp_bottom, x_y_top = 2 * centre - x_y_bottom, 2 * centre - x_colp_top
-    row_top, row_bottom = 2 * pitch + unit - 0.7, pitch + unit - 0.7
-    for x, y in [(x_colp_top, row_top), (x_y_top, row_top), (x_y_bottom, row_bottom), (x_colp_bottom, row_bottom)]:
-        via(top, x, y, "Metal3", "Metal5", columns=2, rows=2)
+    # Bottom plates down to Metal3 tracks, one track per net and column
+    tracks = {}
+    for i, column in enumerate(plan):
+        for j, net in enumerate(column):
+            x, y = i * pitch + offset[net], j * pitch + unit - 0.7
+            via(top, x, y, "Metal3", "Metal5", columns=2, rows=2)
+            tracks.setdefault((net, x), []).append(y)
 
     # Switch rows
     # Each switch is an nMOS with its pMOS above it. Source and drain strips
@@ -473,12 +468,13 @@ def draw_dssample(layout):
     source_centre = n_source.center().x
 
     y_ptap = outer + 1.0
-    y_colp, y_y = y_ptap + 1.7, y_ptap + 2.5
-    y_nmos = y_ptap + 4.4
-    y_pmos = y_nmos + n_source.top + 1.3
+    y_bus = {"colp": y_ptap + 1.7, "yh": y_ptap + 2.5, "yx": y_ptap + 3.3}
+    y_nmos = y_ptap + 5.2
+    y_pmos = y_nmos + n_source.top + 2.3
     y_mid = (y_nmos + n_source.top + y_pmos) / 2
     y_pmos_top = y_pmos + p_source.top
     y_ntap = y_pmos_top + 1.5
+    y_low_pad, y_high_pad = y_nmos - 0.55, y_pmos_top + 0.55
 
     def gate_pad(x, gate, edge, step, net):
         centre_x, centre_y = x + gate.center().x, edge + step * 0.55
@@ -486,53 +482,97 @@ def draw_dssample(layout):
         via(top, centre_x, centre_y, "GatPoly", "Metal1")
         rect(top, "Metal1", centre_x - 0.18, centre_y - 0.18, centre_x + 0.18, centre_y + 0.18)
         label(top, "Metal1.text", net, centre_x, centre_y)
+        return centre_x
 
-    x_switch = {"n": x_colp_top - drain_centre, "r": centre - source_centre}
-    x_switch["c"] = x_y_top - source_centre
-    x_switch["a"] = x_switch["c"] - 3.0
-    gates = {"n": "PHIN", "r": "PHIR", "a": "PHIA", "c": "PHIC"}
+    # Three chains, each a row of switches whose facing strips share a net:
+    # COL-n-colp, X-r-OUT-a-yh-c-vr-k-yx-x-OUT and VCM-v-vr-l-VCML.
+    x_r = centre - source_centre
+    x_switch = {"n": x_r - 2 * stride, "r": x_r, "a": x_r + stride, "c": x_r + 2 * stride,
+                "k": x_r + 3 * stride, "x": x_r + 4 * stride, "v": x_r + 5.5 * stride,
+                "l": x_r + 6.5 * stride}
+    gates = {"n": ("PHIN", "PHINB"), "r": ("PHIR", "PHIRB"), "a": ("PHIA", "PHIAB"),
+             "c": ("PHIC", "PHICB"), "k": ("PHIK", "PHIKB"), "x": ("PHIX", "PHIXB"),
+             "v": ("LINB", "LIN"), "l": ("LIN", "LINB")}
+    pads = {}
     for key, x in x_switch.items():
         place(top, nmos_cell, x, y_nmos)
         place(top, pmos_cell, x, y_pmos)
         rect(top, "Metal1", x + n_source.left, y_nmos, x + n_source.right, y_pmos_top)
         rect(top, "Metal1", x + drain_left, y_nmos, x + drain_right, y_pmos_top)
-        gate_pad(x, n_gate, y_nmos, -1, gates[key])
-        gate_pad(x, p_gate, y_pmos_top, 1, gates[key] + "B")
+        pads[key] = (gate_pad(x, n_gate, y_nmos, -1, gates[key][0]),
+                     gate_pad(x, p_gate, y_pmos_top, 1, gates[key][1]))
 
-    first, last = x_switch["n"], x_switch["c"] + pmos_cell.dbbox().right
+    first, last = x_switch["n"], x_switch["l"] + pmos_cell.dbbox().right
     rect(top, "ThickGateOx", first - 0.9, y_nmos - 1.1, last + 0.9, y_pmos_top + 0.9)
     rect(top, "NWell", first - 1.0, y_pmos - 0.62, last + 1.0, y_ntap + 1.62)
 
-    # Switch terminals
-    rect(top, "Metal1", x_switch["r"] + drain_left, y_mid - 0.15, x_switch["a"] + n_source.right, y_mid + 0.15)
-    rect(top, "Metal1", x_switch["a"] + drain_left, y_mid - 0.15, x_switch["c"] + n_source.right, y_mid + 0.15)
-    label(top, "Metal1.text", "COL", x_switch["n"] + source_centre, y_mid)
-    label(top, "Metal1.text", "OUT", (x_switch["r"] + x_switch["a"]) / 2, y_mid)
-    label(top, "Metal1.text", "VCM", x_switch["c"] + drain_centre, y_mid)
+    def source(key):
+        return x_switch[key] + source_centre
+
+    def drain(key):
+        return x_switch[key] + drain_centre
+
+    # Chains on Metal1
+    for left, right in [("r", "a"), ("a", "c"), ("c", "k"), ("k", "x"), ("v", "l")]:
+        rect(top, "Metal1", x_switch[left] + drain_left, y_mid - 0.15,
+             x_switch[right] + n_source.right, y_mid + 0.15)
+    label(top, "Metal1.text", "COL", source("n"), y_mid)
+    label(top, "Metal1.text", "OUT", drain("r"), y_mid)
+    label(top, "Metal1.text", "VCM", source("v"), y_mid)
+    label(top, "Metal1.text", "VCML", drain("l"), y_mid)
+
+    # OUT to the far end of its chain, vr across to the reference select
+    for net, y, ends in [("OUT", y_mid - 0.7, (source("a"), drain("x"))),
+                         ("vr", y_mid + 0.7, (source("k"), source("l")))]:
+        rect(top, "Metal2", ends[0] - 0.2, y - 0.15, ends[1] + 0.2, y + 0.15)
+        for x in ends:
+            via(top, x, y, pad_to="Metal2")
+
+    # LIN and LINB, each from an nMOS gate of one select to a pMOS gate of the other
+    # The two cross, so LINB drops to its own Metal2 level below the gates.
+    x_lin, x_linb = drain("v") + 1.1, drain("l") + 1.1
+    y_linb = y_low_pad - 0.7
+    rect(top, "Metal2", pads["v"][1] - 0.15, y_high_pad - 0.15, x_lin + 0.15, y_high_pad + 0.15)
+    rect(top, "Metal2", x_lin - 0.15, y_low_pad - 0.15, pads["l"][0] + 0.15, y_low_pad + 0.15)
+    rect(top, "Metal2", pads["l"][1] - 0.15, y_high_pad - 0.15, x_linb + 0.15, y_high_pad + 0.15)
+    rect(top, "Metal2", pads["v"][0] - 0.15, y_linb - 0.15, x_linb + 0.15, y_linb + 0.15)
+    rect(top, "Metal2", pads["v"][0] - 0.15, y_linb, pads["v"][0] + 0.15, y_low_pad)
+    rect(top, "Metal3", x_lin - 0.15, y_low_pad, x_lin + 0.15, y_high_pad)
+    rect(top, "Metal3", x_linb - 0.15, y_linb, x_linb + 0.15, y_high_pad)
+    for x, y in [(pads["v"][1], y_high_pad), (pads["l"][0], y_low_pad),
+                 (pads["l"][1], y_high_pad), (pads["v"][0], y_low_pad)]:
+        via(top, x, y, pad_to="Metal2")
+    for x, y in [(x_lin, y_high_pad), (x_lin, y_low_pad), (x_linb, y_high_pad), (x_linb, y_linb)]:
+        via(top, x, y, "Metal2", "Metal3", pad_to="Metal3")
 
     # X up to the reset switch
-    rect(top, "Metal4", centre - 0.2, centre, centre + 0.2, y_mid)
+    rect(top, "Metal4", centre - 0.2, corners[2], centre + 0.2, y_mid)
     via(top, centre, y_mid, "Metal1", "Metal4", pad_to="Metal3")
     label(top, "Metal4.text", "X", centre, outer + 0.5)
 
-    # colp and y tracks, joined on Metal2
-    rect(top, "Metal3", x_colp_top - 0.25, row_top, x_colp_top + 0.25, y_mid)
-    rect(top, "Metal3", x_colp_bottom - 0.25, row_bottom, x_colp_bottom + 0.25, y_colp)
-    rect(top, "Metal3", x_y_bottom - 0.25, row_bottom, x_y_bottom + 0.25, y_y)
-    rect(top, "Metal3", x_y_top - 0.25, row_top, x_y_top + 0.25, y_mid)
-    rect(top, "Metal2", x_colp_top - 0.2, y_colp - 0.2, x_colp_bottom + 0.2, y_colp + 0.2)
-    rect(top, "Metal2", x_y_bottom - 0.2, y_y - 0.2, x_y_top + 0.2, y_y + 0.2)
-    for x, y in [(x_colp_top, y_colp), (x_colp_bottom, y_colp), (x_y_bottom, y_y), (x_y_top, y_y)]:
-        via(top, x, y, "Metal2", "Metal3", pad_to="Metal2")
-    via(top, x_colp_top, y_mid, "Metal1", "Metal3", pad_to="Metal2")
-    via(top, x_y_top, y_mid, "Metal1", "Metal3", pad_to="Metal2")
+    # Bottom-plate tracks up to their Metal2 buses, and risers on to the switches
+    risers = {"colp": drain("n"), "yh": round(drain("a") + source("c"), 2) / 2,
+              "yx": round(drain("k") + source("x"), 2) / 2}
+    for (net, x), levels in tracks.items():
+        rect(top, "Metal3", x - 0.25, min(levels), x + 0.25, y_bus[net])
+        via(top, x, y_bus[net], "Metal2", "Metal3", pad_to="Metal2")
+    for net, x in risers.items():
+        reached = [x for (name, x) in tracks if name == net] + [x]
+        rect(top, "Metal2", min(reached) - 0.2, y_bus[net] - 0.2, max(reached) + 0.2, y_bus[net] + 0.2)
+        rect(top, "Metal3", x - 0.25, y_bus[net], x + 0.25, y_mid)
+        via(top, x, y_bus[net], "Metal2", "Metal3", pad_to="Metal2")
+        via(top, x, y_mid, "Metal1", "Metal3", pad_to="Metal2")
+
+    # A riser on a bottom-plate track's column would short two nets.
+    for net, x in risers.items():
+        for name, track in tracks:
+            if abs(track - x) < 1.0 and y_bus[name] > y_bus[net]:
+                sys.exit(f"core.py: dssample riser {net} meets the {name} track at x = {track:.2f}")
 
     # Taps and supplies
-    tap_left, tap_right = 2.5, last + 1.5
+    tap_left, tap_right = -margin, outer
     place(top, device(layout, "ptap1", w=f"{tap_right - tap_left:.2f}u", l="1u"), tap_left, y_ptap)
     place(top, device(layout, "ntap1", w=f"{last - first + 0.8:.2f}u", l="1u"), first - 0.4, y_ntap)
-    via(top, 4.0, outer - 0.6, "Metal1", "Metal5", pad_to="Metal4")
-    rect(top, "Metal1", 3.7, outer - 0.9, 4.3, y_ptap + 0.5)
     label(top, "Metal1.text", "VSS", tap_left + 1.0, y_ptap + 0.5)
     label(top, "Metal1.text", "VDD", first + 1.0, y_ntap + 0.5)
 

@@ -7,7 +7,7 @@
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + RDR0 RDR1 RDR2 RDR3 RDR4 RDR5 RDR6 RDR7 RDR8 RDR9 RDR10 RDR11 RDR12 RDR13 RDR14 RDR15
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15
-+ PHINI PHIRI PHICI PHIAI COL OUT VCM IBLOAD IBOTA VDDD VDD VSS
++ PHINI PHIRI PHICI PHIKI PHIAI PHIXI LINI COL OUT VCM VCML IBLOAD IBOTA VDDD VDD VSS
 
 * pixels
 xpixel0   RST0   RDR0   SEL0   COL  SN0   VDD VSS  pixel
@@ -31,13 +31,16 @@ xpixel15  RST15  RDR15  SEL15  COL  SN15  VDD VSS  pixel
 xload     COL IBLOAD VSS  colload
 
 * sampling stage and OTA
-xsample   COL x OUT VCM phin phinb phir phirb phic phicb phia phiab VDD VSS  dssample
+xsample   COL x OUT VCM VCML lin linb phin phinb phir phirb phic phicb phik phikb phia phiab phix phixb VDD VSS  dssample
 xota      VCM x OUT IBOTA VDD VSS  dsota
 
 * phase level shifters
 xshiftn   PHINI phin phinb VDDD VDD VSS  lvlshift
 xshiftr   PHIRI phir phirb VDDD VDD VSS  lvlshift
 xshiftc   PHICI phic phicb VDDD VDD VSS  lvlshift
+xshiftk   PHIKI phik phikb VDDD VDD VSS  lvlshift
 xshifta   PHIAI phia phiab VDDD VDD VSS  lvlshift
+xshiftx   PHIXI phix phixb VDDD VDD VSS  lvlshift
+xshiftl   LINI  lin  linb  VDDD VDD VSS  lvlshift
 
 .ends column

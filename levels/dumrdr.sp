@@ -2,9 +2,9 @@
 * dumrdr.sp    column, row drivers and sequencer
 * ---------------------------------------------------------------------------
 
-.subckt dumrdr CLK RST_N MODE START VALID OUT COL REFBUS
+.subckt dumrdr CLK RST_N MODE LIN START VALID GAIN OUT COL REFBUS
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15
-+ VLOG VREF VCM IBLOAD IBOTA IBDRV VDDD VDD VSS
++ VLOG VREF VCM VCML IBLOAD IBOTA IBDRV VDDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Sequencer
@@ -27,30 +27,33 @@
 * must keep its largest time step at 10 ns or less.
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10n
 
-ainputs  [RST_N MODE START] [rst_n_d mode_d start_d] sequencer_in
+ainputs  [RST_N MODE LIN START] [rst_n_d mode_d lin_d start_d] sequencer_in
 
 * d_cosim lists each vector port from its highest bit down
-asequencer [CLK rst_n_d mode_d start_d]
+asequencer [CLK rst_n_d mode_d lin_d start_d]
 + [rsti15_d rsti14_d rsti13_d rsti12_d rsti11_d rsti10_d rsti9_d rsti8_d rsti7_d rsti6_d rsti5_d rsti4_d rsti3_d rsti2_d rsti1_d rsti0_d
++  lowi15_d lowi14_d lowi13_d lowi12_d lowi11_d lowi10_d lowi9_d lowi8_d lowi7_d lowi6_d lowi5_d lowi4_d lowi3_d lowi2_d lowi1_d lowi0_d
 +  seli15_d seli14_d seli13_d seli12_d seli11_d seli10_d seli9_d seli8_d seli7_d seli6_d seli5_d seli4_d seli3_d seli2_d seli1_d seli0_d
 +  offi15_d offi14_d offi13_d offi12_d offi11_d offi10_d offi9_d offi8_d offi7_d offi6_d offi5_d offi4_d offi3_d offi2_d offi1_d offi0_d
 +  refi15_d refi14_d refi13_d refi12_d refi11_d refi10_d refi9_d refi8_d refi7_d refi6_d refi5_d refi4_d refi3_d refi2_d refi1_d refi0_d
 +  flashi15_d flashi14_d flashi13_d flashi12_d flashi11_d flashi10_d flashi9_d flashi8_d flashi7_d flashi6_d flashi5_d flashi4_d flashi3_d flashi2_d flashi1_d flashi0_d
-+  phin_d phir_d phic_d phia_d tsel0_d tsel1_d ten_d valid_d
++  phin_d phir_d phic_d phik_d phia_d phix_d lin_out_d tsel0_d tsel1_d ten_d valid_d gain_d
 + ] sequencer_rtl
 
 aoutputs [rsti0_d rsti1_d rsti2_d rsti3_d rsti4_d rsti5_d rsti6_d rsti7_d rsti8_d rsti9_d rsti10_d rsti11_d rsti12_d rsti13_d rsti14_d rsti15_d
++  lowi0_d lowi1_d lowi2_d lowi3_d lowi4_d lowi5_d lowi6_d lowi7_d lowi8_d lowi9_d lowi10_d lowi11_d lowi12_d lowi13_d lowi14_d lowi15_d
 +  seli0_d seli1_d seli2_d seli3_d seli4_d seli5_d seli6_d seli7_d seli8_d seli9_d seli10_d seli11_d seli12_d seli13_d seli14_d seli15_d
 +  offi0_d offi1_d offi2_d offi3_d offi4_d offi5_d offi6_d offi7_d offi8_d offi9_d offi10_d offi11_d offi12_d offi13_d offi14_d offi15_d
 +  refi0_d refi1_d refi2_d refi3_d refi4_d refi5_d refi6_d refi7_d refi8_d refi9_d refi10_d refi11_d refi12_d refi13_d refi14_d refi15_d
 +  flashi0_d flashi1_d flashi2_d flashi3_d flashi4_d flashi5_d flashi6_d flashi7_d flashi8_d flashi9_d flashi10_d flashi11_d flashi12_d flashi13_d flashi14_d flashi15_d
-+  phin_d phir_d phic_d phia_d tsel0_d tsel1_d ten_d valid_d
++  phin_d phir_d phic_d phik_d phia_d phix_d lin_out_d tsel0_d tsel1_d ten_d valid_d gain_d
 + ] [rsti0_a rsti1_a rsti2_a rsti3_a rsti4_a rsti5_a rsti6_a rsti7_a rsti8_a rsti9_a rsti10_a rsti11_a rsti12_a rsti13_a rsti14_a rsti15_a
++  lowi0_a lowi1_a lowi2_a lowi3_a lowi4_a lowi5_a lowi6_a lowi7_a lowi8_a lowi9_a lowi10_a lowi11_a lowi12_a lowi13_a lowi14_a lowi15_a
 +  seli0_a seli1_a seli2_a seli3_a seli4_a seli5_a seli6_a seli7_a seli8_a seli9_a seli10_a seli11_a seli12_a seli13_a seli14_a seli15_a
 +  offi0_a offi1_a offi2_a offi3_a offi4_a offi5_a offi6_a offi7_a offi8_a offi9_a offi10_a offi11_a offi12_a offi13_a offi14_a offi15_a
 +  refi0_a refi1_a refi2_a refi3_a refi4_a refi5_a refi6_a refi7_a refi8_a refi9_a refi10_a refi11_a refi12_a refi13_a refi14_a refi15_a
 +  flashi0_a flashi1_a flashi2_a flashi3_a flashi4_a flashi5_a flashi6_a flashi7_a flashi8_a flashi9_a flashi10_a flashi11_a flashi12_a flashi13_a flashi14_a flashi15_a
-+  phin_a phir_a phic_a phia_a tsel0_a tsel1_a ten_a valid_a
++  phin_a phir_a phic_a phik_a phia_a phix_a lin_out_a tsel0_a tsel1_a ten_a valid_a gain_a
 + ] sequencer_out
 
 * output buffers at VDDD
@@ -70,6 +73,22 @@ xbuf_rsti12  rsti12  rsti12_a  VDDD VSS  sg13g2_buf_1
 xbuf_rsti13  rsti13  rsti13_a  VDDD VSS  sg13g2_buf_1
 xbuf_rsti14  rsti14  rsti14_a  VDDD VSS  sg13g2_buf_1
 xbuf_rsti15  rsti15  rsti15_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi0   lowi0   lowi0_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi1   lowi1   lowi1_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi2   lowi2   lowi2_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi3   lowi3   lowi3_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi4   lowi4   lowi4_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi5   lowi5   lowi5_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi6   lowi6   lowi6_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi7   lowi7   lowi7_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi8   lowi8   lowi8_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi9   lowi9   lowi9_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi10  lowi10  lowi10_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi11  lowi11  lowi11_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi12  lowi12  lowi12_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi13  lowi13  lowi13_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi14  lowi14  lowi14_a  VDDD VSS  sg13g2_buf_1
+xbuf_lowi15  lowi15  lowi15_a  VDDD VSS  sg13g2_buf_1
 xbuf_seli0   seli0   seli0_a   VDDD VSS  sg13g2_buf_1
 xbuf_seli1   seli1   seli1_a   VDDD VSS  sg13g2_buf_1
 xbuf_seli2   seli2   seli2_a   VDDD VSS  sg13g2_buf_1
@@ -137,11 +156,15 @@ xbuf_gndi15  flashi15  flashi15_a  VDDD VSS  sg13g2_buf_1
 xbuf_phin   phin   phin_a VDDD VSS  sg13g2_buf_1
 xbuf_phir   phir   phir_a VDDD VSS  sg13g2_buf_1
 xbuf_phic   phic   phic_a VDDD VSS  sg13g2_buf_1
+xbuf_phik   phik   phik_a VDDD VSS  sg13g2_buf_1
 xbuf_phia   phia   phia_a VDDD VSS  sg13g2_buf_1
+xbuf_phix   phix   phix_a VDDD VSS  sg13g2_buf_1
+xbuf_lin    lin    lin_out_a VDDD VSS  sg13g2_buf_1
 xbuf_tsel0  tsel0  tsel0_a VDDD VSS  sg13g2_buf_1
 xbuf_tsel1  tsel1  tsel1_a VDDD VSS  sg13g2_buf_1
 xbuf_ten    ten    ten_a VDDD VSS  sg13g2_buf_1
 xbuf_valid  VALID  valid_a VDDD VSS  sg13g2_buf_1
+xbuf_gain   GAIN   gain_a  VDDD VSS  sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Rows and column
@@ -155,6 +178,7 @@ rrail_vddd  VDDD  vddd_rows  0.5
 
 xrows
 + rsti0 rsti1 rsti2 rsti3 rsti4 rsti5 rsti6 rsti7 rsti8 rsti9 rsti10 rsti11 rsti12 rsti13 rsti14 rsti15
++ lowi0 lowi1 lowi2 lowi3 lowi4 lowi5 lowi6 lowi7 lowi8 lowi9 lowi10 lowi11 lowi12 lowi13 lowi14 lowi15
 + seli0 seli1 seli2 seli3 seli4 seli5 seli6 seli7 seli8 seli9 seli10 seli11 seli12 seli13 seli14 seli15
 + offi0 offi1 offi2 offi3 offi4 offi5 offi6 offi7 offi8 offi9 offi10 offi11 offi12 offi13 offi14 offi15
 + refi0 refi1 refi2 refi3 refi4 refi5 refi6 refi7 refi8 refi9 refi10 refi11 refi12 refi13 refi14 refi15
@@ -170,7 +194,7 @@ xcolumn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + rdr0 rdr1 rdr2 rdr3 rdr4 rdr5 rdr6 rdr7 rdr8 rdr9 rdr10 rdr11 rdr12 rdr13 rdr14 rdr15
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15
-+ phin phir phic phia COL OUT VCM IBLOAD IBOTA VDDD VDD VSS  column
++ phin phir phic phik phia phix lin COL OUT VCM VCML IBLOAD IBOTA VDDD VDD VSS  column
 
 * row lines across the array, estimated wire and gate load
 cline_rst0   rst0   VSS 4p

@@ -1,11 +1,15 @@
 # ---------------------------------------------------------------------------
 # test_model.py    column model against answers worked by hand
 # ---------------------------------------------------------------------------
-# model_params.json is a synthetic column at 300 K: a follower of gain 0.8
+# model_dual_gain.json is a synthetic column at 300 K: a follower of gain 0.8
 # (COL = 0.8 (SN - 1 V)), reset at 2.4 V on 20 fF for 100 us, log anchor 2.0 V
 # at 1 nA, no dark current and no kick, M1 of 3 um by 3 um with A_VT = 9 mV um
 # (3 mV sigma) and an I_spec of 1 A (weak inversion throughout), and every
-# other mismatch and noise term set to zero.
+# other mismatch and noise term set to zero. Its stage has C1 = C2 = 1 pF,
+# split into C2H = 0.25 pF and C2X = 0.75 pF, an ideal OTA and OUT's range
+# down to 0.5 V. In linear mode SN resets to 2.3 V on 20 fF and integrates
+# for 315.3 us, read against VCML = 2.2 V. model_params.json is the same
+# column without the linear mode.
 
 import json
 import math
@@ -20,7 +24,7 @@ UT_300K = 1.380649e-23 * 300 / 1.602176634e-19
 
 @pytest.fixture
 def parameters(cases):
-    return json.loads((cases / "model_params.json").read_text())
+    return json.loads((cases / "model_dual_gain.json").read_text())
 
 
 def column_from(parameters, tmp_path):
@@ -31,7 +35,7 @@ def column_from(parameters, tmp_path):
 
 @pytest.fixture
 def column(cases):
-    return model.Column(model.load_parameters(cases / "model_params.json"))
+    return model.Column(model.load_parameters(cases / "model_dual_gain.json"))
 
 
 # ---------------------------------------------------------------------------
@@ -243,6 +247,114 @@ def test_log_snr_set_by_kt_over_2c(parameters, tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Dual-gain linear mode
+# ---------------------------------------------------------------------------
+
+def test_ideal_gains_from_the_unit_capacitors(column):
+    assert column.linear_stage_gain("hg") == pytest.approx(4.0, rel=1e-9)
+    assert column.linear_stage_gain("lg") == pytest.approx(1.0, rel=1e-9)
+    assert column.gain_ratio() == pytest.approx(4.0, rel=1e-9)
+
+
+def test_ratio_with_finite_ota_gain(parameters, tmp_path):
+    # A = 500 and 0.1 pF at X: beta 0.25/2.1 in HG and 1/2.1 in LG
+    parameters["stage"]["open_loop_gain"] = 500.0
+    parameters["stage"]["input_cap_f"] = 0.1e-12
+    column = column_from(parameters, tmp_path)
+    high, low = 4 / (1 + 2.1 / 125), 1 / (1 + 2.1 / 500)
+    assert column.linear_stage_gain("hg") == pytest.approx(high, rel=1e-12)
+    assert column.linear_stage_gain("lg") == pytest.approx(low, rel=1e-12)
+    assert column.gain_ratio() == pytest.approx(3.950433, rel=1e-6)
+    assert model.feedback_gain(1e-12, 0.25e-12, 2.1e-12, 500.0) == pytest.approx(high, rel=1e-12)
+
+
+def test_unknown_gain(column):
+    with pytest.raises(model.ParameterError, match="no gain 'mg'"):
+        column.linear_stage_gain("mg")
+
+
+def test_delta_reset_noise_is_two_soft_resets(column):
+    # kT/2C of each soft reset, twice: kT/C, 455.1 uV on 20 fF at 300 K
+    assert model.delta_reset_noise(20e-15, 26.85) == pytest.approx(455.08e-6, rel=1e-4)
+    soft = math.sqrt(1.380649e-23 * 300 / 40e-15)
+    assert column.linear_reset_noise() == pytest.approx(math.sqrt(2) * soft, rel=1e-12)
+
+
+def test_difference_is_g_it_over_c(column):
+    # 10 pA for 315.3 us on 20 fF is 157.65 mV at SN, -126.12 mV after the follower
+    assert column.linear_swing(10e-12) == pytest.approx(0.15765, rel=1e-12)
+    assert column.linear_difference(10e-12) == pytest.approx(-0.12612, rel=1e-9)
+    assert model.sample_difference(0.8, 10e-12, 315.3e-6, 20e-15) == pytest.approx(-0.12612, rel=1e-12)
+    assert column.linear_output(10e-12, "hg") == pytest.approx(2.2 - 4 * 0.12612, rel=1e-9)
+    assert column.linear_output(10e-12, "lg") == pytest.approx(2.2 - 0.12612, rel=1e-9)
+    assert column.linear_difference(0.0) == 0.0
+
+
+def test_high_gain_clips_at_the_output_range(column):
+    # HG reaches 0.5 V at a swing of 0.53125 V, 33.7 pA
+    assert not column.linear_clipped(33e-12, "hg")
+    assert column.linear_clipped(34.5e-12, "hg")
+    assert not column.linear_clipped(34.5e-12, "lg")
+    assert math.isnan(column.linear_snr_db(40e-12, "hg"))
+    assert not math.isnan(column.linear_snr_db(40e-12, "lg"))
+
+
+def test_full_scale_at_the_follower_or_the_output(parameters, tmp_path):
+    # the follower's table ends at 0.5 V, and an output floor of 1.4 V ends LG at SN 1.3 V
+    column = column_from(parameters, tmp_path)
+    assert column.linear_full_scale() == pytest.approx(1.8, rel=1e-9)
+    parameters["stage"]["out_low_v"] = 1.4
+    column = column_from(parameters, tmp_path)
+    assert column.linear_full_scale() == pytest.approx(1.0, rel=1e-9)
+
+
+def test_follower_floor_where_its_gain_falls(parameters, tmp_path):
+    # the follower's gain halves below SN = 1.2 V, and the table's centred
+    # slope at 1.2 V (0.6) already straddles the bend
+    sn = np.array(parameters["follower"]["sn_v"])
+    parameters["follower"]["col_v"] = np.where(sn < 1.2, 0.16 + 0.4 * (sn - 1.2), 0.8 * (sn - 1)).tolist()
+    column = column_from(parameters, tmp_path)
+    assert column.follower_floor() == pytest.approx(1.2, abs=1e-9)
+    assert column.linear_full_scale() == pytest.approx(2.3 - 1.2, abs=1e-9)
+    assert column.linear_clipped(1.15 * 20e-15 / 315.3e-6, "lg")
+
+
+def test_stage_noise_at_sn_is_the_same_at_both_gains(column):
+    kt = 1.380649e-23 * 300
+    reset_x = math.sqrt(kt * 2e-12) / 0.25e-12
+    phin = math.sqrt(kt * 2e-12 / 3) / 0.25e-12
+    assert column.linear_read_noise("hg") == pytest.approx(math.hypot(reset_x, phin), rel=1e-9)
+    assert column.linear_read_noise("lg") == pytest.approx(math.hypot(reset_x, phin) / 4, rel=1e-9)
+    at_sn = math.hypot(reset_x, phin) / (0.8 * 4)
+    assert column.linear_read_noise_at_sn("hg") == pytest.approx(at_sn, rel=1e-9)
+    assert column.linear_read_noise_at_sn("lg") == pytest.approx(at_sn, rel=1e-9)
+
+
+def test_ota_noise_by_gain(parameters, tmp_path):
+    parameters["noise"]["ota_hg_v"] = 400e-6
+    parameters["noise"]["ota_v"] = 100e-6
+    parameters["stage"]["c1_f"] = 1e-9
+    parameters["stage"]["c2h_f"] = 0.25e-9
+    parameters["stage"]["c2x_f"] = 0.75e-9
+    column = column_from(parameters, tmp_path)
+    assert column.linear_read_noise("hg") == pytest.approx(400e-6, rel=1e-3)
+    assert column.linear_read_noise("lg") == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_linear_snr_and_dynamic_range(column):
+    kt = 1.380649e-23 * 300
+    read = math.hypot(math.sqrt(kt * 2e-12), math.sqrt(kt * 2e-12 / 3)) / 0.25e-12 / 3.2
+    shot = 1.602176634e-19 * 10e-12 * 315.3e-6 / 20e-15 ** 2
+    noise = math.sqrt(shot + kt / 20e-15 + read ** 2)
+    assert column.linear_snr_db(10e-12, "hg") == pytest.approx(20 * math.log10(0.15765 / noise), abs=1e-9)
+    floor = math.sqrt(kt / 20e-15 + read ** 2)
+    assert column.linear_noise_floor() == pytest.approx(floor, rel=1e-9)
+    assert column.linear_dynamic_range_db() == pytest.approx(20 * math.log10(1.8 / floor), abs=1e-9)
+    with pytest.raises(model.ParameterError, match="above zero"):
+        column.linear_snr_db(0.0, "lg")
+
+
+# ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
 
@@ -286,8 +398,29 @@ def test_command_line_fails_in_one_line(cases, capsys, name):
     assert captured.err.startswith("error: ") and captured.err.count("\n") == 1
 
 
+def test_parameters_without_the_linear_mode(cases):
+    with pytest.raises(model.ParameterError, match="no key stage.c2h_f"):
+        model.load_parameters(cases / "model_params.json")
+
+
+def test_negative_input_capacitance(parameters, tmp_path):
+    parameters["stage"]["input_cap_f"] = -1e-15
+    with pytest.raises(model.ParameterError, match="stage.input_cap_f is negative"):
+        column_from(parameters, tmp_path)
+
+
+def test_linear_reset_outside_the_follower(parameters, tmp_path):
+    parameters["linear"]["reset_v"] = 3.6
+    with pytest.raises(model.ParameterError, match="linear.reset_v lies outside"):
+        column_from(parameters, tmp_path)
+
+
 def test_command_line_prints_predictions(cases, capsys):
-    assert model.main([str(cases / "model_params.json")]) == 0
+    assert model.main([str(cases / "model_dual_gain.json")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 63
+    assert len(lines) == 64
     assert lines[0] == "# model, test, 3.3 V, 26.85 C"
+    assert lines[1].startswith("# linear mode: HG/LG 4.0000, dynamic range ")
+    assert lines[2].split()[-2:] == ["snr_hg_db", "snr_lg_db"]
+    assert lines[3].split()[-2:] != ["clip", "clip"]
+    assert lines[-1].split()[-2:] == ["clip", "clip"]

@@ -3,8 +3,9 @@ sampling-stage OTA settling a bus in hold, and its output range
 * otasettle.sp    bus settling in hold and the OUT range
 * ---------------------------------------------------------------------------
 
-.param vcm_level = 1.0
-.param out_level = 1.6
+.param vcm_level  = 1.0
+.param vcml_level = 2.2
+.param out_level  = 1.6
 .param bus_step  = 0.6
 .param s1_level  = 1.2
 .csparam t_select = 3.0e-6
@@ -33,9 +34,10 @@ xprep  level   PREB line VDD sg13_hv_pmos w=2u l=0.4u
 * ---------------------------------------------------------------------------
 * COL steps from S1 to S1 - 0.6 V in amplify, so OUT holds 1.6 V once PHIN
 * opens. OUT carries its own 30 fF as a plain capacitor, below the MIM area
-* rule.
+* rule. PHIK and PHIX ride on the PHIC and PHIA lines, as in a lin-log row.
 .subckt unity VDD PHIN PHINB PHIR PHIRB PHIC PHICB PHIA PHIAB SEL SELB PRE PREB begin=1.0
-xs     col x out vcm PHIN PHINB PHIR PHIRB PHIC PHICB PHIA PHIAB VDD 0 dssample
+xs     col x out vcm vcml 0 VDD PHIN PHINB PHIR PHIRB PHIC PHICB PHIC PHICB PHIA PHIAB PHIA PHIAB
++      VDD 0 dssample
 xota   vcm x out ibota VDD 0 dsota
 
 vcol   col_s 0 pwl(0 {s1_level} 1.1u {s1_level} 1.5u {s1_level - out_level + vcm_level})
@@ -44,6 +46,8 @@ ccol   col 0 2p
 
 vvcm   vcm_s 0 {vcm_level}
 rvcm   vcm_s vcm 100
+vvcml  vcml_s 0 {vcml_level}
+rvcml  vcml_s vcml 100
 ibias  VDD ibota 5u
 rbias  VDD ibota 100meg
 
@@ -52,29 +56,25 @@ xbus   out SEL SELB PRE PREB VDD bus begin={begin}
 .ends unity
 
 * ---------------------------------------------------------------------------
-* Feedback factor 0.12, the high-gain network
+* Feedback factor 0.12, the stage at high gain
 * ---------------------------------------------------------------------------
-* C2H (0.25 pF) from X to OUT, C1 (1 pF) and C2X (0.75 pF) from X to a held
-* reference. The reference drops by 0.6 V times C2H/(C1 + C2X) after reset,
-* so OUT holds 1.6 V.
-.subckt highgain VDD PHIR PHIRB SEL SELB PRE PREB begin=1.0
+* The stage is in linear mode with PHIN and PHIK held closed, so C1 and C2X
+* stay on driven nodes while C2H alone feeds back. This is HG amplify, whose
+* feedback factor is half that of HG hold. COL rises by 0.15 V after reset,
+* so OUT holds VCML - 0.6 V = 1.6 V.
+.subckt highgain VDD PHIR PHIRB PHIC PHICB PHIA PHIAB ON OFF SEL SELB PRE PREB begin=1.0
+xs     col x out vcm vcml ON OFF ON OFF PHIR PHIRB PHIC PHICB ON OFF PHIA PHIAB OFF ON
++      VDD 0 dssample
 xota   vcm x out ibota VDD 0 dsota
 
-xc2h   x     out   cap_cmim w=12.9u l=12.9u
-xc1a   x     ref   cap_cmim w=18.3u l=18.3u
-xc1b   x     ref   cap_cmim w=18.3u l=18.3u
-xc2xa  x     ref   cap_cmim w=12.9u l=12.9u
-xc2xb  x     ref   cap_cmim w=12.9u l=12.9u
-xc2xc  x     ref   cap_cmim w=12.9u l=12.9u
-
-xsrn   x     PHIR  out 0   sg13_hv_nmos w=1u l=0.45u
-xsrp   x     PHIRB out VDD sg13_hv_pmos w=2u l=0.4u
-
-vref   ref_s 0 pwl(0 {vcm_level} 1.1u {vcm_level} 1.5u {vcm_level - (out_level - vcm_level)/7})
-rref   ref_s ref 100
+vcol   col_s 0 pwl(0 {s1_level} 1.1u {s1_level} 1.5u {s1_level + (vcml_level - out_level)/4})
+rcol   col_s col 1k
+ccol   col 0 2p
 
 vvcm   vcm_s 0 {vcm_level}
 rvcm   vcm_s vcm 100
+vvcml  vcml_s 0 {vcml_level}
+rvcml  vcml_s vcml 100
 ibias  VDD ibota 5u
 rbias  VDD ibota 100meg
 
@@ -82,24 +82,25 @@ cown   out 0 30f
 xbus   out SEL SELB PRE PREB VDD bus begin={begin}
 .ends highgain
 
-* The same network with its OUT plate driven, for the feedback factor at the
-* OTA's own input capacitance. The inductor sets the DC point and is open at
-* 10 kHz, where 1 uF holds the OTA's output still.
-.subckt hgprobe VDD
-xota   vcm x out ibota VDD 0 dsota
-lfb    out x 1g
-cac    out 0 1u
+* The same stage with OUT driven and the OTA's output apart, for the
+* feedback factor at the OTA's own input capacitance. The inductor sets the
+* DC point and is open at 10 kHz, where 1 uF holds the OTA's output still.
+.subckt hgprobe VDD ON OFF
+xs     col x drv vcm vcml ON OFF ON OFF OFF ON OFF ON ON OFF ON OFF OFF ON
++      VDD 0 dssample
+xota   vcm x oa ibota VDD 0 dsota
+lfb    oa x 1g
+cac    oa 0 1u
+vdrv   drv 0 dc {out_level} ac 1
 
-xc2h   x     drv   cap_cmim w=12.9u l=12.9u
-xc1a   x     0     cap_cmim w=18.3u l=18.3u
-xc1b   x     0     cap_cmim w=18.3u l=18.3u
-xc2xa  x     0     cap_cmim w=12.9u l=12.9u
-xc2xb  x     0     cap_cmim w=12.9u l=12.9u
-xc2xc  x     0     cap_cmim w=12.9u l=12.9u
-vdrv   drv   0     dc {vcm_level} ac 1
+vcol   col_s 0 {s1_level}
+rcol   col_s col 1k
+ccol   col 0 2p
 
 vvcm   vcm_s 0 {vcm_level}
 rvcm   vcm_s vcm 100
+vvcml  vcml_s 0 {vcml_level}
+rvcml  vcml_s vcml 100
 ibias  VDD ibota 5u
 rbias  VDD ibota 100meg
 .ends hgprobe
@@ -112,7 +113,8 @@ rbias  VDD ibota 100meg
 * its range. The high copy is reset at S1 = VDD - 0.4 V and takes COL down to
 * 0.1 V, which puts OUT above it.
 .subckt range VDD PHIN PHINB PHIR PHIRB PHIC PHICB PHIA PHIAB s1=2.0 col_top=2.8 col_end=0.1
-xs     col x out vcm PHIN PHINB PHIR PHIRB PHIC PHICB PHIA PHIAB VDD 0 dssample
+xs     col x out vcm vcml 0 VDD PHIN PHINB PHIR PHIRB PHIC PHICB PHIC PHICB PHIA PHIAB PHIA PHIAB
++      VDD 0 dssample
 xota   vcm x out ibota VDD 0 dsota
 
 vcol   col_s 0 pwl(0 {s1} 1.1u {s1} 1.5u {col_top} 5u {col_top} {5u + (col_top - col_end)*10u} {col_end})
@@ -121,6 +123,8 @@ ccol   col 0 2p
 
 vvcm   vcm_s 0 {vcm_level}
 rvcm   vcm_s vcm 100
+vvcml  vcml_s 0 {vcml_level}
+rvcml  vcml_s vcml 100
 ibias  VDD ibota 5u
 rbias  VDD ibota 100meg
 
@@ -148,7 +152,8 @@ vpreb  preb_s  0 pwl(0 0 2.8u 0 2.803u {vdd})
 vsel   sel_s   0 pwl(0 0 3.0u 0 3.003u {vdd})
 vselb  selb_s  0 pwl(0 {vdd} 3.0u {vdd} 3.003u 0)
 
-* PHIN of the range copy stays closed
+* PHIN of the range copy stays closed, and these levels also hold the
+* high-gain copies' static switches
 von    on_s    0 {vdd}
 voff   off_s   0 0
 
@@ -186,9 +191,11 @@ cselb  selb  0 50f
 * ---------------------------------------------------------------------------
 xg1up  vdd phin phinb phir phirb phic phicb phia phiab sel selb pre preb unity begin={out_level + bus_step}
 xg1dn  vdd phin phinb phir phirb phic phicb phia phiab sel selb pre preb unity begin={out_level - bus_step}
-xhgup  vdd phir phirb sel selb pre preb highgain begin={out_level + bus_step}
-xhgdn  vdd phir phirb sel selb pre preb highgain begin={out_level - bus_step}
-xprobe vdd hgprobe
+xhgup  vdd phir phirb phic phicb phia phiab phin_on phinb_on sel selb pre preb highgain
++      begin={out_level + bus_step}
+xhgdn  vdd phir phirb phic phicb phia phiab phin_on phinb_on sel selb pre preb highgain
++      begin={out_level - bus_step}
+xprobe vdd phin_on phinb_on hgprobe
 xlow   vdd phin_on phinb_on phir phirb phic phicb phia phiab range s1=2.0 col_top=2.8 col_end=0.8
 xhigh  vdd phin_on phinb_on phir phirb phic phicb phia phiab range s1={vdd - 0.4} col_top={vdd - 0.4} col_end=0.1
 

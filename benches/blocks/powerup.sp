@@ -46,6 +46,22 @@ rrsti12  low      rsti12a  1k
 rrsti13  low      rsti13a  1k
 rrsti14  low      rsti14a  1k
 rrsti15  low      rsti15a  1k
+rlowi0   low      lowi0a   1k
+rlowi1   low      lowi1a   1k
+rlowi2   low      lowi2a   1k
+rlowi3   low      lowi3a   1k
+rlowi4   low      lowi4a   1k
+rlowi5   low      lowi5a   1k
+rlowi6   low      lowi6a   1k
+rlowi7   low      lowi7a   1k
+rlowi8   low      lowi8a   1k
+rlowi9   low      lowi9a   1k
+rlowi10  low      lowi10a   1k
+rlowi11  low      lowi11a   1k
+rlowi12  low      lowi12a   1k
+rlowi13  low      lowi13a   1k
+rlowi14  low      lowi14a   1k
+rlowi15  low      lowi15a   1k
 rseli0   low      seli0a   1k
 rseli1   low      seli1a   1k
 rseli2   low      seli2a   1k
@@ -129,6 +145,22 @@ xbrsti12  rsti12  rsti12a  dvdd 0 sg13g2_buf_1
 xbrsti13  rsti13  rsti13a  dvdd 0 sg13g2_buf_1
 xbrsti14  rsti14  rsti14a  dvdd 0 sg13g2_buf_1
 xbrsti15  rsti15  rsti15a  dvdd 0 sg13g2_buf_1
+xblowi0   lowi0  lowi0a  dvdd 0 sg13g2_buf_1
+xblowi1   lowi1  lowi1a  dvdd 0 sg13g2_buf_1
+xblowi2   lowi2  lowi2a  dvdd 0 sg13g2_buf_1
+xblowi3   lowi3  lowi3a  dvdd 0 sg13g2_buf_1
+xblowi4   lowi4  lowi4a  dvdd 0 sg13g2_buf_1
+xblowi5   lowi5  lowi5a  dvdd 0 sg13g2_buf_1
+xblowi6   lowi6  lowi6a  dvdd 0 sg13g2_buf_1
+xblowi7   lowi7  lowi7a  dvdd 0 sg13g2_buf_1
+xblowi8   lowi8  lowi8a  dvdd 0 sg13g2_buf_1
+xblowi9   lowi9  lowi9a  dvdd 0 sg13g2_buf_1
+xblowi10  lowi10  lowi10a  dvdd 0 sg13g2_buf_1
+xblowi11  lowi11  lowi11a  dvdd 0 sg13g2_buf_1
+xblowi12  lowi12  lowi12a  dvdd 0 sg13g2_buf_1
+xblowi13  lowi13  lowi13a  dvdd 0 sg13g2_buf_1
+xblowi14  lowi14  lowi14a  dvdd 0 sg13g2_buf_1
+xblowi15  lowi15  lowi15a  dvdd 0 sg13g2_buf_1
 xbseli0   seli0   seli0a   dvdd 0 sg13g2_buf_1
 xbseli1   seli1   seli1a   dvdd 0 sg13g2_buf_1
 xbseli2   seli2   seli2a   dvdd 0 sg13g2_buf_1
@@ -203,6 +235,7 @@ xbteni    teni    tenia    dvdd 0 sg13g2_buf_1
 
 xrows
 + rsti0 rsti1 rsti2 rsti3 rsti4 rsti5 rsti6 rsti7 rsti8 rsti9 rsti10 rsti11 rsti12 rsti13 rsti14 rsti15
++ lowi0 lowi1 lowi2 lowi3 lowi4 lowi5 lowi6 lowi7 lowi8 lowi9 lowi10 lowi11 lowi12 lowi13 lowi14 lowi15
 + seli0 seli1 seli2 seli3 seli4 seli5 seli6 seli7 seli8 seli9 seli10 seli11 seli12 seli13 seli14 seli15
 + offi0 offi1 offi2 offi3 offi4 offi5 offi6 offi7 offi8 offi9 offi10 offi11 offi12 offi13 offi14 offi15
 + refi0 refi1 refi2 refi3 refi4 refi5 refi6 refi7 refi8 refi9 refi10 refi11 refi12 refi13 refi14 refi15

@@ -26,29 +26,34 @@ rbdrv    ibdrv    0        100meg
 * The row starts at 1 us so that the first edges leave a settled idle state.
 * The drain enables follow the sequencer, with a 100 ns dead time between
 * them: REFBUS 3.6 us to 6.0 us, FLASH 6.1 us to 6.5 us, VDD again from 6.6 us.
+* RST sits at VSS before its reset as in a linear frame, and returns to VSS a
+* dead clock after it.
 
 vseli    seliraw  0 pwl 0 0 1u     0 1.003u   {vddd} 10.8u {vddd} 10.803u 0
 vrsti    rstiraw  0 pwl 0 0 3.5u   0 3.503u   {vddd} 10.5u {vddd} 10.503u 0
 voffi    offiraw  0 pwl 0 0 3.5u   0 3.503u   {vddd} 6.6u  {vddd} 6.603u  0
+vlowi    lowiraw  0 pwl 0 0 1.2u   0 1.203u   {vddd} 3.4u  {vddd} 3.403u  0 10.6u 0 10.603u {vddd}
 vrefi    refiraw  0 pwl 0 0 3.6u   0 3.603u   {vddd} 6.0u  {vddd} 6.003u  0
 vflashi    flashiraw  0 pwl 0 0 6.1u   0 6.103u   {vddd} 6.5u  {vddd} 6.503u  0
 rseli    seliraw  selia    1k
 rrsti    rstiraw  rstia    1k
 roffi    offiraw  offia    1k
 rrefi    refiraw  refia    1k
+rlowi    lowiraw  lowia    1k
 rflashi    flashiraw  flashia    1k
 
 xbsel    seli     selia    vddd 0 sg13g2_buf_1
 xbrst    rsti     rstia    vddd 0 sg13g2_buf_1
 xboff    offi     offia    vddd 0 sg13g2_buf_1
 xbref    refi     refia    vddd 0 sg13g2_buf_1
+xblow    lowi     lowia    vddd 0 sg13g2_buf_1
 xbflash    flashi     flashia    vddd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Drivers
 * ---------------------------------------------------------------------------
 
-xdrv     rsti seli offi refi flashi rst sel off ref refb flash flashb vlog vddd vdd 0 rowdrv
+xdrv     rsti lowi seli offi refi flashi rst sel off ref refb flash flashb vlog vddd vdd 0 rowdrv
 xsw      refbus rdr off ref refb flash flashb vddsw 0 rdrsw
 xbuf     vref tsel0 tsel1 ten refbus ibdrv vddbuf 0 rdrbuf
 rtsel0   tsel0    0        1k
@@ -70,7 +75,8 @@ icol     col      0        10u
 rcol     col      0        100meg
 
 .control
-save v(vdd) v(rdr) v(refbus) v(vref) v(rst) v(sel) v(rsti) v(seli) v(xdrv.rsthi) i(vddbuf) i(vddsw) i(vdd)
+save v(vdd) v(rdr) v(refbus) v(vref) v(rst) v(sel) v(rsti) v(seli) v(lowi) v(xdrv.rsthi) i(vddbuf) i(vddsw) i(vdd)
++ @n.xdrv.xmrvss.nsg13_hv_nmos[ids] @n.xdrv.xmrvdd.nsg13_hv_pmos[ids] @n.xdrv.xmrlog.nsg13_hv_pmos[ids]
 + @n.xsw.xmsv1.nsg13_hv_pmos[ids] @n.xsw.xmsg2.nsg13_hv_nmos[ids]
 + @n.xsw.xmsrn2.nsg13_hv_nmos[ids] @n.xsw.xmsrp2.nsg13_hv_pmos[ids]
 tran 1n 11.5u
@@ -125,6 +131,12 @@ let sel_delay_ns = 1e9 * sel_rise
 let rst_delay_ns = 1e9 * rst_rise
 print shifter_delay_ns sel_delay_ns rst_delay_ns
 
+* RST to within 0.1 V of VSS, from the LOWI edge
+meas tran rst_low_at when v(rst)=0.1 fall=last
+meas tran low_edge_at when v(lowi)=vddd_half rise=last
+let rst_low_delay_ns = 1e9 * (rst_low_at - low_edge_at)
+print rst_low_delay_ns
+
 * ---------------------------------------------------------------------------
 * Shoot-through
 * ---------------------------------------------------------------------------
@@ -160,6 +172,15 @@ if 1e15 * q_rg > shoot_through_fc
   let shoot_through_fc = 1e15 * q_rg
 end
 print shoot_through_fc
+
+* The same for the reset line's VSS switch against its VDD and VLOG switches
+let ivss = abs(@n.xdrv.xmrvss.nsg13_hv_nmos[ids])
+let ihigh = abs(@n.xdrv.xmrvdd.nsg13_hv_pmos[ids]) + abs(@n.xdrv.xmrlog.nsg13_hv_pmos[ids])
+let both_rst = (ivss + ihigh - abs(ivss - ihigh)) / 2
+let rst_shoot_through_ua = 1e6 * vecmax(both_rst)
+meas tran q_rst integ both_rst from=1u to=11.5u
+let rst_shoot_through_fc = 1e15 * q_rst
+print rst_shoot_through_ua rst_shoot_through_fc
 
 * ---------------------------------------------------------------------------
 * Current and power over the row time

@@ -7,10 +7,15 @@ model noise: readout noise terms and the reference buffer's pair
 .include cells.spice
 .include ../photodiode.sp
 
-.param vcm_level = 1.0
-.param sn_level  = 2.0
-.param col_dc    = 1.0
-.csparam tsample = 2.5e-6
+.param vcm_level  = 1.0
+.param vcml_level = 2.2
+.param sn_level   = 2.0
+.param col_dc     = 1.0
+.csparam vdd_cs   = {vdd}
+.csparam tsample  = 2.5e-6
+
+* S1 to S2 in a linear row, S2 taken after RST has fallen
+.csparam tsample_lin = 5.1e-6
 
 vdd    vdd 0 {vdd}
 
@@ -34,11 +39,13 @@ vvcmp  vcm_pix 0 {vcm_level}
 * ---------------------------------------------------------------------------
 * OTA in the amplify state
 * ---------------------------------------------------------------------------
-* PHIN and PHIA closed, PHIR and PHIC open. The inductor sets the charge on X
-* for the operating point and is open at every frequency of interest.
+* PHIN, PHIA and PHIX closed, PHIR, PHIC and PHIK open, as in a lin-log read
+* and a low-gain read. The inductor sets the charge on X for the operating
+* point and is open at every frequency of interest. LIN, PHIK and PHIX are
+* turned over for the high-gain read, in which C2X is held at VCML.
 
 vcola  col_a 0 dc {col_dc} ac 1
-xsa    col_a x_a out_a vcm_a sw_on sw_off sw_off sw_on sw_off sw_on sw_on sw_off vdd 0 dssample
+xsa    col_a x_a out_a vcm_a vcml_a lin_a linb_a sw_on sw_off sw_off sw_on sw_off sw_on phik_a phikb_a sw_on sw_off phix_a phixb_a vdd 0 dssample
 xota   vcm_a x_a out_a ibota vdd 0 dsota
 lhold  out_a x_a 1g
 cout   out_a 0 1p
@@ -50,6 +57,22 @@ von    on_s 0 {vdd}
 voff   off_s 0 0
 ron    on_s sw_on 1k
 roff   off_s sw_off 1k
+vvcmla vcml_s 0 {vcml_level}
+rvcmla vcml_s vcml_a 100
+
+* LIN, PHIK and PHIX of the amplify copy, set for a lin-log read
+vlin   lin_s   0 0
+vlinb  linb_s  0 {vdd}
+vphik  phik_s  0 0
+vphikb phikb_s 0 {vdd}
+vphix  phix_s  0 {vdd}
+vphixb phixb_s 0 0
+rlin   lin_s   lin_a   1k
+rlinb  linb_s  linb_a  1k
+rphik  phik_s  phik_a  1k
+rphikb phikb_s phikb_a 1k
+rphix  phix_s  phix_a  1k
+rphixb phixb_s phixb_a 1k
 
 * ---------------------------------------------------------------------------
 * Reference path at S2
@@ -97,7 +120,9 @@ noise v(col) vsn dec 50 1 200k
 setplot noise1
 let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample)^2)
 let flicker_pixel_v2 = weighted[length(weighted)-1]
-print flicker_pixel_v2
+let weighted_lin = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample_lin)^2)
+let flicker_pixel_lin_v2 = weighted_lin[length(weighted_lin)-1]
+print flicker_pixel_v2 flicker_pixel_lin_v2
 
 noise v(col) vsn dec 20 200k 1g
 setplot noise4
@@ -111,7 +136,9 @@ noise v(out_a) vcola dec 50 1 200k
 setplot noise5
 let weighted = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample)^2)
 let flicker_ota_v2 = weighted[length(weighted)-1]
-print flicker_ota_v2
+let weighted_lin = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample_lin)^2)
+let flicker_ota_lin_v2 = weighted_lin[length(weighted_lin)-1]
+print flicker_ota_v2 flicker_ota_lin_v2
 
 noise v(out_a) vcola dec 20 200k 1g
 setplot noise8
@@ -132,6 +159,25 @@ setplot previous
 let at_col = integ(onoise_spectrum^2 * {$response_plot}.follower_response)
 let refbus_noise_v = sqrt(at_col[length(at_col)-1])
 print refbus_noise_v
+
+* ---------------------------------------------------------------------------
+* OTA in the high-gain read
+* ---------------------------------------------------------------------------
+* flicker and white parts from one spectrum, split at 200 kHz
+alter vlin dc = $&vdd_cs
+alter vlinb dc = 0
+alter vphik dc = $&vdd_cs
+alter vphikb dc = 0
+alter vphix dc = 0
+alter vphixb dc = $&vdd_cs
+noise v(out_a) vcola dec 20 1 1g
+setplot previous
+let flicker_band = frequency le 200k
+let weighted_lin = integ(onoise_spectrum^2 * 4 * sin(pi*frequency*tsample_lin)^2 * flicker_band)
+let flicker_ota_hg_v2 = weighted_lin[length(weighted_lin)-1]
+let white = integ(onoise_spectrum^2 * (1 - flicker_band))
+let ota_hg_v = sqrt(white[length(white)-1])
+print flicker_ota_hg_v2 ota_hg_v
 .endc
 
 .end

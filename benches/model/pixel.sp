@@ -1,6 +1,6 @@
 model pixel: soft reset, integration and select kick in one frame
 * ---------------------------------------------------------------------------
-* pixel.sp    soft-reset level, select kick and sense-node capacitance
+* pixel.sp    reset levels, select kick and sense-node capacitance
 * ---------------------------------------------------------------------------
 
 .include header.spice
@@ -39,17 +39,21 @@ rb2     vdd  ib2  100meg
 * Row lines
 * ---------------------------------------------------------------------------
 
-* rows under test, and the same RST lowered by gate_step throughout
+* rows under test, the same RST lowered by gate_step throughout, and RST
+* falling to VSS as in a linear frame
 vrst    rst_src   0  pwl(0 {vdd} {t_int} {vdd} {t_int+edge} {vlog})
 vrstg   rstg_src  0  pwl(0 {vdd-gate_step} {t_int} {vdd-gate_step} {t_int+edge} {vlog-gate_step})
 vrdr    rdr_src   0  pwl(0 0 0.5u 0 {0.5u+edge} {vdd})
 vsel    sel_src   0  pwl(0 0 {t_sel} 0 {t_sel+edge} {vdd})
+vrstl   rstl_src  0  pwl(0 {vdd} {t_int} {vdd} {t_int+edge} 0)
 rrst    rst_src   rst   1k
 rrstg   rstg_src  rstg  1k
+rrstl   rstl_src  rstl  1k
 rrdr    rdr_src   rdr   1k
 rsel    sel_src   sel   1k
 crst    rst   0  4p
 crstg   rstg  0  4p
+crstl   rstl  0  4p
 crdr    rdr   0  4p
 csel    sel   0  4p
 roff    0     sel_off  1k
@@ -93,10 +97,19 @@ xload2  col2  ib2 0  colload
 ccol2   col2  0  2p
 
 * ---------------------------------------------------------------------------
-* Sense-node capacitance probe
+* Linear reset level
 * ---------------------------------------------------------------------------
-* An unselected pixel in integration with SN held by a source, set to the
-* soft-reset level after the transient.
+* A dark unselected pixel whose RST falls to VSS after the soft reset. The
+* larger fall couples more of RST's edge onto SN than VLOG does.
+
+xpl     rstl rdr  sel_off colp snl vdd 0  pixel
+xpdl    snl   0  photodiode  iph=0
+
+* ---------------------------------------------------------------------------
+* Sense-node capacitance probes
+* ---------------------------------------------------------------------------
+* Unselected pixels in integration with SN held by a source, RST at VLOG and
+* at VSS, each set to its own reset level after the transient.
 
 vsnp    snp  0  dc 2 ac 1
 xpp     vlog_p vdd 0  colp  snp  vdd 0  pixel
@@ -104,9 +117,13 @@ xpdp    snp  0  photodiode  iph=10p
 vvlogp  vlog_p 0  {vlog}
 vcolp   colp 0  0.5
 
+vsnpl   snpl 0  dc 2 ac 1
+xppl    0    vdd 0  colp  snpl vdd 0  pixel
+xpdpl   snpl 0  photodiode  iph=10p
+
 .control
 set noaskquit
-save v(snb1) v(snt1) v(sng1) v(snb2) v(snt2) v(col1) v(col2) i(vsnp)
+save v(snb1) v(snt1) v(sng1) v(snb2) v(snt2) v(col1) v(col2) v(snl) i(vsnp) i(vsnpl)
 tran 10n $&tstop 0 100n
 
 meas tran reset_v       find v(snt1) at=$&tmark
@@ -117,16 +134,19 @@ meas tran s1_log_v      find v(snt2) at=$&ts1
 meas tran s1_log_kick_v find v(snb2) at=$&ts1
 meas tran held_log_v    find v(snb2) at=$&tselb
 meas tran col_s1_v      find v(col1) at=$&ts1
+meas tran reset_lin_v   find v(snl)  at=$&tmark
 
 let kick_v        = s1_kick_v - s1_lin_v
 let gate_shift_v  = s1_gate_v - s1_lin_v
 let residual_v    = s1_log_kick_v - s1_log_v
-print reset_v s1_lin_v kick_v gate_shift_v residual_v held_log_v col_s1_v
+print reset_v s1_lin_v kick_v gate_shift_v residual_v held_log_v col_s1_v reset_lin_v
 
 alter vsnp dc = $&reset_v
+alter vsnpl dc = $&reset_lin_v
 ac lin 1 10k 10k
 let sn_cap_f = -imag(i(vsnp))/(2*pi*10e3)
-print sn_cap_f
+let sn_cap_lin_f = -imag(i(vsnpl))/(2*pi*10e3)
+print sn_cap_f sn_cap_lin_f
 .endc
 
 .end

@@ -8,18 +8,19 @@ module reset_tb;
 
     localparam int      ROWS     = 16;
     localparam int      TICKS    = 100;
-    localparam int      BITS     = 5 * ROWS + 8;
+    localparam int      PHASES   = 12;
+    localparam int      BITS     = 6 * ROWS + PHASES;
     localparam realtime SETTLE   = 5;
-    localparam realtime WATCHDOG = 1_000_000;
+    localparam realtime WATCHDOG = 2_000_000;
 
-    logic clk = 1'b0, rst_n = 1'bx, mode = 1'bx, start = 1'bx;
+    logic clk = 1'b0, rst_n = 1'bx, mode = 1'bx, lin = 1'bx, start = 1'bx;
 
-    logic [ROWS-1:0] rst_high, sel, drain_off, drain_ref, drain_gnd;
-    logic            phin, phir, phic, phia, tsel0, tsel1, ten, valid;
+    logic [ROWS-1:0] rst_high, rst_low, sel, drain_off, drain_ref, drain_gnd;
+    logic            phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain;
 
     sequencer #(.ROWS(ROWS), .TICKS(TICKS)) dut (
-        .clk, .rst_n, .mode, .start, .rst_high, .sel, .drain_off, .drain_ref, .drain_gnd,
-        .phin, .phir, .phic, .phia, .tsel0, .tsel1, .ten, .valid
+        .clk, .rst_n, .mode, .lin, .start, .rst_high, .rst_low, .sel, .drain_off, .drain_ref, .drain_gnd,
+        .phin, .phir, .phic, .phik, .phia, .phix, .linear, .tsel0, .tsel1, .ten, .valid, .gain
     );
 
     initial begin
@@ -37,25 +38,30 @@ module reset_tb;
     bit              finished = 1'b0;
     int              checks   = 0;
 
-    assign outputs = {rst_high, sel, drain_off, drain_ref, drain_gnd,
-                      phin, phir, phic, phia, tsel0, tsel1, ten, valid};
+    assign outputs = {rst_high, rst_low, sel, drain_off, drain_ref, drain_gnd,
+                      phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain};
 
     function automatic string bit_name(int i);
         case (i)
-            0:       return "valid";
-            1:       return "ten";
-            2:       return "tsel1";
-            3:       return "tsel0";
-            4:       return "phia";
-            5:       return "phic";
-            6:       return "phir";
-            7:       return "phin";
-            default: case ((i - 8) / ROWS)
-                0:       return $sformatf("drain_gnd[%0d]", (i - 8) % ROWS);
-                1:       return $sformatf("drain_ref[%0d]", (i - 8) % ROWS);
-                2:       return $sformatf("drain_off[%0d]", (i - 8) % ROWS);
-                3:       return $sformatf("sel[%0d]", (i - 8) % ROWS);
-                default: return $sformatf("rst_high[%0d]", (i - 8) % ROWS);
+            0:       return "gain";
+            1:       return "valid";
+            2:       return "ten";
+            3:       return "tsel1";
+            4:       return "tsel0";
+            5:       return "linear";
+            6:       return "phix";
+            7:       return "phia";
+            8:       return "phik";
+            9:       return "phic";
+            10:      return "phir";
+            11:      return "phin";
+            default: case ((i - PHASES) / ROWS)
+                0:       return $sformatf("drain_gnd[%0d]", (i - PHASES) % ROWS);
+                1:       return $sformatf("drain_ref[%0d]", (i - PHASES) % ROWS);
+                2:       return $sformatf("drain_off[%0d]", (i - PHASES) % ROWS);
+                3:       return $sformatf("sel[%0d]", (i - PHASES) % ROWS);
+                4:       return $sformatf("rst_low[%0d]", (i - PHASES) % ROWS);
+                default: return $sformatf("rst_high[%0d]", (i - PHASES) % ROWS);
             endcase
         endcase
     endfunction
@@ -89,13 +95,17 @@ module reset_tb;
         // Reset from unknown, with the inputs unknown and then toggling
         at(30);          rst_n = 1'b0;
         at(1_240);       start = 1'b0;
+        at(1_350);       lin   = 1'b1;
         at(1_470);       mode  = 1'b1;
         at(1_690);       start = 1'b1;
+        at(1_810);       lin   = 1'b0;
         at(1_930);       mode  = 1'b0;
         at(2_160);       start = 1'b0;
         at(2_380);       start = 1'b1;
+        at(2_510);       lin   = 1'b1;
         at(2_620);       mode  = 1'b1;
         at(2_840);       start = 1'b0;
+        at(2_950);       lin   = 1'b0;
         at(3_070);       mode  = 1'b0;
 
         // Reset pass and two readout frames
@@ -110,7 +120,19 @@ module reset_tb;
         at(510_061);     start = 1'b1;
         at(545_083);     start = 1'b0;
         at(580_019);     mode  = 1'b0;
-        at(590_000);
+
+        // Linear reset pass and two frames, then two linear test passes
+        at(600_019);     lin   = 1'b1;
+        at(610_041);     start = 1'b1;
+        at(611_013);     start = 1'b0;
+        at(1_100_043);   start = 1'b1;
+        at(1_300_071);   start = 1'b0;
+        at(1_580_019);   mode  = 1'b1;
+        at(1_590_041);   start = 1'b1;
+        at(1_680_077);   start = 1'b0;
+        at(1_760_019);   mode  = 1'b0;
+                         lin   = 1'b0;
+        at(1_770_000);
 
         finished = 1'b1;
         $finish;
