@@ -14,9 +14,10 @@ linfpn: offset FPN in linear mode at both gains, one frame
 
 xdut rsti0 lowi0 seli0 offi0 refi0 flashi0 rsti1 lowi1 seli1 offi1 refi1 flashi1
 + phini phiri phici phiki phiai phixi lini tsel0i tsel1i teni
-+ out col refbus sn0 sn1 vlog 0 vref vcm vcml ibload ibota ibdrv
-+ vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0 idle=0
++ out col refbus sn0 sn1 vlog vlog vref vcm vcml ibload ibota ibdrv
++ vddd vdd_col vdd_drv vdd_row 0  tworows  buffers=0
 
+* idle rows at their lin-log idle levels, as in the linframe bench
 xpd0  sn0 0  photodiode  iph=0
 xpd1  sn1 0  photodiode  iph=10p
 

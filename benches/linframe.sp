@@ -20,12 +20,14 @@ xdut rsti0 lowi0 seli0 offi0 refi0 flashi0
 + rsti3 lowi3 seli3 offi3 refi3 flashi3
 + rsti4 lowi4 seli4 offi4 refi4 flashi4
 + phini phiri phici phiki phiai phixi lini tsel0i tsel1i teni
-+ out col refbus sn0 sn1 sn2 sn3 sn4 vlog 0 vref vcm vcml ibload ibota ibdrv
-+ vddd vdd_col vdd_drv vdd_row 0  fiverows  idle=0
++ out col refbus sn0 sn1 sn2 sn3 sn4 vlog vlog vref vcm vcml ibload ibota ibdrv
++ vddd vdd_col vdd_drv vdd_row 0  fiverows  idle=1n
 
-* The idle rows hold RST at VSS as in a linear frame, with dark pixels. Idle
-* pixels at 1 nA saturate onto the photodiode junction, which stopped the run
-* at typical with a time step too small.
+* The idle rows are tied at their lin-log idle levels (RST at VLOG, 1 nA),
+* since their RST never reaches the column while SEL is low. Held at VSS, a
+* dark idle sense node starts at 0 V from the zero-time start, sits on its
+* photodiode junction and stopped the run with a time step too small, and a
+* preset reset level stopped it at fast during power-up.
 
 * dark pixel and the linear ladder
 xpd0  sn0 0  photodiode  iph=0
@@ -47,6 +49,11 @@ cout  out 0  1p
 * 50 ns before S1 (5.2 us before the high-gain rise) and before S2 (0.1 us).
 * High gain counts as unsaturated while its output stays above 0.8 V, the
 * limit of the stage's output range.
+
+* With the default solver the run stopped at typ with a time step too small
+* at 409 us, during the pseudo-flash of row 4, which KLU runs through at
+* every corner.
+.option klu
 
 .control
 set noaskquit

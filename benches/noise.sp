@@ -251,7 +251,8 @@ let sn_cap_ff   = csense*1e15
 * C1 holds eight units, C2H two and C2X six. X sees all three while PHIR is
 * closed, so its frozen charge reaches OUT over C2H at high gain and over
 * C2H + C2X at low gain. S2 reads the pixel's own reset level, so REFBUS
-* plays no part, and the two resets' kT/C on the sense node is given apart.
+* plays no part. The two soft resets (kT/2C each) on the sense node are given
+* apart, as in the model.
 let c2h        = c1/4
 let c2x        = 3*c1/4
 let ctotal     = c1 + c2h + c2x
@@ -263,7 +264,7 @@ let lin_read_hg = sqrt((x_charge/c2h)^2 + (phin_charge/c2h)^2 + $ota_hg_hi^2 + (
 let lin_read_lg = sqrt((x_charge/(c2h + c2x))^2 + (phin_charge/(c2h + c2x))^2 + ota^2 + (sqrt(2)*$follower_hi*lg)^2 + $flicker_pix_lin*lg^2 + $flicker_ota_lg)
 let linear_hg_sn_uv = 1e6*lin_read_hg/(follower_gain*hg)
 let linear_lg_sn_uv = 1e6*lin_read_lg/(follower_gain*lg)
-let linear_reset_sn_uv = 1e6*sqrt(2*kt/csense)
+let linear_reset_sn_uv = 1e6*sqrt(kt/csense)
 
 echo "c1_pf = $&c1_pf"
 echo "sn_soft_v = $snsoft"

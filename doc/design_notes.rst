@@ -412,3 +412,61 @@ which each of their one run a corner finishes at typ, slow and fast, but
 the stall above may reach them too after a change. The power bench keeps
 the buffers, whose supply it counts. The runs are by hand in build/fpnprof
 of the working tree (the extracted core) and are not part of CI.
+
+30. Stalls of the linear frame
+------------------------------
+
+The first linframe deck held the idle rows' RST at VSS, as a linear frame
+leaves them, with 1 nA on their pixels. Those sense nodes saturated onto
+their photodiode junctions, and the run stopped at typ with a time step too
+small at 405.5 us, naming the junction of row 5. Dark idle pixels stopped in
+the same place, because with the zero-time start a dark sense node sits at
+0 V on its junction, and idle nodes preset to 2.2 V stopped the run at fast
+during power-up (0.68 us, node VLOG). The idle rows are now tied at their
+lin-log idle levels (RST at VLOG, 1 nA), as in the fpn bench, because an
+unselected row's RST never reaches the column. The default solver then
+stopped at typ at 409 us, in the pseudo-flash of row 4. A 50 ns largest
+step, trtol 3, dark idle pixels and KLU each ran that corner through, and
+KLU also ran slow and fast and was the quickest (155 s at typ against about
+200 s), so the linframe deck uses KLU. The figures of the four variants at
+typ agree within 0.03 mV in the smallest step and 0.0001 in the ratio. The
+runs are by hand in build/me of the working tree and are not part of CI.
+The linfpn deck drives its rows as the fpn bench does and keeps the default
+solver.
+
+31. High-gain over low-gain ratio of the drawn stage
+----------------------------------------------------
+
+The schematic stage gives an HG/LG ratio of 3.997, within 0.03 % of the
+model's capacitor equation with the OTA's finite gain. The extracted stage
+gives 3.969 (linframe and the model bench at typ). After PHIN opens, the
+plate node between PHIN and C1 floats, and the drawn array couples it to
+yh (5.2 fF) and to yx (8.3 fF). When PHIX closes, yx moves and the floating
+plate follows it, which raises LG by about 0.66 %. With those two extracted
+capacitances deleted the model bench's ratio error falls from 0.70 % to
+0.008 %. The ratio stays inside 3.8 to 4.2 with a margin of 0.17, and the
+model's own ratio row (at most 2 %) holds, so the layout is kept. A shield
+of the C1 plate's wiring, or its routing away from yh and yx, would remove
+the term when the stage is redrawn for the pixel pitch.
+
+32. PHIK and PHIX closed together
+---------------------------------
+
+The first linear row closed PHIK at the row's first edge, half a clock
+before PHIX opened. With both closed, C2X's plate ties OUT to VCML through
+two switches while the OTA drives OUT in reset. PHIK now closes one clock
+into the row, once PHIX is open, as PHIC waits for PHIA, and the logic
+bench holds the rule that PHIK and PHIX are never closed together.
+
+33. High-gain bus settling with the drawn split
+-----------------------------------------------
+
+The otasettle bench's high-gain case used an ideal capacitor network with a
+feedback factor of 0.12 and gave 488, 462 and 499 ns (typ, slow, fast). Run
+on the stage in its real HG state it gives 539, 512 and 547 ns against the
+575 ns of two conversion slots. The ideal network still gives about 497 ns
+at fast with the new stage, and a PHIA switch of twice the width gave
+553 ns, so the extra 50 ns is the switch and plate capacitance on OUT. The
+margin at fast is 5 %. A wider PHIA switch does not help, so a slice that
+needs more margin must give the first columns of a linear row a third
+conversion slot or lower the bus capacitance.
