@@ -217,7 +217,7 @@ model-curves:
 	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/$$corner; \
 	done
 	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc \
-	  $(if $(FPN_VALUES),--fpn $(FPN_VALUES) --fpn-run $(FPN_RUN)) > $(MODEL_DIR)/predictions.txt
+	  $(if $(FPN_VALUES),--fpn $(FPN_VALUES) --fpn-run "$(FPN_RUN)") > $(MODEL_DIR)/predictions.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

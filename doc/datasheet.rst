@@ -113,6 +113,9 @@ The ports of the IP are listed below.
    * - VCM
      - reference in
      - 1.0 V, output reference of the sampling stage
+   * - VCML
+     - reference in
+     - 2.2 V, output reference of the sampling stage in linear mode
    * - CLK
      - logic in
      - 10 MHz clock
@@ -122,6 +125,9 @@ The ports of the IP are listed below.
    * - MODE
      - logic in
      - high for a test pass, read when START opens a pass from idle
+   * - LIN
+     - logic in
+     - high for linear mode (section 11), read like MODE
    * - START
      - logic in
      - frame start, asynchronous (two-flop synchroniser)
@@ -131,7 +137,11 @@ The ports of the IP are listed below.
        to 1 pF
    * - VALID
      - logic out
-     - high while OUT holds a sample of a readout or test row
+     - high while OUT holds a sample of a readout or test row, twice a
+       linear row
+   * - GAIN
+     - logic out
+     - high while OUT holds the high-gain reading of a linear row
    * - COL, REFBUS
      - analog, probe
      - column line and reset-drain bus

@@ -431,8 +431,12 @@ KLU also ran slow and fast and was the quickest (155 s at typ against about
 200 s), so the linframe deck uses KLU. The figures of the four variants at
 typ agree within 0.03 mV in the smallest step and 0.0001 in the ratio. The
 runs are by hand in build/me of the working tree and are not part of CI.
-The linfpn deck drives its rows as the fpn bench does and keeps the default
-solver.
+The linfpn deck drives its rows as the fpn bench does. With the default
+solver and trtol 5, 2 of its 40 samples at typ stopped with a time step too
+small at an idle row's photodiode junction (seed 40 at power-up, 0.73 us,
+and seed 24 as row 1 starts, 345.5 us). trtol 3 ran both through, while KLU
+stopped both and a 50 ns step stopped seed 40, so the linfpn deck sets
+trtol 3.
 
 31. High-gain over low-gain ratio of the drawn stage
 ----------------------------------------------------

@@ -339,9 +339,13 @@ held by the plan and stands in signoff/pending under the part's key.
        fails.
      - serious
      - A linear test row reads VREF for S1 and Tk for S2, and HG is fitted
-       only on levels within 0.35 V of VREF, with finer ladder taps if
-       needed.
-     - Not built yet (pending ``dual-gain-linear-mode``).
+       only on levels within 0.35 V of VREF. The pass reads four rows, the
+       first with VREF for both samples (T0), which gives each offset
+       directly, so T0 and T1 serve HG at every supply and no finer tap is
+       added (datasheet section 11.5).
+     - testmode, linear pass, run J: HG @@TMHG@@ V/V and LG @@TMLG@@ V/V
+       (typ, slow, fast) through the tester script, rows
+       testmode_linear_hg and testmode_linear_lg.
    * - DR-20
      - The column multiplexer put OUT_0 on its bus on the edge on which
        PHIN opens, leaving up to 75 mV in OUT_0.
@@ -358,12 +362,12 @@ held by the plan and stands in signoff/pending under the part's key.
      - A faster non-dominant pole at equal current: a short input pair and
        a small output mirror (design note 27). Even and odd columns will
        use their own bus.
-     - stability over reset, amplify and hold at 30 fF, 0.15 pF, 0.5 pF
-       and 1 pF, run I: 72.3, 71.5 and 73.2 deg (typ, slow, fast), and
-       71.7, 71.5 and 72.4 deg at -40 C (ota_stability_cold). otasettle, run I:
-       a 0.15 pF bus from 0.6 V away settles to 0.6 mV in 48, 47 and 49 ns at
-       gain 1 and 488, 462 and 499 ns at a feedback factor of 0.12. The slice
-       bench is not built yet.
+     - stability over reset, amplify and hold, lin-log and linear (HG and
+       LG), at 30 fF, 0.15 pF, 0.5 pF and 1 pF, run J: @@PM@@ deg (typ,
+       slow, fast), and @@PMCOLD@@ deg at -40 C (ota_stability_cold).
+       otasettle, run J: a 0.15 pF bus from 0.6 V away settles to 0.6 mV in
+       @@SG1@@ ns at gain 1 and @@SHG@@ ns in the stage's HG state
+       (design note 33). The slice bench is not built yet.
    * - DR-22
      - A 2 pF DAC has units below the kit's MIM rules, and its buffer took
        the power budget.
@@ -375,10 +379,10 @@ held by the plan and stands in signoff/pending under the part's key.
      - CI closed its budget only by cutting the 40-sample FPN rows.
      - serious
      - Every fpn run stays. One fpn run is cheaper (design note 29), and
-       linframe will replay the sequencer's transitions.
-     - CI log of run I: 22.7 minutes on 8 cores and 152
-       CPU-minutes, against 34.3 and 226 in run H, with all 120 fpn runs.
-       linframe is not built yet.
+       linframe and linfpn replay the sequencer's transitions.
+     - CI log of run J: @@CIWALL@@ minutes on 8 cores and @@CICPU@@
+       CPU-minutes with all 120 fpn runs, linframe at @@LFCPU@@ CPU-minutes
+       for its three corners and linfpn at @@LFPNCPU@@ for its 40 samples.
    * - DR-24
      - The test-mode gain row fitted OUT against RDR as measured, so a drift
        of the ladder or of the buffer never reached it.
