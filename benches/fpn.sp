@@ -38,6 +38,13 @@ cout  out 0  1p
 * follows the reset pass. The raw figure is the column at S1, the corrected
 * one is OUT 4 us after VALID rises.
 
+* Every stall with a time step too small (design notes 29 and 30) named an
+* idle pixel's photodiode junction, at power-up or as a select lifts COL,
+* and trtol 3 or 1 only moved it to other seeds. The idle pixels' follower
+* sources float while their select is off, so a 1e14 ohm shunt on every node
+* (20 fA at 2 V, beside GMIN's own 1e-14 S) gives them a defined path.
+.option rshunt=1e14
+
 .control
 set noaskquit
 

@@ -354,9 +354,13 @@ def figures(column, transfer, checks):
     if not ratio_sim > 0:
         raise CharacteriseError(f"the stage run gives an HG/LG ratio of {ratio_sim:g}")
     snr_hg, snr_lg = column.linear_snr_db(LINEAR_PIXEL, "hg"), column.linear_snr_db(LINEAR_PIXEL, "lg")
-    if math.isnan(snr_hg) or math.isnan(snr_lg):
-        raise CharacteriseError(f"a linear read of {LINEAR_PIXEL:g} A clips, so it gives no SNR")
-    return {
+    # A read that clips has no SNR. It is flagged instead of stopping the
+    # run, so that a broken stage still reaches the rows as low figures.
+    range_db = column.linear_dynamic_range_db()
+    clips = math.isnan(snr_hg) or math.isnan(snr_lg) or math.isnan(range_db)
+    snr = {} if clips else {"snr_hg_db": snr_hg, "snr_lg_db": snr_lg, "dynamic_range_lin_db": range_db}
+    return snr | {
+        "linear_read_clips":        float(clips),
         "slope_error_mv_dec":       1e3 * abs(model_slope - dc_slope),
         "model_slope_mv_dec":       1e3 * model_slope,
         "dc_slope_mv_dec":          1e3 * dc_slope,
@@ -404,9 +408,6 @@ def figures(column, transfer, checks):
         "read_noise_hg_sn_uv":      1e6 * column.linear_read_noise_at_sn("hg"),
         "read_noise_lg_sn_uv":      1e6 * column.linear_read_noise_at_sn("lg"),
         "full_scale_lin_v":         column.linear_full_scale(),
-        "dynamic_range_lin_db":     column.linear_dynamic_range_db(),
-        "snr_hg_db":                snr_hg,
-        "snr_lg_db":                snr_lg,
     }
 
 

@@ -639,8 +639,11 @@ class Column:
         return math.sqrt(shot + self.linear_reset_noise() ** 2 + self.linear_read_noise_at_sn("hg") ** 2)
 
     def linear_dynamic_range_db(self):
-        """LG's full scale over HG's dark noise, both at SN."""
-        return 20 * math.log10(self.linear_full_scale() / self.linear_noise_floor())
+        """LG's full scale over HG's dark noise, both at SN; NaN with no swing."""
+        full_scale = self.linear_full_scale()
+        if not full_scale > 0:
+            return math.nan
+        return 20 * math.log10(full_scale / self.linear_noise_floor())
 
     # -----------------------------------------------------------------------
     # Predictions

@@ -63,10 +63,12 @@ The IP's ports are listed below.
 | VLOG | reference in | VDD minus 0.5 V, sets the linear-logarithmic knee |
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
+| VCML | reference in | 2.2 V, output reference of the sampling stage in linear mode |
 | CLK | logic in | 10 MHz clock (an XSPICE digital node in levels/dumrdr.sp, see below) |
-| RST_N, MODE, START | logic in | active-low reset, test pass when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
+| RST_N, MODE, LIN, START | logic in | active-low reset, test pass when high at START, linear mode when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
 | OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 30 fF to 1 pF |
-| VALID | logic out | high while OUT holds a sample of a readout or test row, falls one clock before OUT is reset |
+| VALID | logic out | high while OUT holds a sample of a readout or test row (twice in a linear row), falls one clock before OUT is reset |
+| GAIN | logic out | high while OUT holds the high-gain reading of a linear row |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
 
@@ -85,6 +87,17 @@ light grows. With MODE high, START opens a test pass instead: rows 0, 1
 and 2 read the ladder levels T1, T2 and T3 (0.47, 0.52 and 0.57 of VDD) in
 place of light, and the tester fits each column's gain and offset to the
 three outputs (`doc/datasheet.rst`, section 9).
+
+With LIN high, START opens the dual-gain linear mode instead. RST sits at
+VSS while a row integrates, so the knee is off, and a row lasts 200 clocks
+(20 us), so a frame integrates for 315.3 us. S2 reads the new reset level
+after the pseudo-flash and soft reset, so S1 minus S2 is the integrated
+signal. The sampling stage's C2 is split into C2H and C2X, and each row is
+read twice from the one charge: at high gain (HG, C1/C2H = 4) while GAIN is
+high, then at low gain (LG, C1/(C2H + C2X) = 1). OUT starts near VCML in the
+dark and falls with light. MODE and LIN both high give a linear test pass of
+four rows (VREF, T1, T2 and T3 at S2), and the tester fits both gains
+(`doc/datasheet.rst`, section 10).
 
 ## 3 Results
 
@@ -169,7 +182,9 @@ stock OpenROAD flow on the sequencer (`make flow-plot` draws it), and
 `make model-curves` characterises the model at the three corners and draws
 its curves, and `make fpn-many` runs the fpn bench over 120 fixed seeds a
 corner and, when every run finishes, writes its datasheet table
-(`doc/results_fpn_many.rst`). `make timing-plot` draws the row timing from the RTL. `.ci/run`
+(`doc/results_fpn_many.rst`), and `make linfpn-many` does the same for the
+linear mode's FPN (`doc/results_linfpn_many.rst`). `make timing-plot` draws
+the row timing of both modes from the RTL. `.ci/run`
 installs what it uses, runs the tests and the whole sign-off.
 
 The scripts below serve the tester and the benches alike. Each fails with a
@@ -179,6 +194,7 @@ clear message on a missing or garbled input.
 |---|---|---|
 | `python3 -m dumrdr.tester POINTS` | three lines of reset-drain level and output, in V | `gain`, `offset_mv` |
 | `python3 -m dumrdr.tester OUTPUTS --vdd 3.3` | one line of three test-mode outputs a column, in V | each column's gain, offset and pass or fail |
+| `python3 -m dumrdr.tester --linear POINTS` | four lines of S1, S2, HG and LG output of the linear test pass, in V | `linear_gain_hg`, `linear_gain_lg`, their offsets and ratio |
 | `python3 -m dumrdr.model PARAMS` | a parameter file that the `model` bench writes | the model's figures (see `--help`) |
 | `python3 -m dumrdr.results VALUES ROWS... --run R --source S --out F` | a run's `spec/values.csv` and the files holding its rows | the datasheet's table of rows |
 | `python3 -m dumrdr.fpn TABLE --raw COLUMN --corrected COLUMN` | CSV, one pixel a row | sigma before and after correction |
