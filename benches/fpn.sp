@@ -42,8 +42,9 @@ cout  out 0  1p
 * idle pixel's photodiode junction, at power-up or as a select lifts COL,
 * and trtol 3 or 1 only moved it to other seeds. The idle pixels' follower
 * sources float while their select is off, so a 1e14 ohm shunt on every node
-* (20 fA at 2 V, beside GMIN's own 1e-14 S) gives them a defined path.
-.option rshunt=1e14
+* (20 fA at 2 V, beside GMIN's own 1e-14 S) gives them a defined path. The
+* shunt alone still stopped seed 7 at power-up, which trtol 3 runs through.
+.option rshunt=1e14 trtol=3
 
 .control
 set noaskquit

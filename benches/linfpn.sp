@@ -33,10 +33,12 @@ cout  out 0  1p
 * high-gain figures are also given over the stage's nominal gain of 4, so
 * both gains compare on the low-gain scale.
 
-* A 1e14 ohm shunt on every node, as in the fpn bench, after idle-junction
-* stalls in 2 of 40 samples at trtol 5 and 1 of 40 at trtol 3 (design note
-* 30).
-.option rshunt=1e14
+* With trtol 5 two of the 40 samples at typ stopped with a time step too
+* small at an idle photodiode junction (seed 40 at power-up, seed 24 as row
+* 1 starts), and trtol 3 a third (seed 10, as row 1 starts). trtol 1 runs
+* every seed through, where KLU, a 50 ns step, chgtol, abstol and the fpn
+* bench's node shunt did not (design note 30).
+.option trtol=1
 
 .control
 set noaskquit

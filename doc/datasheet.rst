@@ -66,8 +66,9 @@ The leaf cells are listed below.
    * - colload
      - cascoded nMOS sink and its mirror, 10 uA from 5 uA at IBLOAD
    * - dssample
-     - C1 and C2 (two 0.5 pF cap_cmim units each, common centroid) and the
-       switches PHIN, PHIR, PHIC and PHIA
+     - C1 (eight 0.125 pF cap_cmim units), C2H (two) and C2X (six) in one
+       common-centroid array, the switches PHIN, PHIR, PHIC, PHIK, PHIA and
+       PHIX, and the VCM or VCML reference select
    * - dsota
      - folded-cascode OTA with a pMOS input pair
    * - rdrbuf
@@ -76,7 +77,8 @@ The leaf cells are listed below.
    * - rdrsw
      - break-before-make switches VDD, GND and REFBUS onto RDR_r
    * - rowdrv
-     - RST level switch (VDD or VLOG), SEL driver and their level shifters
+     - RST level switch (VDD, VLOG or VSS), SEL driver and their level
+       shifters
    * - lvlshift
      - 1.2 V to 3.3 V level shifter with a defined power-up state
 
@@ -127,7 +129,7 @@ The ports of the IP are listed below.
      - high for a test pass, read when START opens a pass from idle
    * - LIN
      - logic in
-     - high for linear mode (section 11), read like MODE
+     - high for linear mode (section 10), read like MODE
    * - START
      - logic in
      - frame start, asynchronous (two-flop synchroniser)
@@ -554,15 +556,17 @@ between S1 and S2, and it scales the select kick, which reaches S1 alone.
 --------------------
 
 The curves against photocurrent, from 1 pA to 1 uA, come from the model,
-characterised by its block simulations at each corner in run I. The plots
-were drawn from run I's parameter files and DC transfers by the plotting
-step of ``make model-curves``, with the fpn figures of run M as points
-(``python3 -m dumrdr.model ... --plots doc --fpn VALUES``). The model holds the pixel's linear region (the
+characterised by its block simulations at each corner by ``make
+model-curves`` on the design of run K, whose model bench gives the same
+figures. The plots were drawn from those parameter files and DC transfers,
+with the fpn figures of run M (on 4ef5f2b, before the stage was split) as
+points (``python3 -m dumrdr.model ... --plots doc --fpn VALUES``). The model holds the pixel's linear region (the
 sense node falls by I T / C from its soft-reset level over the 152.9 us of
 integration), its logarithmic region (M1 with its gate at VLOG, UT ln 10
 per decade in weak inversion and steeper in moderate inversion, from M1's
 specific current in its own block run), the knee where the two meet, the
 follower's gain against the sense node, the sampling stage's gain C1/C2
+(C2 = C2H + C2X)
 with its OTA's finite gain, each offset term and each noise term. The
 transfer plot below shows the model's DC level of COL as lines and the
 transistors' DC transfer of the same run as points, and the output after
@@ -589,8 +593,8 @@ are silent in a transient.
 
 The drawn core is shown below (``make layout-plots``), the pixel at a pitch
 of 15 um with its photodiode corner left open, the column sink with its
-interdigitated mirror and dummies, and the sampling stage with C1 and C2 in
-common centroid. Below them is the routed sequencer (``make flow-plot``).
+interdigitated mirror and dummies, and the sampling stage with C1, C2H and
+C2X from sixteen equal units in common centroid. Below them is the routed sequencer (``make flow-plot``).
 
 .. list-table::
    :widths: 33 33 34
@@ -689,16 +693,17 @@ reset-drain buffer reaches a row. In run I that fit gives 0.848, 0.842 and
 fit on the measured levels (testmode_ladder_agreement, at most 1%). The
 crossings of the design review (run X2) keep the two within 0.22%.
 
-10. What stays open
+@@SECTION10@@
+11. What stays open
 -------------------
 
-Every row of the column's lin-log operation is built and met in run I.
-signoff/pending lists the rows and parts of the specification that are not
-built yet: the dual-gain linear mode (rows linear_typ, linear,
-dual_gain_low and dual_gain_high), the shared 10-bit ADC with its readout
+Every row of the column's lin-log operation and of its dual-gain linear mode
+is built and met in run J. signoff/pending lists the rows and parts of the
+specification that are not built yet: the shared 10-bit ADC with its readout
 path (adc_typ, adc and adcbuf_stability), the 16-column slice, and the
-column strip and the rest of the IP drawn. The points below are not covered
-by a row, or are covered with a caveat.
+column strip and the rest of the IP drawn, beside the stall of the fpn
+bench in a few of the 360 runs of make fpn-many. The points below are not
+covered by a row, or are covered with a caveat.
 
 - Read noise is an estimate from .noise of each sampling phase plus the
   sampled kT/C terms, because ngspice has no periodic noise analysis and its
@@ -718,3 +723,13 @@ by a row, or are covered with a caveat.
 - The bus settling and the output range of section 6 come from a bench
   bus behind one transmission gate. The column multiplexer and the ADC's
   buffer are not built yet.
+- The linear mode's read noise is an estimate from .noise as above, and its
+  SNR curves come from the model alone. The model leaves out what follows
+  the stage (an ADC's quantisation and buffer), against which HG is meant.
+- The linframe and linfpn benches replay the sequencer's transitions instead
+  of co-simulating it, and tie the idle rows at their lin-log idle levels
+  (design note 30). The frame bench and the testmode bench's linear pass
+  co-simulate the sequencer.
+- The extracted stage's HG/LG ratio is 0.8 % below the capacitor ratio,
+  from the C1 plate's coupling to C2's plates (design note 31).
+

@@ -436,17 +436,20 @@ solver and trtol 5, 2 of its 40 samples at typ stopped with a time step too
 small at an idle row's photodiode junction (seed 40 at power-up, 0.73 us,
 and seed 24 as row 1 starts, 345.5 us). trtol 3 ran both through, while KLU
 stopped both and a 50 ns step stopped seed 40. trtol 3 then stopped seed
-10 as row 1 starts, and trtol 1 ran all 40 but cost 80 s a run under CI's
-load. In the same CI run (ba74b42) the fpn bench, whose draw the new
-devices had changed, stopped seeds 23 (as row 1 is selected) and 36
-(power-up) at typ, and trtol 3 moved the stall to seed 17. Every stall named
-an idle pixel's photodiode junction. An idle pixel's follower source floats
-while its select is off, and only subthreshold currents define it. The fpn
-and linfpn decks therefore set rshunt 1e14 ohm, a conductance from every
-node to ground (20 fA at 2 V, beside GMIN's 1e-14 S across each junction),
-at the default trtol 5. The six stalled seeds above all ran through with it,
-their outputs within 0.3 mV of the trtol 1 and 3 runs, and both benches
-then ran all their seeds (fpn 40 at each corner, linfpn 40 at typ).
+10 as row 1 starts, and trtol 1 ran all 40 (twice, once in CI run J) at
+about 80 s a run under CI's load, so the linfpn deck sets trtol 1. In run J
+(ba74b42) the fpn bench, whose draw the new devices had changed, stopped
+seeds 23 (as row 1 is selected) and 36 (power-up) at typ, and trtol 3 moved
+the stall to seed 17. Every stall named an idle pixel's photodiode
+junction. An idle pixel's follower source floats while its select is off,
+and only subthreshold currents define it. A shunt of 1e14 ohm from every
+node to ground (rshunt, 20 fA at 2 V, beside GMIN's 1e-14 S across each
+junction) ran seeds 17, 23 and 36 of fpn and 10, 24 and 40 of linfpn
+through at trtol 5, within 0.3 mV of the trtol 1 and 3 outputs, but over
+120 fpn runs it stopped seed 7 at power-up, as it did linfpn's seed 7. The
+fpn deck therefore sets the shunt and trtol 3 together, which ran seed 7
+through. These runs are by hand in build/me of the working tree. The stall
+is mended only seed by seed, and it stays in signoff/pending.
 
 31. High-gain over low-gain ratio of the drawn stage
 ----------------------------------------------------

@@ -342,7 +342,7 @@ held by the plan and stands in signoff/pending under the part's key.
        only on levels within 0.35 V of VREF. The pass reads four rows, the
        first with VREF for both samples (T0), which gives each offset
        directly, so T0 and T1 serve HG at every supply and no finer tap is
-       added (datasheet section 11.5).
+       added (datasheet section 10.5).
      - testmode, linear pass, run J: HG @@TMHG@@ V/V and LG @@TMLG@@ V/V
        (typ, slow, fast) through the tester script, rows
        testmode_linear_hg and testmode_linear_lg.
