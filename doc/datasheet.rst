@@ -283,8 +283,8 @@ sequencer RTL drives them in Icarus (``make timing-plot``).
 6. Electrical characteristics
 -----------------------------
 
-The figures below come from run I, ``.ci/run`` on a clean clone of
-4ef5f2b, the whole ``signoff run`` of signoff/dumrdr.toml. In it the
+The figures below come from run K, ``.ci/run`` on a clean clone of
+f553e30, the whole ``signoff run`` of signoff/dumrdr.toml. In it the
 pixel, the column sink and the sampling stage are simulated from their
 extracted layouts (parasitic capacitance) and every other block from its
 schematic, which the source column calls the extracted core. Each corner's
@@ -301,7 +301,7 @@ at least 60 deg of phase margin in reset, amplify and hold with any OUT load
 from its own 30 fF to 1 pF. The table below gives its output range and the
 time in which OUT, in hold, settles a 0.15 pF load (a selected bus) that
 starts 0.6 V away to within 0.6 mV, at gain 1 (the stage as drawn) and at a
-feedback factor of 0.12, from the otasettle and stability benches of run I
+feedback factor of 0.12 (the stage's own HG state), from the otasettle and stability benches of run K
 (schematic OTA, extracted stage). The bus joins OUT through a transmission
 gate, and the worse of the two directions is given. The output range is
 where the stage at gain 1 stays within 1 mV of its straight line.
@@ -316,28 +316,28 @@ where the stage at gain 1 stays within 1 mV of its straight line.
      - fast
    * - OUT range, low end (V)
      - 0.463
-     - 0.452
-     - 0.512
+     - 0.446
+     - 0.513
    * - OUT range, high end (V)
-     - 2.912
-     - 2.652
-     - 3.162
+     - 2.917
+     - 2.661
+     - 3.165
    * - bus settling at gain 1 (ns)
-     - 48.4
-     - 46.7
-     - 49.2
-   * - bus settling at a feedback factor of 0.12 (ns)
-     - 488.3
-     - 462.0
-     - 498.9
+     - 50.0
+     - 48.1
+     - 51.1
+   * - bus settling in the stage's HG state, feedback factor 0.12 (ns)
+     - 539.0
+     - 511.8
+     - 547.1
    * - OTA phase margin, worst of every state and load (deg)
-     - 72.3
-     - 71.5
-     - 73.2
+     - 74.3
+     - 73.6
+     - 74.6
    * - the same at -40 C (deg)
-     - 71.7
-     - 71.5
-     - 72.4
+     - 73.7
+     - 73.6
+     - 73.8
 
 The high-gain case settles within the 575 ns of two conversion slots and
 gain 1 within the 275 ns that the first column of a row has, both as project
@@ -403,7 +403,7 @@ the capacitor ratio on the pedestal S1 minus S2, and the reset-drain
 buffer's offset, which every row of the column shares.
 
 The locked rows take 40 samples (seeds 1 to 40) at each corner, which CI
-runs (run I). ``make fpn-many`` runs the same bench over 120 samples (seeds
+runs (run K). ``make fpn-many`` runs the same bench over 120 samples (seeds
 1 to 120) at each corner outside CI (run M). In run M five of the 360 runs
 stopped with a time step too small (typ seeds 57, 67 and 101, fast seeds 47
 and 52, design note 29), and the make target fails on them. Its figures
@@ -411,7 +411,7 @@ below are taken over the 117, 120 and 118 samples that ran, by
 ``python3 -m dumrdr.fpn`` on the outputs that those runs printed. A sigma from 40 samples carries
 about 11% of standard error and one from 120 about 6.5%, and the three
 corners share their seeds. Both runs use the extracted core. The figures and
-the model's predictions at the same corners (model bench, run I) are listed
+the model's predictions at the same corners (model bench, run K) are listed
 below, in mV.
 
 .. list-table::
@@ -422,10 +422,10 @@ below, in mV.
      - typ
      - slow
      - fast
-   * - Linear (10 pA), after correction, 40 samples (run I)
-     - 1.25
+   * - Linear (10 pA), after correction, 40 samples (run K)
+     - 1.08
+     - 1.02
      - 1.17
-     - 1.33
    * - Linear, after correction, run M
      - 1.44
      - 1.30
@@ -433,23 +433,23 @@ below, in mV.
    * - Linear, after correction, model
      - 1.40
      - 1.25
-     - 1.55
-   * - Logarithmic (1 nA), after correction, 40 samples (run I)
-     - 0.79
-     - 0.77
-     - 0.90
+     - 1.56
+   * - Logarithmic (1 nA), after correction, 40 samples (run K)
+     - 1.16
+     - 1.11
+     - 1.24
    * - Logarithmic, after correction, run M
      - 1.12
      - 1.02
      - 1.26
    * - Logarithmic, after correction, model
      - 1.26
-     - 1.16
+     - 1.17
      - 1.38
-   * - Linear, before correction, 40 samples (COL at S1, run I)
-     - 10.55
-     - 10.47
-     - 10.63
+   * - Linear, before correction, 40 samples (COL at S1, run K)
+     - 8.46
+     - 8.15
+     - 8.75
    * - Linear, before correction, run M
      - 10.38
      - 10.05
@@ -458,10 +458,10 @@ below, in mV.
      - 9.81
      - 9.44
      - 10.17
-   * - Logarithmic, before correction, 40 samples (COL at S1, run I)
-     - 10.34
-     - 9.91
-     - 10.75
+   * - Logarithmic, before correction, 40 samples (COL at S1, run K)
+     - 10.08
+     - 9.69
+     - 10.45
    * - Logarithmic, before correction, run M
      - 10.12
      - 9.76
@@ -471,12 +471,12 @@ below, in mV.
      - 9.31
      - 10.05
 
-Against run M the model's corrected linear FPN is within
--3.4% to +0.1% at the three corners and its uncorrected FPN within -6.0% to
--3.8%, inside the 10% that the model is held to. Before the follower's
+Against run M the model of run K (the split stage) gives corrected linear
+FPN within -3.3% to +0.3% at the three corners and uncorrected FPN within
+-6.0% to -3.8%, inside the 10% that the model is held to. Before the follower's
 length term (design note 28) the model read the corrected linear figure
 about 17% low and the uncorrected one about 13% low. The corrected
-logarithmic figure of the model is +9.5% to +13.6% off run M. The
+logarithmic figure of the model is +9.6% to +13.7% off run M. The
 40 locked samples read the logarithmic FPN low and the uncorrected FPN high
 against run M (design note 26), so the model is compared with run M.
 
@@ -693,7 +693,263 @@ reset-drain buffer reaches a row. In run I that fit gives 0.848, 0.842 and
 fit on the measured levels (testmode_ladder_agreement, at most 1%). The
 crossings of the design review (run X2) keep the two within 0.22%.
 
-@@SECTION10@@
+10. Dual-gain linear mode
+-------------------------
+
+In linear mode the knee is switched off and each pixel integrates linearly
+over its whole swing. RST_r sits at VSS while its row integrates, so M1 stays
+off until the next reset. A row is reset with the same pseudo-flash and soft
+reset as in lin-log operation, after which RST_r falls to VSS and the second
+sample (S2) reads that new reset level. S1 minus S2 is therefore the signal
+integrated since the previous reset,
+
+.. code-block:: text
+
+   S1 - S2 = -g I T / C_SN
+
+with g the follower's gain, T = 315.3 us and C_SN the sense node's
+capacitance (21.8 fF at typ). M1's threshold cancels with the follower's,
+and what is left of the reset is the noise of two resets (delta-reset
+sampling).
+
+Each row is read twice from the one pair of samples. The sampling stage
+splits C2 into C2H (two units) and C2X (six units) beside C1 (eight units),
+all 0.125 pF cap_cmim units drawn in one common-centroid array. While the
+high-gain reading (HG) is held, C2X's free plate stays at the reference and
+only C2H feeds back, so OUT = VCML + 4 (S1 - S2). PHIX then moves C2X's
+plate onto OUT, and charge conservation on X gives the low-gain reading (LG)
+from the same charge, OUT = VCML + (S1 - S2). Because S1 minus S2 is
+negative, C2's plates are reset to VCML (2.2 V) instead of VCM, so OUT
+starts near the top of its range in the dark and falls with light. In
+lin-log operation PHIK and PHIX move with PHIC and PHIA, so C2 = C2H + C2X
+and the stage is as before.
+
+10.1 Row timing
+~~~~~~~~~~~~~~~
+
+LIN is read like MODE when START opens a pass from idle, and holds for the
+pass and the frames that follow it while START stays high. A linear row lasts
+200 clocks (20 us), so a linear frame integrates for 315.3 us. The lines of
+a linear readout row and a linear test row are given below in microseconds
+from the row's start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Line
+     - Linear readout row
+     - Linear test row k (row k)
+   * - SEL_r
+     - high 0.0 to 7.6, and from 7.7 in row r - 1
+     - 0.2 to 7.6
+   * - RST_r at VDD
+     - 2.6 to 7.1
+     - 0.2 to 7.8
+   * - RST_r at VSS
+     - whole frame except 2.5 to 7.2
+     - never (VLOG)
+   * - RDR_r off VDD
+     - 2.6 to 3.2
+     - 0.2 to 7.7
+   * - RDR_r on REFBUS
+     - never
+     - 0.3 to 7.6
+   * - RDR_r to GND (pseudo-flash)
+     - 2.7 to 3.1
+     - never
+   * - PHIR closed
+     - 0.0 to 2.4 (S1 at 2.4)
+     - as readout
+   * - PHIC closed
+     - 0.1 to 2.4
+     - as readout
+   * - PHIK closed
+     - 0.1 to 12.5
+     - as readout
+   * - PHIA closed
+     - 2.45 to 20.05
+     - as readout
+   * - PHIX closed
+     - 12.55 to 20.05
+     - as readout
+   * - PHIN closed
+     - 0.0 to 7.5 (S2 at 7.5)
+     - as readout
+   * - VALID
+     - 7.6 to 12.5 (HG) and 12.7 to 17.7 (LG)
+     - as readout
+   * - GAIN
+     - 7.6 to 12.5
+     - as readout
+   * - REFBUS
+     - VREF
+     - VREF until 2.45, Tk after it (T0 is VREF)
+
+Each window holds OUT for at least 4.8 us, the time in which a shared ADC
+converts 16 columns. No sampling edge shares a clock edge with a row line,
+and RST_r leaves VSS a clock before it rises to VDD and returns to VSS a
+clock after it leaves VDD (RST_r is at VLOG for that clock). PHIK closes only
+once PHIX is open, so C2X never ties VCML to OUT. The diagram below shows a
+linear readout row and the first linear test row as the sequencer RTL drives
+them in Icarus (``make timing-plot``).
+
+.. image:: timing_linear.png
+   :alt: Row timing of a linear readout row and a linear test row
+
+The row driver gives RST its third level through an nMOS switch to VSS
+(rowdrv). The VLOG switch is on only while both the VDD and the VSS enables
+are low, through a NAND of their shifters' complements, and each switch
+gate follows the shifter side that moves last as it turns on, so the three
+switches break before they make. At power-up both shifters come up low and
+RST sits at VLOG, as before (powerup_cold_low). In the rowline bench RST
+reaches VSS 18 ns after its enable at typ, and the current through the VSS
+switch and the VDD or VLOG switch at once peaks at 0.4 pA.
+
+10.2 Figures
+~~~~~~~~~~~~
+
+The linframe bench runs the column in linear mode, its rows and phase
+shifters driven by the sequencer's own transitions (Icarus writes them from
+the RTL before the run), over a linear reset pass and the read pass that
+follows. Rows 0 to 4 are transistor rows with a dark pixel and pixels at
+5, 10, 20 and 40 pA, and each is read at HG and at LG 4 us into its window.
+The figures below come from run K (extracted core) unless another source is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Smallest LG step between neighbours, dark to 40 pA (mV, at least 30)
+     - 61.9
+     - 60.4
+     - 64.0
+   * - Smallest HG/LG ratio, 5 to 20 pA (V/V, at least 3.8)
+     - 3.9689
+     - 3.9714
+     - 3.9658
+   * - Largest HG/LG ratio, 5 to 20 pA (V/V, at most 4.2)
+     - 3.9689
+     - 3.9715
+     - 3.9659
+   * - High-gain windows with GAIN low (at most 0)
+     - 0
+     - 0
+     - 0
+   * - LG FPN of a 10 pA pixel, 40 samples (mV, at most 2)
+     - 0.500
+     - not run
+     - not run
+   * - HG FPN of the same pixel over 4, 40 samples (mV, at most 2)
+     - 0.498
+     - not run
+     - not run
+   * - Linear test pass, HG gain (V/V, 2.8 to 3.8)
+     - 3.370
+     - 3.362
+     - 3.375
+   * - Linear test pass, LG gain (V/V, 0.7 to 0.95)
+     - 0.851
+     - 0.846
+     - 0.823
+   * - Model's HG/LG ratio against the transistors' (%, at most 2)
+     - 0.69
+     - 0.63
+     - 0.77
+
+The 40 pA pixel drives HG below the stage's output range (its HG reading
+clips near 0.26 V), so the ratio is taken over the 5, 10 and 20 pA pixels.
+The ratio sits 0.8 % below 4 on the extracted stage, because the floating
+C1 plate couples to yh and yx (design note 31). In the linear test pass HG
+reads 3.37 V/V and LG 0.851 V/V at typ, the test-mode gain of section 9
+times 4 and times 1.
+
+10.3 Saturated pixel
+~~~~~~~~~~~~~~~~~~~~
+
+A pixel that integrates more than its swing falls toward 0 V, where its
+photodiode junction and M1 (gate at VSS, drain at VDD) clamp it a few tenths
+of a volt below ground. Its own reading clips at LG, and at HG from about
+0.4 V of sense-node swing. The next row reads as if it were not there:
+an unselected pixel reaches the column only through its select switch,
+whose gate is at VSS, and the saturated node is reset by the next
+pseudo-flash and soft reset like any other. While a row is flashed between
+S1 and S2, OUT at HG runs to the supply and X moves between 0.53 V and
+1.15 V, so no switch junction conducts and LG is read from the intact
+charge (dsstage, by hand on the working tree: the LG reading moves by
+0.001 mV at typ and slow and 0.034 mV at fast).
+
+10.4 Noise and SNR
+~~~~~~~~~~~~~~~~~~
+
+The noise bench estimates the linear mode's read noise from .noise of the
+amplify states at HG and LG plus the sampled kT/C terms, referred to the
+sense node. S2 reads the pixel's own reset level, so REFBUS plays no part.
+The two soft resets add kT/2C each on the sense node, given apart. ngspice
+has no periodic noise analysis, so these figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - HG read noise at the sense node, 85 C (uV rms, at most 500)
+     - 240
+     - 209
+     - 265
+   * - LG read noise at the sense node, 85 C (uV rms, at most 500)
+     - 285
+     - 247
+     - 316
+
+HG gains little at the sense node over LG, because the follower's noise and
+the pixel's flicker are raised by the stage's gain too. HG lifts a dark
+pixel above the noise of what follows the stage (an ADC's quantisation and
+buffer), which the model does not yet hold. The SNR plot of section 8 shows
+both gains beside lin-log from the model, up to the clipping of HG and the
+full scale of LG. The model gives a dynamic range in linear mode of 68.0,
+65.9 and 69.1 dB (typ, slow, fast, run K's model bench parameters).
+
+10.5 Tester procedure for both gains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With MODE and LIN both high, START opens a linear test pass of four rows.
+Row k holds its pixel's RST at VDD and RDR on REFBUS, which carries VREF
+until PHIA closes and Tk after it (T0 is VREF itself), so S1 reads VREF and
+S2 reads Tk, and
+
+.. code-block:: text
+
+   OUT_HG,k = VCML + offset_HG + G_HG (VREF - Tk)
+   OUT_LG,k = VCML + offset_LG + G_LG (VREF - Tk)
+
+The zero-difference row (k = 0) gives each offset directly, so the ladder
+needs no finer taps: HG is fitted on the levels within 0.35 V of VREF, which
+are T0 and T1 at every supply and T2 below about 3.4 V, and LG on all four.
+The tester runs the steps of section 9 with LIN high beside MODE, samples
+OUT in both windows of each of the four rows (for example 4 us after each
+rise of VALID, GAIN high in the first), and fits both gains:
+
+.. code-block:: text
+
+   python3 -m dumrdr.tester --linear POINTS [--vcml 2.2]
+
+POINTS holds one line a row, ``S1 S2 OUT_HG OUT_LG`` in volts, with S1 and
+S2 the levels the ladder gives (VREF and Tk). The script prints
+linear_gain_hg, linear_gain_lg, their offsets and their ratio, and exits with
+a message on a missing or garbled file or fewer than two HG levels. The
+testmode bench writes this file from its linear pass at every corner, and
+the rows testmode_linear_hg (2.8 to 3.8 V/V) and testmode_linear_lg
+(0.7 to 0.95 V/V) hold the fit.
+
 11. What stays open
 -------------------
 

@@ -343,7 +343,7 @@ held by the plan and stands in signoff/pending under the part's key.
        first with VREF for both samples (T0), which gives each offset
        directly, so T0 and T1 serve HG at every supply and no finer tap is
        added (datasheet section 10.5).
-     - testmode, linear pass, run J: HG @@TMHG@@ V/V and LG @@TMLG@@ V/V
+     - testmode, linear pass, run K: HG 3.370, 3.362, 3.375 V/V and LG 0.851, 0.846, 0.823 V/V
        (typ, slow, fast) through the tester script, rows
        testmode_linear_hg and testmode_linear_lg.
    * - DR-20
@@ -363,10 +363,10 @@ held by the plan and stands in signoff/pending under the part's key.
        a small output mirror (design note 27). Even and odd columns will
        use their own bus.
      - stability over reset, amplify and hold, lin-log and linear (HG and
-       LG), at 30 fF, 0.15 pF, 0.5 pF and 1 pF, run J: @@PM@@ deg (typ,
-       slow, fast), and @@PMCOLD@@ deg at -40 C (ota_stability_cold).
-       otasettle, run J: a 0.15 pF bus from 0.6 V away settles to 0.6 mV in
-       @@SG1@@ ns at gain 1 and @@SHG@@ ns in the stage's HG state
+       LG), at 30 fF, 0.15 pF, 0.5 pF and 1 pF, run K: 74.3, 73.6, 74.6 deg (typ,
+       slow, fast), and 73.7, 73.6, 73.8 deg at -40 C (ota_stability_cold).
+       otasettle, run K: a 0.15 pF bus from 0.6 V away settles to 0.6 mV in
+       50, 48, 51 ns at gain 1 and 539, 512, 547 ns in the stage's HG state
        (design note 33). The slice bench is not built yet.
    * - DR-22
      - A 2 pF DAC has units below the kit's MIM rules, and its buffer took
@@ -380,9 +380,13 @@ held by the plan and stands in signoff/pending under the part's key.
      - serious
      - Every fpn run stays. One fpn run is cheaper (design note 29), and
        linframe and linfpn replay the sequencer's transitions.
-     - CI log of run J: @@CIWALL@@ minutes on 8 cores and @@CICPU@@
-       CPU-minutes with all 120 fpn runs, linframe at @@LFCPU@@ CPU-minutes
-       for its three corners and linfpn at @@LFPNCPU@@ for its 40 samples.
+     - CI log of run K: 51.9 minutes on 8 cores and 358
+       CPU-minutes with all 120 fpn runs, linframe at 8.9 CPU-minutes
+       for its three corners and linfpn at 74.8 for its 40 samples. This
+       misses the 40 minutes and 290 CPU-minutes that the linear mode was
+       to keep, because the solver settings that end the idle-junction
+       stalls (design note 30) made fpn and linfpn runs 50 % and 40 %
+       dearer; it stands in signoff/pending as ci-time.
    * - DR-24
      - The test-mode gain row fitted OUT against RDR as measured, so a drift
        of the ladder or of the buffer never reached it.
@@ -467,6 +471,16 @@ crossing of DR-25. The crossings configuration (``benches/crossings.toml``)
 simulates every block from its schematic, the sampling stage included. The
 table gives the figures against the limits that the column's rows set, held
 by rows of that configuration's own.
+
+With the dual-gain linear mode the stage, the row driver and the OTA's new
+states ran again at the crossings (run X3: dsstage, stability, rowline and
+powerup at the four crossings, and stability at fast_cold_high). The OTA
+kept 63.3 deg to 64.8 deg over every lin-log and linear state and load
+(63.3 deg at fast_cold_high), the reset-drain buffer 67.95 deg to 73.6 deg,
+no row left its idle level at power-up, and the schematic stage's HG/LG
+ratio was 3.998 at every crossing. The column's test pass, its linear pass
+included, was not run at the crossings in X3, so its crossing figures below
+are those of run X2, before the linear mode. The table below is run X2's.
 
 .. list-table::
    :header-rows: 1
@@ -651,4 +665,30 @@ models.
        colload, dssample and pixel SIGNOFF PASS and dumrdr SIGNOFF OPEN, its seven failing rows all pending (the linear mode and the ADC); 22.7 minutes on 8 cores (152
        CPU-minutes)
 
-The figures of the README and the datasheet are those of runs I and M.
+   * - J
+     - ``.ci/run`` on a clean clone of ba74b42 with an empty HOME, the first
+       with the dual-gain linear mode
+     - colload, dssample and pixel SIGNOFF PASS; dumrdr SIGNOFF FAIL: 2 of
+       120 fpn runs stopped with a time step too small (typ seeds 23 and
+       36, design note 30), and the OTA fault was not caught, because the
+       model bench stopped on the clipped linear read instead of printing a
+       low gain; 38.8 minutes on 8 cores (265 CPU-minutes). Every linear-mode
+       row was met.
+   * - X3
+     - ``signoff sim benches/crossings.toml`` with dsstage, stability,
+       rowline and powerup at the four crossings and stability at
+       fast_cold_high, on e34d9c2, whose blocks f553e30 keeps (schematic)
+     - section 6
+   * - K
+     - ``.ci/run`` on a clean clone of f553e30 with an empty HOME
+     - colload, dssample and pixel SIGNOFF PASS; dumrdr: every built row
+       met (spec OPEN, its three failing rows the pending ADC rows), all
+       160 fpn and linfpn runs finished, but SIGNOFF FAIL because the OTA
+       fault was still not caught at slow, where the model's stage deck
+       divided by a zero LG gain. The ratio is now taken in Python and left
+       out when LG gives no change, after which the fault fails model_gain
+       at all three corners (model bench by hand on a patched copy).
+       51.9 minutes on 8 cores (358 CPU-minutes). The figures of every
+       other row are run K's.
+
+The figures of the README and the datasheet are those of runs K and M.

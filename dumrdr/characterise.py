@@ -240,9 +240,11 @@ def characterise(work, header, netlist, corner, vdd, temp_c):
                     "s2_linear": float(np.interp(reset_linear, sn, col)),
                     "lin_step": LINEAR_STEP}
     figures = simulate("stage", work / "stage", header, netlist, stage_levels)
-    gain_sim, offset, gain_hg_sim, gain_lg_sim, ratio_sim = expect(
-        figures, ["stage_gain_sim", "stage_offset_v", "stage_gain_hg_sim", "stage_gain_lg_sim", "gain_ratio_sim"],
-        "stage")
+    gain_sim, offset, gain_hg_sim, gain_lg_sim = expect(
+        figures, ["stage_gain_sim", "stage_offset_v", "stage_gain_hg_sim", "stage_gain_lg_sim"], "stage")
+    # A stage that gives no LG change has no ratio, which the figures leave
+    # out instead of stopping the run
+    ratio_sim = gain_hg_sim / gain_lg_sim if gain_hg_sim > 0 and gain_lg_sim > 0 else math.nan
     checks.update(stage_gain_sim=gain_sim, stage_gain_hg_sim=gain_hg_sim, stage_gain_lg_sim=gain_lg_sim,
                   gain_ratio_sim=ratio_sim)
 
@@ -351,15 +353,15 @@ def figures(column, transfer, checks):
     vref = column.p["levels"]["vref_v"]
     linear = column.p["linear"]
     ratio, ratio_sim = column.gain_ratio(), checks["gain_ratio_sim"]
-    if not ratio_sim > 0:
-        raise CharacteriseError(f"the stage run gives an HG/LG ratio of {ratio_sim:g}")
+    compared = {} if math.isnan(ratio_sim) else {"gain_ratio_sim": ratio_sim,
+                                                  "ratio_error_pct": 100 * abs(ratio / ratio_sim - 1)}
     snr_hg, snr_lg = column.linear_snr_db(LINEAR_PIXEL, "hg"), column.linear_snr_db(LINEAR_PIXEL, "lg")
     # A read that clips has no SNR. It is flagged instead of stopping the
     # run, so that a broken stage still reaches the rows as low figures.
     range_db = column.linear_dynamic_range_db()
     clips = math.isnan(snr_hg) or math.isnan(snr_lg) or math.isnan(range_db)
     snr = {} if clips else {"snr_hg_db": snr_hg, "snr_lg_db": snr_lg, "dynamic_range_lin_db": range_db}
-    return snr | {
+    return snr | compared | {
         "linear_read_clips":        float(clips),
         "slope_error_mv_dec":       1e3 * abs(model_slope - dc_slope),
         "model_slope_mv_dec":       1e3 * model_slope,
@@ -395,8 +397,6 @@ def figures(column, transfer, checks):
         "snr_lin_db":               column.snr_db(LIN_PIXEL),
         "snr_log_db":               column.snr_db(LOG_PIXEL),
         "gain_ratio":               ratio,
-        "gain_ratio_sim":           ratio_sim,
-        "ratio_error_pct":          100 * abs(ratio / ratio_sim - 1),
         "stage_gain_hg":            column.linear_stage_gain("hg"),
         "stage_gain_hg_sim":        checks["stage_gain_hg_sim"],
         "stage_gain_lg":            column.linear_stage_gain("lg"),

@@ -120,8 +120,7 @@ meas tran dark_lg_v  find v(xdark.out)  at=9.5u
 meas tran light_lg_v find v(xlight.out) at=9.5u
 let stage_gain_hg_sim = (dark_hg_v - light_hg_v)/step_in
 let stage_gain_lg_sim = (dark_lg_v - light_lg_v)/step_in
-let gain_ratio_sim = stage_gain_hg_sim/stage_gain_lg_sim
-print dark_hg_v dark_lg_v stage_gain_hg_sim stage_gain_lg_sim gain_ratio_sim
+print dark_hg_v dark_lg_v stage_gain_hg_sim stage_gain_lg_sim
 .endc
 
 .end

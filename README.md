@@ -101,58 +101,71 @@ four rows (VREF, T1, T2 and T3 at S2), and the tester fits both gains
 
 ## 3 Results
 
-Run I, `.ci/run` on a clean clone of commit 4ef5f2b with an empty HOME,
-signed off the drawn core and every row of the column that is built:
-signoff/pixel.toml, colload.toml and dssample.toml end in SIGNOFF PASS, and
-signoff/dumrdr.toml in SIGNOFF OPEN, whose only failing rows are the seven
-of the dual-gain linear mode and the shared ADC, not built yet and listed in
-`signoff/pending`. In it the pixel, the column sink and the sampling stage
-are simulated from their extracted layouts and every other block from its
-schematic (signoff labels the column's figures schematic, since not every
-block is drawn). The datasheet, `doc/datasheet.rst`, gives every row at each
-corner with its limit, margin, source and run, the row timing, the model's
-curves and the tester procedure. The main figures of run I, and of run M
-(`make fpn-many`, the fpn bench over 120 fixed seeds a corner outside CI),
-are listed below with the specification's limits.
+Run K, `.ci/run` on a clean clone of commit f553e30 with an empty HOME,
+covered the lin-log column and its dual-gain linear mode. signoff/pixel.toml,
+colload.toml and dssample.toml ended in SIGNOFF PASS. In
+signoff/dumrdr.toml every built row was met and the only failing rows were
+the three of the shared ADC, not built yet and listed in `signoff/pending`,
+but it ended in SIGNOFF FAIL. The planted OTA fault was not caught at slow,
+because the model's stage deck divided by the broken stage's zero gain.
+That is mended after run K (the model bench then fails model_gain at every
+corner on the patched copy), and no full CI has been run since. In run K
+the pixel, the column sink and the sampling stage are simulated from their
+extracted layouts and every other block from its schematic (signoff labels
+the column's figures schematic, since not every block is drawn). The
+datasheet, `doc/datasheet.rst`, gives every row at each corner with its
+limit, margin, source and run, the row timing of both modes, the model's
+curves and the tester procedures. The main figures of run K, and of run M
+(`make fpn-many` on 4ef5f2b, before the stage was split, 120 fixed seeds a
+corner outside CI), are listed below with their limits.
 
 | figure | limit | typ | slow | fast |
 |---|---|---|---|---|
-| readout, smallest output step 10 pA to 100 nA, whole column and sequencer | at least 30 mV | 47.72 | 37.35 | 57.36 |
-| offset FPN after correction, log region (1 nA), 40 samples | at most 6 mV | 0.79 | 0.77 | 0.90 |
-| offset FPN after correction, linear region (10 pA), 40 samples | at most 2 mV | 1.25 | 1.17 | 1.33 |
+| readout, smallest output step 10 pA to 100 nA, whole column and sequencer | at least 30 mV | 47.68 | 37.30 | 57.56 |
+| offset FPN after correction, log region (1 nA), 40 samples | at most 6 mV | 1.16 | 1.11 | 1.24 |
+| offset FPN after correction, linear region (10 pA), 40 samples | at most 2 mV | 1.08 | 1.02 | 1.17 |
 | the same over 120 seeds (run M, 117, 120 and 118 ran), log and linear | printed | 1.12, 1.44 | 1.02, 1.30 | 1.26, 1.55 |
-| offset FPN before correction, log and linear, 40 samples | printed | 10.34, 10.55 | 9.91, 10.47 | 10.75, 10.63 |
-| test-mode gain, on the sequencer's own test pass | 0.7 to 0.95 V/V | 0.848 | 0.842 | 0.853 |
-| OTA phase margin, every state, OUT from 30 fF to 1 pF | at least 60 deg | 72.3 | 71.5 | 73.2 |
+| offset FPN before correction, log and linear, 40 samples | printed | 10.08, 8.46 | 9.69, 8.15 | 10.45, 8.75 |
+| test-mode gain, on the sequencer's own test pass | 0.7 to 0.95 V/V | 0.848 | 0.843 | 0.854 |
+| OTA phase margin, every lin-log and linear state, OUT from 30 fF to 1 pF | at least 60 deg | 74.3 | 73.6 | 74.6 |
+| linear mode, smallest LG step, dark to 40 pA, whole column | at least 30 mV | 61.9 | 60.4 | 64.0 |
+| linear mode, HG/LG ratio over 5 to 20 pA, smallest and largest | 3.8 to 4.2 | 3.969 | 3.971 | 3.966 |
+| linear mode, FPN of a 10 pA pixel at LG and at HG over 4, 40 samples | at most 2 mV (project) | 0.50, 0.50 | | |
+| linear test pass, HG and LG gain from the tester script | 2.8 to 3.8, 0.7 to 0.95 V/V (project) | 3.370, 0.851 | 3.362, 0.846 | 3.375, 0.823 |
 | model's log slope against the transistors' DC slope, 10 pA to 100 nA | at most 3 mV/dec | 0.08 | 0.11 | 0.11 |
+| model's HG/LG ratio against the transistors' | at most 2 % (project) | 0.69 | 0.63 | 0.77 |
 
-The column model predicts corrected FPN of 1.40, 1.25 and 1.55 mV linear
-and 1.26, 1.16 and 1.38 mV log, and 9.81, 9.44 and 10.17 mV linear before
-correction, within -3.4% to +0.1% (corrected linear) and -6.0% to -3.8% (uncorrected) of run M. The sequencer's testbench finds 0 failures
-against its row-timing model and the reset test 0 unknown outputs. The
-routed sequencer has a worst setup slack of 19.12 ns and a worst hold slack
-of 0.13 ns over the slow and fast corners with a 5% derate, and 0
-violations. Five planted faults are caught: a narrow Miller capacitor
-(driver_stability), a slip in the OTA's mirror (the model's test-mode gain,
-model_gain), S1 moved onto the row-line edge (the logic bench), a missing
-via in the pixel layout and a missing capacitor unit in the sampling stage
-(LVS).
+The column model predicts corrected FPN of 1.40, 1.25 and 1.56 mV linear
+and 1.26, 1.17 and 1.38 mV log, within -3.3% to +0.3% of run M (corrected
+linear) and -6.0% to -3.8% (uncorrected). The sequencer's testbench finds 0
+failures against its row-timing model of both modes and the reset test 0
+unknown outputs. The routed sequencer has a worst setup slack of 19.10 ns
+and a worst hold slack of 0.13 ns over the slow and fast corners with a 5%
+derate, and 0 violations. Six planted faults are in place: a narrow Miller
+capacitor (driver_stability), a slip in the OTA's mirror (the model's
+test-mode gain, model_gain, caught in run K at typ and fast and by hand at
+slow after the mend above), S1 moved onto the row-line edge and PHIX made
+with PHIA in linear rows (both the logic bench), a missing via in the pixel
+layout and a missing capacitor unit in the sampling stage (LVS).
 
-Run I took 22.7 minutes on 8 cores and 152 CPU-minutes, against 34.3 minutes
-and 226 CPU-minutes in run H. The CPU time of each bench over its corners
-and samples in run I is listed below. The fpn bench keeps all 120 of its
-runs, each about 34 s under full load against about 50 s before.
+Run K took 51.9 minutes on 8 cores and 358 CPU-minutes, against 22.7 and
+152 in run I before the linear mode, and misses the 40 minutes and 290
+CPU-minutes set for it (pending `ci-time`). The CPU time of each bench over
+its corners and samples in run K is listed below.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| fpn | 120 | 67.7 |
-| frame (sequencer co-simulated) | 3 | 35.1 |
-| testmode, signoff/dumrdr.toml and dssample.toml | 6 | 21.0 |
-| lag and lagdim | 6 | 12.7 |
-| planted faults | 5 | 1.6 |
-| stability, otasettle, powerup, power, settle | 19 | 6.0 |
-| model, noise, transfer, coupling | 24 | 2.4 |
-| flow and logic (wall time) | 2 | 2.2 |
+| fpn | 120 | 105.3 |
+| linfpn (new) | 40 | 74.8 |
+| frame (sequencer co-simulated) | 3 | 49.8 |
+| testmode, with the linear pass (co-simulated) | 3 | 49.5 |
+| testmode_linlog in dssample.toml | 3 | 15.1 |
+| lag and lagdim | 6 | 19.7 |
+| stability, otasettle, powerup, power, settle | 19 | 18.1 |
+| linframe (new) | 3 | 8.9 |
+| model, noise, transfer, coupling | 15 | 4.7 |
+| planted faults | 4 | 3.7 |
+| flow and logic (wall time) | 2 | 2.7 |
 
 Rows and parts that are not met or not built stand in `signoff/pending`,
 which CI prints. The review of the plan, of the first cut, of the change to
