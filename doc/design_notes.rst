@@ -287,15 +287,15 @@ its step to a tenth. Three findings:
 
 Whole runs at typ, each beside two or three other simulations:
 
-============================================  =======  ===========  ==========  =========
-run                                           minutes  min_step_mv  out_10p_v   reversals
-============================================  =======  ===========  ==========  =========
-pulse clock, trtol 1 (before)                 22.8     47.720       1.75370     0
-digital clock, trtol 1                        11.8     47.716       1.75371     19
-digital clock, trtol 5                        9.1      47.703       1.75371     4
-digital clock, trtol 5, 40 ns largest step    5.7      47.713       1.75418     17
-digital clock, trtol 5, 10 ns delay (adopted) 8.9      47.760       1.75370     0
-============================================  =======  ===========  ==========  =========
+==============================================  =======  ===========  ==========  =========
+run                                             minutes  min_step_mv  out_10p_v   reversals
+==============================================  =======  ===========  ==========  =========
+pulse clock, trtol 1 (before)                   22.8     47.720       1.75370     0
+digital clock, trtol 1                          11.8     47.716       1.75371     19
+digital clock, trtol 5                          9.1      47.703       1.75371     4
+digital clock, trtol 5, 40 ns largest step      5.7      47.713       1.75418     17
+digital clock, trtol 5, 10 ns delay (adopted)   8.9      47.760       1.75370     0
+==============================================  =======  ===========  ==========  =========
 
 The adopted run's five output levels are within 0.05 mV of the pulse clock's.
 A 40 ns largest step moved the 10 pA output by 0.47 mV and is not adopted.
