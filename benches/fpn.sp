@@ -49,16 +49,10 @@ cout  out 0  1p
 .control
 set noaskquit
 
-save v(out) v(valid) v(col) i(vcopy) v(col_copy)
+save v(out) v(valid) v(col)
 * The run ends 200 ns after the last read (OUT of row 1 at 184.3 us). Row 1's
 * reset and the next row's phases that follow cost 400 time points.
 tran 10n 184.5u 0 100n uic
-
-let icopy = -i(vcopy)
-meas tran i_ref find icopy at=19u
-let i_edge = 0.99*i_ref
-meas tran compliance find v(col_copy) when icopy=i_edge fall=1
-
 
 meas tran valid_lin when v(valid)=0.6 rise=1
 meas tran valid_log when v(valid)=0.6 rise=2
@@ -79,20 +73,10 @@ let lin_mv = 1000*out_lin
 let log_mv = 1000*out_log
 let lin_raw_mv = 1000*col_s1_lin
 let log_raw_mv = 1000*col_s1_log
-let headroom_s1_mv = 1000*(col_s1_lin - compliance)
-let headroom_s2_mv = 1000*(col_s2_log - compliance)
-if col_s1_log < col_s1_lin
-  let headroom_s1_mv = 1000*(col_s1_log - compliance)
-end
-if col_s2_lin < col_s2_log
-  let headroom_s2_mv = 1000*(col_s2_lin - compliance)
-end
 echo "lin_mv = $&lin_mv"
 echo "log_mv = $&log_mv"
 echo "lin_raw_mv = $&lin_raw_mv"
 echo "log_raw_mv = $&log_raw_mv"
-echo "headroom_s1_mv = $&headroom_s1_mv"
-echo "headroom_s2_mv = $&headroom_s2_mv"
 .endc
 
 .end

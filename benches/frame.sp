@@ -8,6 +8,7 @@ frame: whole column and sequencer reading a decade ladder
 .include ../levels/rows.sp
 .include ../levels/dumrdr.sp
 .include supplies.sp
+.include compliance.sp
 
 * This deck alone runs at a relative tolerance of 1e-3 (design note 21).
 * CLK is a digital node of the level, driven by a digital 10 MHz clock.

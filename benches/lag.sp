@@ -7,6 +7,7 @@ lag: 1 nA pixel after a 100 nA frame and a pseudo-flash reset
 .include ../levels/column.sp
 .include tworows.sp
 .include supplies.sp
+.include compliance.sp
 
 * The row and column controls are the sequencer's own transitions, written
 * from its RTL by Icarus before the run (make rtl), as PWL sources at VDDD.

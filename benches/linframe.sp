@@ -7,6 +7,7 @@ linframe: whole column in linear mode reading five pixels at two gains
 .include ../levels/column.sp
 .include fiverows.sp
 .include supplies.sp
+.include compliance.sp
 
 * The row and column controls are the sequencer's own transitions in a
 * linear reset pass and the read pass after it, written from its RTL by

@@ -8,6 +8,7 @@
 .include ../levels/rows.sp
 .include ../levels/dumrdr.sp
 .include supplies.sp
+.include compliance.sp
 
 * CLK is a digital node of the level, driven as in the frame bench
 vclk_ctl clk_ctl  0  1
