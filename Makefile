@@ -12,25 +12,34 @@ PYTHON  ?= python3
 all: rtl
 
 # ---------------------------------------------------------------------------
-# Sequencer for d_cosim
+# Digital block for d_cosim
 # ---------------------------------------------------------------------------
+# The co-simulated benches clock the block inside the co-simulation
+# (rtl/bench/clocked.sv, rtl/bench/converter.sv).
 
-rtl: build/rtl/sequencer.vvp build/rtl/controls_single.sp build/rtl/controls_held.sp build/rtl/controls_linear.sp
+RTL := rtl/sequencer.sv rtl/sar.sv
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+rtl: build/rtl/sequencer_clocked.vvp build/rtl/sar_clocked.vvp \
+     build/rtl/controls_single.sp build/rtl/controls_held.sp build/rtl/controls_linear.sp
+
+build/rtl/sequencer_clocked.vvp: $(RTL) rtl/bench/clocked.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s sequencer -o $@ $<
+	iverilog -g2012 -s sequencer_clocked -o $@ $^
+
+build/rtl/sar_clocked.vvp: rtl/sar.sv rtl/bench/converter.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sar_clocked -o $@ $^
 
 # Sequencer transitions for the benches that run without co-simulation
-build/rtl/controls_single.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
-	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 6000 --end-ns 190000 rtl/sequencer.sv rtl/controls.sv
+build/rtl/controls_single.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 6000 --end-ns 190000 $(RTL) rtl/controls.sv
 
-build/rtl/controls_held.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
-	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 500000 --end-ns 500000 rtl/sequencer.sv rtl/controls.sv
+build/rtl/controls_held.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --start-ns 5000 --stop-ns 500000 --end-ns 500000 $(RTL) rtl/controls.sv
 
 # A linear reset pass and the read pass after it, rows 0 to 4
-build/rtl/controls_linear.sp: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py
-	$(PYTHON) -m dumrdr.controls --out $@ --rows 5 --lin --start-ns 5000 --stop-ns 6000 --end-ns 430000 rtl/sequencer.sv rtl/controls.sv
+build/rtl/controls_linear.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --rows 5 --lin --start-ns 5000 --stop-ns 6000 --end-ns 430000 $(RTL) rtl/controls.sv
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -72,7 +81,7 @@ FLOW_PLOT := doc/layout_sequencer.png
 flow:
 	$(PYTHON) flow/run.py --work build/flow
 
-$(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
+$(FLOW_GDS): $(RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl
 	$(PYTHON) flow/run.py --work build/flow
 
 flow-plot: $(FLOW_PLOT)
@@ -115,11 +124,11 @@ logic-bench: $(LOGIC_DIR)/sequencer_tb.vvp $(LOGIC_DIR)/reset_tb.vvp
 	  grep "^$$figure = " $$log; \
 	done
 
-$(LOGIC_DIR)/sequencer_tb.vvp: rtl/bench/sequencer_tb.sv rtl/bench/row_timing.sv rtl/sequencer.sv
+$(LOGIC_DIR)/sequencer_tb.vvp: rtl/bench/sequencer_tb.sv rtl/bench/row_timing.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_tb -o $@ $^
 
-$(LOGIC_DIR)/reset_tb.vvp: rtl/bench/reset_tb.sv rtl/sequencer.sv
+$(LOGIC_DIR)/reset_tb.vvp: rtl/bench/reset_tb.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -s reset_tb -o $@ $^
 
@@ -191,11 +200,11 @@ linfpn-many: rtl layout
 
 timing-plot: doc/timing_rows.png doc/timing_linear.png
 
-doc/timing_rows.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
-	$(PYTHON) -m dumrdr.timing --out $@ rtl/sequencer.sv rtl/controls.sv
+doc/timing_rows.png: $(RTL) rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
+	$(PYTHON) -m dumrdr.timing --out $@ $(RTL) rtl/controls.sv
 
-doc/timing_linear.png: rtl/sequencer.sv rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
-	$(PYTHON) -m dumrdr.timing --linear --out $@ rtl/sequencer.sv rtl/controls.sv
+doc/timing_linear.png: $(RTL) rtl/controls.sv dumrdr/controls.py dumrdr/timing.py
+	$(PYTHON) -m dumrdr.timing --linear --out $@ $(RTL) rtl/controls.sv
 
 # ---------------------------------------------------------------------------
 # Model curves

@@ -11,12 +11,7 @@ frame: whole column and sequencer reading a decade ladder
 .include compliance.sp
 
 * This deck alone runs at a relative tolerance of 1e-3 (design note 21).
-* CLK is a digital node of the level, driven by a digital 10 MHz clock.
 .option reltol=1e-3
-vclk_ctl clk_ctl  0  1
-aclk     clk_ctl  clk  clock_10m
-.model clock_10m d_osc (cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5
-+ init_phase=0 rise_delay=5n fall_delay=5n)
 vstart   start_src  0  pwl(0 0 5u 0 5.002u {vddd} 6u {vddd} 6.002u 0)
 rstart   start_src  start  1k
 
@@ -24,7 +19,7 @@ rstart   start_src  start  1k
 * Column, rows and sequencer
 * ---------------------------------------------------------------------------
 
-xdut clk rst_n mode lin start valid gain out col refbus
+xdut rst_n mode lin start valid gain out col refbus
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
 + vlog vref vcm vcml ibload ibota ibdrv vddd vdd_col 0  dumrdr
 
@@ -66,7 +61,7 @@ set xtrtol=5
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
 * largest step 10 ns, no more than the sequencer's output delay
-tran 10n 216u 0 10n uic
+tran 10n 216u 0 25n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

@@ -10,11 +10,6 @@
 .include supplies.sp
 .include compliance.sp
 
-* CLK is a digital node of the level, driven as in the frame bench
-vclk_ctl clk_ctl  0  1
-aclk     clk_ctl  clk  clock_10m
-.model clock_10m d_osc (cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5
-+ init_phase=0 rise_delay=5n fall_delay=5n)
 
 * MODE is high before START, so the pass that START opens is a test pass.
 * LIN rises once that lin-log pass has ended (35.3 us), so the second START
@@ -31,7 +26,7 @@ rstart   start_src  start  1k
 * Column, rows and sequencer
 * ---------------------------------------------------------------------------
 
-xdut clk rst_n test_mode test_lin start valid gain out col refbus
+xdut rst_n test_mode test_lin start valid gain out col refbus
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15
 + vlog vref vcm vcml ibload ibota ibdrv vddd vdd_col 0  dumrdr
 

@@ -12,7 +12,7 @@ KIT_LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 export DESIGN_NAME        = sequencer
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sequencer.sv
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/sequencer.sv $(PROJECT_DIR)/rtl/sar.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 

@@ -198,6 +198,7 @@ def main():
     print(f"die_height_um = {number(slow, 'die_height_um', 'slow'):.2f}")
     print(f"cells = {number(slow, 'cells', 'slow', int)}")
     print(f"registers = {number(slow, 'registers', 'slow', int)}")
+    print(f"cell_area_um2 = {number(slow, 'cell_area_um2', 'slow'):.0f}")
     print(f"run_minutes = {minutes:.1f}")
     print(f"setup_slack_ns = {min(setup.values()):.3f}")
     print(f"hold_slack_ns = {min(hold.values()):.3f}")

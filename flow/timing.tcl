@@ -50,6 +50,7 @@ set micron [$block getDbUnitsPerMicron]
 set die [$block getDieArea]
 set cells 0
 set registers 0
+set area 0.0
 set connected 0
 foreach net [$block getNets] {
     if {[$net getSigType] in {POWER GROUND}} continue
@@ -59,6 +60,7 @@ foreach instance [$block getInsts] {
     set master [$instance getMaster]
     if {[$master getType] eq "CORE_SPACER"} continue
     incr cells
+    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($micron * $micron)}]
     if {[$master isSequential]} { incr registers }
 }
 
@@ -70,5 +72,6 @@ puts $report "die_width_um [expr {double([$die dx]) / $micron}]"
 puts $report "die_height_um [expr {double([$die dy]) / $micron}]"
 puts $report "cells $cells"
 puts $report "registers $registers"
+puts $report "cell_area_um2 $area"
 puts $report "connected_nets $connected"
 close $report

@@ -2,20 +2,21 @@
 * dumrdr.sp    column, row drivers and sequencer
 * ---------------------------------------------------------------------------
 
-.subckt dumrdr CLK RST_N MODE LIN START VALID GAIN OUT COL REFBUS
+.subckt dumrdr RST_N MODE LIN START VALID GAIN OUT COL REFBUS
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15
 + VLOG VREF VCM VCML IBLOAD IBOTA IBDRV VDDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
-* CLK is a digital (event) node that goes straight into the co-simulated
-* sequencer, so a bench drives it from a digital clock. An analog clock cost
-* the solver a restart at each of its four corners a period, half the frame
-* bench's time points (design note 24).
+* The co-simulated block runs its own 40 MHz clock (rtl/bench/clocked.sv),
+* rising at 12.5 ns and every 25 ns after, so the level has no CLK port. A
+* clock from ngspice stopped the solver at each of its 80 edges a
+* microsecond (design notes 24 and 34).
 * The other inputs are analog and cross one bridge at VDDD/2 with no unknown
 * band: an unknown band between two thresholds reaches the logic as 0-x-1,
-* which Verilog counts as two edges.
+* which Verilog counts as two edges. The column has no comparator, so COMP is
+* held at VSS, and the SAR and scan outputs end on digital nodes of their own.
 
 .model sequencer_in  adc_bridge (in_low={vddd/2} in_high={vddd/2})
 .model sequencer_out dac_bridge (out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
@@ -23,14 +24,15 @@
 * has accepted. An output that falls more than its delay before the step's
 * end makes d_cosim cut the step back; if the solver then rejects the shorter
 * step, the sequencer is already past it ("time reversal"). The outputs
-* therefore follow their clock edge by 10 ns, and a deck that holds this level
-* must keep its largest time step at 10 ns or less.
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10n
+* therefore follow their clock edge by 25 ns, and a deck that holds this level
+* must keep its largest time step at 25 ns or less. At 50 ns the frame and
+* testmode benches stalled at a photodiode junction (design note 34).
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_clocked.vvp"] delay=25n
 
-ainputs  [RST_N MODE LIN START] [rst_n_d mode_d lin_d start_d] sequencer_in
+ainputs  [RST_N MODE LIN START VSS] [rst_n_d mode_d lin_d start_d comp_d] sequencer_in
 
 * d_cosim lists each vector port from its highest bit down
-asequencer [CLK rst_n_d mode_d lin_d start_d]
+asequencer [rst_n_d mode_d lin_d start_d comp_d]
 + [rsti15_d rsti14_d rsti13_d rsti12_d rsti11_d rsti10_d rsti9_d rsti8_d rsti7_d rsti6_d rsti5_d rsti4_d rsti3_d rsti2_d rsti1_d rsti0_d
 +  lowi15_d lowi14_d lowi13_d lowi12_d lowi11_d lowi10_d lowi9_d lowi8_d lowi7_d lowi6_d lowi5_d lowi4_d lowi3_d lowi2_d lowi1_d lowi0_d
 +  seli15_d seli14_d seli13_d seli12_d seli11_d seli10_d seli9_d seli8_d seli7_d seli6_d seli5_d seli4_d seli3_d seli2_d seli1_d seli0_d
@@ -38,6 +40,11 @@ asequencer [CLK rst_n_d mode_d lin_d start_d]
 +  refi15_d refi14_d refi13_d refi12_d refi11_d refi10_d refi9_d refi8_d refi7_d refi6_d refi5_d refi4_d refi3_d refi2_d refi1_d refi0_d
 +  flashi15_d flashi14_d flashi13_d flashi12_d flashi11_d flashi10_d flashi9_d flashi8_d flashi7_d flashi6_d flashi5_d flashi4_d flashi3_d flashi2_d flashi1_d flashi0_d
 +  phin_d phir_d phic_d phik_d phia_d phix_d lin_out_d tsel0_d tsel1_d ten_d valid_d gain_d
++  colsel15_d colsel14_d colsel13_d colsel12_d colsel11_d colsel10_d colsel9_d colsel8_d colsel7_d colsel6_d colsel5_d colsel4_d colsel3_d colsel2_d colsel1_d colsel0_d
++  bus_even_d bus_odd_d adc_on_d samp_d park_d
++  bits9_d bits8_d bits7_d bits6_d bits5_d bits4_d bits3_d bits2_d bits1_d bits0_d compclk_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d
++  colidx3_d colidx2_d colidx1_d colidx0_d
 + ] sequencer_rtl
 
 aoutputs [rsti0_d rsti1_d rsti2_d rsti3_d rsti4_d rsti5_d rsti6_d rsti7_d rsti8_d rsti9_d rsti10_d rsti11_d rsti12_d rsti13_d rsti14_d rsti15_d

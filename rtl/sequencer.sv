@@ -7,37 +7,50 @@
 module sequencer #(
     parameter int ROWS         = 16,
     parameter int TICKS        = 100,
-    parameter int LINEAR_TICKS = 200
+    parameter int LINEAR_TICKS = 200,
+    parameter int COLUMNS      = 16
 ) (
-    input  logic            clk,
-    input  logic            rst_n,
-    input  logic            mode,
-    input  logic            lin,
-    input  logic            start,
-    output logic [ROWS-1:0] rst_high,
-    output logic [ROWS-1:0] rst_low,
-    output logic [ROWS-1:0] sel,
-    output logic [ROWS-1:0] drain_off,
-    output logic [ROWS-1:0] drain_ref,
-    output logic [ROWS-1:0] drain_gnd,
-    output logic            phin,
-    output logic            phir,
-    output logic            phic,
-    output logic            phik,
-    output logic            phia,
-    output logic            phix,
-    output logic            linear,
-    output logic            tsel0,
-    output logic            tsel1,
-    output logic            ten,
-    output logic            valid,
-    output logic            gain
+    input  logic                       clk,
+    input  logic                       rst_n,
+    input  logic                       mode,
+    input  logic                       lin,
+    input  logic                       start,
+    input  logic                       comp,
+    output logic [ROWS-1:0]            rst_high,
+    output logic [ROWS-1:0]            rst_low,
+    output logic [ROWS-1:0]            sel,
+    output logic [ROWS-1:0]            drain_off,
+    output logic [ROWS-1:0]            drain_ref,
+    output logic [ROWS-1:0]            drain_gnd,
+    output logic                       phin,
+    output logic                       phir,
+    output logic                       phic,
+    output logic                       phik,
+    output logic                       phia,
+    output logic                       phix,
+    output logic                       linear,
+    output logic                       tsel0,
+    output logic                       tsel1,
+    output logic                       ten,
+    output logic                       valid,
+    output logic                       gain,
+    output logic [COLUMNS-1:0]         colsel,
+    output logic                       bus_even,
+    output logic                       bus_odd,
+    output logic                       adc_on,
+    output logic                       samp,
+    output logic                       park,
+    output logic [9:0]                 bits,
+    output logic                       compclk,
+    output logic [9:0]                 dout,
+    output logic                       dvalid,
+    output logic [$clog2(COLUMNS)-1:0] colidx
 );
 
     // -----------------------------------------------------------------------
-    // Lin-log row timing in clocks of 100 ns
+    // Lin-log row timing in steps of 100 ns
     // -----------------------------------------------------------------------
-    // Every sample is taken one clock before the row lines move.
+    // Every sample is taken one step before the row lines move.
 
     localparam logic [7:0] SAMPLE_SIGNAL    = 24;   // PHIR, PHIC open (S1)
     localparam logic [7:0] REFERENCE_START  = 25;   // RST to VDD, RDR leaves VDD
@@ -45,9 +58,9 @@ module sequencer #(
     localparam logic [7:0] FLASH_START      = 50;   // RDR leaves REFBUS, SEL low
     localparam logic [7:0] SOFT_START       = 55;   // RDR leaves GND
     localparam logic [7:0] INTEGRATE_START  = 95;   // RST to VLOG
-    localparam logic [7:0] VALID_END        = 99;   // VALID low, a clock before PHIR closes
+    localparam logic [7:0] VALID_END        = 99;   // VALID low, a step before PHIR closes
 
-    // The next row is selected a clock after this one is released, so its
+    // The next row is selected a step after this one is released, so its
     // follower's channel charge has 7 us to leave the sense node before S1.
     localparam logic [7:0] SELECT_NEXT      = 51;
 
@@ -55,7 +68,7 @@ module sequencer #(
     localparam int TEST_ROWS = 3;
 
     // -----------------------------------------------------------------------
-    // Linear row timing in clocks of 100 ns
+    // Linear row timing in steps of 100 ns
     // -----------------------------------------------------------------------
 
     localparam logic [7:0] HOLD_START        = 25;   // RST leaves VSS
@@ -68,12 +81,12 @@ module sequencer #(
     localparam logic [7:0] LINEAR_REFERENCE  = 75;   // PHIN opens (S2)
     localparam logic [7:0] RELEASE           = 76;   // SEL low, high-gain window
     localparam logic [7:0] LINEAR_NEXT       = 77;   // next row selected
-    localparam logic [7:0] HIGH_GAIN_END     = 125;  // PHIK opens, PHIX closes half a clock later
-    localparam logic [7:0] LOW_GAIN_START    = 127;  // VALID, low-gain window
-    localparam logic [7:0] LOW_GAIN_END      = 177;  // VALID low
+    localparam logic [7:0] HIGH_GAIN_END     = 130;  // PHIK opens, PHIX closes half a step later
+    localparam logic [7:0] LOW_GAIN_START    = 132;  // VALID, low-gain window
+    localparam logic [7:0] LOW_GAIN_END      = 181;  // VALID low
 
-    // A linear test row moves its lines two clocks into the row, clear of
-    // the phase edges at ticks 0 and 1. RST stays at VDD a clock after RDR
+    // A linear test row moves its lines two steps into the row, clear of
+    // the phase edges at ticks 0 and 1. RST stays at VDD a step after RDR
     // is back at VDD, so the sense node is left at the soft-reset level.
     localparam logic [7:0] TEST_START        = 2;    // RST to VDD, RDR leaves VDD, then REFBUS
     localparam logic [7:0] TEST_RST_END      = 78;   // RST leaves VDD
@@ -82,6 +95,23 @@ module sequencer #(
     localparam int LINEAR_TEST_ROWS = 4;
 
     typedef enum logic [1:0] {IDLE, RESET_PASS, READ_PASS, TEST_PASS} pass_t;
+
+    // -----------------------------------------------------------------------
+    // Step prescaler
+    // -----------------------------------------------------------------------
+    // The row logic moves on every fourth clock (a step of 100 ns) and its
+    // half-step registers two clocks later. Both are clock enables, so the
+    // whole block stays on CLK and every flop sees its reset with CLK running.
+
+    logic [1:0] prescale;
+    logic       step, half_step;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) prescale <= '0;
+        else        prescale <= prescale + 1'b1;
+
+    assign step      = prescale == 2'd3;
+    assign half_step = prescale == 2'd1;
 
     // -----------------------------------------------------------------------
     // Input synchronisers
@@ -127,14 +157,14 @@ module sequencer #(
             row         <= '0;
             tick        <= '0;
             read_next   <= 1'b0;
-        end else if (pass == IDLE) begin
+        end else if (step && pass == IDLE) begin
             row       <= '0;
             tick      <= '0;
             read_next <= 1'b0;
             if (start_sync) linear_pass <= lin_sync;
             if (start_sync && mode_sync) pass <= TEST_PASS;
             else if (start_sync)         pass <= RESET_PASS;
-        end else begin
+        end else if (step) begin
             tick <= row_end ? '0 : tick + 1'b1;
             if (row_end) row <= row + 1'b1;
 
@@ -149,7 +179,7 @@ module sequencer #(
     // Next state of the lines
     // -----------------------------------------------------------------------
     // Each output is registered, so all move on the same edge. A row line and
-    // a sampling edge never share a clock.
+    // a sampling edge never share a step.
 
     logic active, sampling, next_read;
     logic [7:0] reset_from;
@@ -164,7 +194,7 @@ module sequencer #(
     // reads the test level instead of the light signal.
     assign reset_from = testing ? 8'd0 : REFERENCE_START;
 
-    // Drain enables are one-hot with a dead clock between them, so the
+    // Drain enables are one-hot with a dead step between them, so the
     // reset-drain switches break before they make without logic of their own.
     always_comb begin
         next_low     = 1'b0;
@@ -190,7 +220,7 @@ module sequencer #(
 
         end else begin
             // Every row of a linear pass holds RST at VSS while it integrates.
-            // The rows take it a clock into the pass and let go on the last
+            // The rows take it a step into the pass and let go on the last
             // tick of the last frame, so RST_LOW never moves with PHIC or PHIR.
             next_low      = active && !(pass == RESET_PASS && row == '0 && tick == '0)
                                    && !(frame_end && !read_next);
@@ -240,7 +270,7 @@ module sequencer #(
             gain      <= 1'b0;
             ten       <= 1'b0;
             linear    <= 1'b0;
-        end else begin
+        end else if (step) begin
             rst_high        <= '0;
             rst_low         <= {ROWS{next_low}};
             sel             <= '0;
@@ -265,18 +295,18 @@ module sequencer #(
         end
 
     // -----------------------------------------------------------------------
-    // Amplify switches on the falling edge
+    // Amplify switches on the half step
     // -----------------------------------------------------------------------
-    // PHIA closes half a clock after PHIR and PHIC open (2.45 us), and opens
-    // half a clock after PHIR closes again, so C2 is never tied to VCM and
+    // PHIA closes half a step after PHIR and PHIC open (2.45 us), and opens
+    // half a step after PHIR closes again, so C2 is never tied to VCM and
     // OUT at once. PHIX follows PHIK in the same way. In lin-log rows PHIK is
     // PHIC, so PHIX is PHIA there.
 
-    always_ff @(negedge clk or negedge rst_n)
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phia <= 1'b0;
             phix <= 1'b0;
-        end else begin
+        end else if (half_step) begin
             phia <= !phir && !phic;
             phix <= !phir && !phik;
         end
@@ -288,21 +318,42 @@ module sequencer #(
     // carries Tk (k = row + 1) until PHIA closes and VREF after it, so S2
     // reads VREF as in a readout row. A linear pass swaps the order (VREF,
     // then Tk with k = row), because its stage expects S1 below S2. The row
-    // counter runs a clock ahead of the lines, so that k is taken from the
+    // counter runs a step ahead of the lines, so that k is taken from the
     // row that the lines show.
 
-    logic [1:0] level, shown_level;
+    logic [1:0] level, shown_level, next_level;
 
     assign level = 2'(row) + 2'd1;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) shown_level <= 2'd0;
-        else        shown_level <= 2'(row);
+    always_comb
+        if (ten && !linear && (phir || phic))     next_level = level;
+        else if (ten && linear && !phir && !phic) next_level = shown_level;
+        else                                      next_level = 2'd0;
 
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)                                {tsel1, tsel0} <= 2'd0;
-        else if (ten && !linear && (phir || phic)) {tsel1, tsel0} <= level;
-        else if (ten && linear && !phir && !phic)  {tsel1, tsel0} <= shown_level;
-        else                                       {tsel1, tsel0} <= 2'd0;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)    shown_level <= 2'd0;
+        else if (step) shown_level <= 2'(row);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)         {tsel1, tsel0} <= 2'd0;
+        else if (half_step) {tsel1, tsel0} <= next_level;
+
+    // -----------------------------------------------------------------------
+    // Conversion windows
+    // -----------------------------------------------------------------------
+    // A window opens with VALID at tick W of a sampling row (lin-log 50, HG 76,
+    // LG 132). It is requested on the half step before W, once the tick
+    // counter reads W, because ADC_ON rises two clocks ahead of the window.
+
+    logic open_window, high_gain_window;
+
+    assign high_gain_window = linear_pass && tick == RELEASE;
+    assign open_window      = half_step && sampling
+                           && (linear_pass ? tick == RELEASE || tick == LOW_GAIN_START : tick == FLASH_START);
+
+    sar #(.COLUMNS(COLUMNS), .BITS(10)) sar (
+        .clk, .rst_n, .open_window, .high_gain(high_gain_window), .comp,
+        .colsel, .bus_even, .bus_odd, .adc_on, .samp, .park, .bits, .compclk, .dout, .dvalid, .colidx
+    );
 
 endmodule

@@ -10,7 +10,7 @@ import pytest
 from dumrdr import controls
 
 ROOT = Path(__file__).parent.parent
-SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "controls.sv"]
+SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "controls.sv", ROOT / "rtl" / "sar.sv"]
 PRINTED = 5 * 6 + 12
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -140,8 +140,8 @@ def edges(changes, names, name):
 @needs_icarus
 def test_linear_readout_row():
     names = controls.signals(2)
-    # The reset pass of 16 rows of 20 us starts near 5.3 us, so row 0 of the
-    # readout frame starts near 325.3 us and row 1 near 345.3 us.
+    # The reset pass of 16 rows of 20 us starts near 5.2 us, so row 0 of the
+    # readout frame starts near 325.2 us and row 1 near 345.2 us.
     changes = controls.transitions(SOURCES, 5000, 6000, 370000, lin=True, rows=2)
     signal_opens = [time for time in edges(changes, names, "phiri")[1] if 345000 < time < 365000]
     assert len(signal_opens) == 1
@@ -159,10 +159,10 @@ def test_linear_readout_row():
     assert ticks("lowi1", True) == [72]
     assert ticks("phini", False) == [75]
     assert ticks("seli1", False) == [76]
-    assert ticks("gain", True) == [76] and ticks("gain", False) == [125]
-    assert ticks("valid", True) == [76, 127] and ticks("valid", False) == [125, 177]
-    assert ticks("phiki", False) == [125]
-    assert ticks("phixi", True) == [125.5]
+    assert ticks("gain", True) == [76] and ticks("gain", False) == [130]
+    assert ticks("valid", True) == [76, 132] and ticks("valid", False) == [130, 181]
+    assert ticks("phiki", False) == [130]
+    assert ticks("phixi", True) == [130.5]
     assert ticks("phiai", True) == [24.5]
 
 

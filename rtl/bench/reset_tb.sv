@@ -8,24 +8,37 @@ module reset_tb;
 
     localparam int      ROWS     = 16;
     localparam int      TICKS    = 100;
+    localparam int      COLUMNS  = 16;
     localparam int      PHASES   = 12;
-    localparam int      BITS     = 6 * ROWS + PHASES;
+    localparam int      ADC      = 31;
+    localparam int      BITS     = 6 * ROWS + PHASES + COLUMNS + ADC;
     localparam realtime SETTLE   = 5;
     localparam realtime WATCHDOG = 2_000_000;
 
-    logic clk = 1'b0, rst_n = 1'bx, mode = 1'bx, lin = 1'bx, start = 1'bx;
+    logic clk = 1'b0, rst_n = 1'bx, mode = 1'bx, lin = 1'bx, start = 1'bx, comp = 1'bx;
 
-    logic [ROWS-1:0] rst_high, rst_low, sel, drain_off, drain_ref, drain_gnd;
-    logic            phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain;
+    logic [ROWS-1:0]    rst_high, rst_low, sel, drain_off, drain_ref, drain_gnd;
+    logic               phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain;
+    logic [COLUMNS-1:0] colsel;
+    logic               bus_even, bus_odd, adc_on, samp, park, compclk, dvalid;
+    logic [9:0]         bits, dout;
+    logic [3:0]         colidx;
 
-    sequencer #(.ROWS(ROWS), .TICKS(TICKS)) dut (
-        .clk, .rst_n, .mode, .lin, .start, .rst_high, .rst_low, .sel, .drain_off, .drain_ref, .drain_gnd,
-        .phin, .phir, .phic, .phik, .phia, .phix, .linear, .tsel0, .tsel1, .ten, .valid, .gain
+    sequencer #(.ROWS(ROWS), .TICKS(TICKS), .COLUMNS(COLUMNS)) dut (
+        .clk, .rst_n, .mode, .lin, .start, .comp,
+        .rst_high, .rst_low, .sel, .drain_off, .drain_ref, .drain_gnd,
+        .phin, .phir, .phic, .phik, .phia, .phix, .linear, .tsel0, .tsel1, .ten, .valid, .gain,
+        .colsel, .bus_even, .bus_odd, .adc_on, .samp, .park, .bits, .compclk, .dout, .dvalid, .colidx
     );
 
+    initial forever #12.5 clk = ~clk;
+
+    // COMP toggles at 7 MHz once it is known, so every trial meets both
+    // decisions
     initial begin
-        #50;
-        forever #50 clk = ~clk;
+        #1_240;
+        comp = 1'b0;
+        forever #71 comp = ~comp;
     end
 
     // -----------------------------------------------------------------------
@@ -39,38 +52,60 @@ module reset_tb;
     int              checks   = 0;
 
     assign outputs = {rst_high, rst_low, sel, drain_off, drain_ref, drain_gnd,
-                      phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain};
+                      phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain,
+                      colsel, bus_even, bus_odd, adc_on, samp, park, bits, compclk, dout, dvalid, colidx};
 
-    function automatic string bit_name(int i);
-        case (i)
-            0:       return "gain";
-            1:       return "valid";
-            2:       return "ten";
-            3:       return "tsel1";
-            4:       return "tsel0";
-            5:       return "linear";
-            6:       return "phix";
-            7:       return "phia";
-            8:       return "phik";
-            9:       return "phic";
-            10:      return "phir";
-            11:      return "phin";
-            default: case ((i - PHASES) / ROWS)
-                0:       return $sformatf("drain_gnd[%0d]", (i - PHASES) % ROWS);
-                1:       return $sformatf("drain_ref[%0d]", (i - PHASES) % ROWS);
-                2:       return $sformatf("drain_off[%0d]", (i - PHASES) % ROWS);
-                3:       return $sformatf("sel[%0d]", (i - PHASES) % ROWS);
-                4:       return $sformatf("rst_low[%0d]", (i - PHASES) % ROWS);
-                default: return $sformatf("rst_high[%0d]", (i - PHASES) % ROWS);
-            endcase
-        endcase
-    endfunction
+    // Names of the output bits, from the lowest bit of outputs up
+    string names [BITS];
+
+    task automatic name_bits(string name, int width, inout int low);
+        for (int i = 0; i < width; i++)
+            if (width == 1) names[low + i] = name;
+            else            names[low + i] = $sformatf("%s[%0d]", name, i);
+        low += width;
+    endtask
+
+    initial begin
+        int low;
+        low = 0;
+        name_bits("colidx",    4,       low);
+        name_bits("dvalid",    1,       low);
+        name_bits("dout",      10,      low);
+        name_bits("compclk",   1,       low);
+        name_bits("bits",      10,      low);
+        name_bits("park",      1,       low);
+        name_bits("samp",      1,       low);
+        name_bits("adc_on",    1,       low);
+        name_bits("bus_odd",   1,       low);
+        name_bits("bus_even",  1,       low);
+        name_bits("colsel",    COLUMNS, low);
+        name_bits("gain",      1,       low);
+        name_bits("valid",     1,       low);
+        name_bits("ten",       1,       low);
+        name_bits("tsel1",     1,       low);
+        name_bits("tsel0",     1,       low);
+        name_bits("linear",    1,       low);
+        name_bits("phix",      1,       low);
+        name_bits("phia",      1,       low);
+        name_bits("phik",      1,       low);
+        name_bits("phic",      1,       low);
+        name_bits("phir",      1,       low);
+        name_bits("phin",      1,       low);
+        name_bits("drain_gnd", ROWS,    low);
+        name_bits("drain_ref", ROWS,    low);
+        name_bits("drain_off", ROWS,    low);
+        name_bits("sel",       ROWS,    low);
+        name_bits("rst_low",   ROWS,    low);
+        name_bits("rst_high",  ROWS,    low);
+        if (low != BITS) $fatal(1, "reset_tb: %0d output bits named, not %0d", low, BITS);
+    end
 
     task automatic check();
         checks++;
+        if (!$isunknown(outputs)) return;
         for (int i = 0; i < BITS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
-                if (!unknown[i]) $display("%12.1f ns  %s is %b", $realtime, bit_name(i), outputs[i]);
+                if (!unknown[i]) $display("%12.1f ns  %s is %b", $realtime, names[i], outputs[i]);
                 unknown[i] = 1'b1;
             end
     endtask
