@@ -228,6 +228,22 @@ model-curves:
 	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc \
 	  $(if $(FPN_VALUES),--fpn $(FPN_VALUES) --fpn-run "$(FPN_RUN)") > $(MODEL_DIR)/predictions.txt
 
+# The adc bench at the three corners, by hand (about 40 CPU-minutes each), and
+# the model's DNL and INL curves from its typical run
+ADC_DIR := build/adc
+ADC_RUN ?= unnamed
+
+.PHONY: adc adc-curves
+
+adc: rtl
+	signoff sim benches/adc.toml adc --corner typ,slow,fast -j 3 --out $(ADC_DIR) > $(ADC_DIR).log 2>&1 \
+	  || { cat $(ADC_DIR).log; exit 1; }
+	cat $(ADC_DIR).log
+
+adc-curves:
+	signoff sim benches/adc.toml adc --corner typ --out $(ADC_DIR)-typ
+	$(PYTHON) -m dumrdr.adcmodel plot $(ADC_DIR)-typ/spec/adc/typ/curves.json --out doc --run "$(ADC_RUN)"
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -203,8 +203,41 @@ xdrvline  vdd drvloop rowline=1
 xdrvalone vdd drvloop rowline=0
 
 
+* ---------------------------------------------------------------------------
+* ADC input buffer
+* ---------------------------------------------------------------------------
+* adcbuf closes its feedback with a wire inside the cell, from AIN to the
+* gates of its inverting inputs, so as with rdrbuf the loaded loop gain is
+* AIN / (BUS - AIN), with BUS probed at the cell's pin. Three copies drive
+* the DAC's plates through their sampling switch (SAMP high) and three only
+* the AIN wiring, at both ends and the middle of the input range.
+
+.subckt adcloop VDD VDDD level=1.6 dac=1
+vbus     bus_s    0        dc {level} ac 1
+rbus     bus_s    bus      28k
+cbus     bus      0        0.15p
+ibadc    VDD      ibadc    5u
+rbadc    VDD      ibadc    100meg
+ron      VDDD     on       1k
+xbuf     bus ain ibadc on VDDD VDD 0 adcbuf
+cain     ain      0        50f
+rswitch  ain      plate    {100 + (1 - dac)*1e12}
+xplates  plate    0        cap_cmim w=43.2u l=43.2u
+.ends adcloop
+
+vdvdd    dvdd     0        {vddd}
+xadcl08  vdd dvdd adcloop level=0.8 dac=1
+xadcl16  vdd dvdd adcloop level=1.6 dac=1
+xadcl24  vdd dvdd adcloop level=2.4 dac=1
+xadcu08  vdd dvdd adcloop level=0.8 dac=0
+xadcu16  vdd dvdd adcloop level=1.6 dac=0
+xadcu24  vdd dvdd adcloop level=2.4 dac=0
+
 .control
 save v(xdrvline.refbus) v(xdrvline.xbuf.vin) v(xdrvalone.refbus) v(xdrvalone.xbuf.vin)
+foreach copy l08 l16 l24 u08 u16 u24
+  save v(xadc{$copy}.ain) v(xadc{$copy}.bus)
+end
 foreach state res ampl amph hol hoh lres hgal hgah hghl hghh lghl lghh
   foreach load f30 f150 f500 f1000
     save v(x{$state}_{$load}.xv.oa) v(x{$state}_{$load}.xv.out) i(v.x{$state}_{$load}.xi.vinj)
@@ -327,5 +360,47 @@ echo "driver_pm_alone_deg = $&pm_alone"
 echo "driver_ugf_line_mhz = $&ugf_line"
 echo "driver_ugf_alone_mhz = $&ugf_alone"
 echo "driver_pm_deg = $&pm_driver"
+* ---------------------------------------------------------------------------
+* ADC input buffer loop gain
+* ---------------------------------------------------------------------------
+* adcbuf_ugf_mhz is the lowest crossover with the DAC's plates on AIN.
+let pm_adc_loaded = 360
+let pm_adc_unloaded = 360
+let ugf_adc = 1e12
+foreach copy l08 l16 l24 u08 u16 u24
+  let loop_{$copy} = v(xadc{$copy}.ain)/(v(xadc{$copy}.bus) - v(xadc{$copy}.ain))
+  let mag_{$copy} = db(loop_{$copy})
+  let phase_{$copy} = 180/pi*cph(loop_{$copy})
+  let adcbuf_ugf_{$copy}_hz = 0
+  let adcbuf_phase_{$copy}_deg = -360
+  meas ac adcbuf_ugf_{$copy}_hz when mag_{$copy}=0 fall=1
+  meas ac adcbuf_phase_{$copy}_deg find phase_{$copy} when mag_{$copy}=0 fall=1
+  let pm = 180 + adcbuf_phase_{$copy}_deg
+  echo "adcbuf_pm_{$copy}_deg = $&pm"
+end
+foreach copy l08 l16 l24
+  let pm = 180 + adcbuf_phase_{$copy}_deg
+  let ugf = adcbuf_ugf_{$copy}_hz/1e6
+  if pm < pm_adc_loaded
+    let pm_adc_loaded = pm
+  end
+  if ugf < ugf_adc
+    let ugf_adc = ugf
+  end
+end
+foreach copy u08 u16 u24
+  let pm = 180 + adcbuf_phase_{$copy}_deg
+  if pm < pm_adc_unloaded
+    let pm_adc_unloaded = pm
+  end
+end
+let pm_adc = pm_adc_loaded
+if pm_adc_unloaded < pm_adc
+  let pm_adc = pm_adc_unloaded
+end
+echo "adcbuf_pm_loaded_deg = $&pm_adc_loaded"
+echo "adcbuf_pm_unloaded_deg = $&pm_adc_unloaded"
+echo "adcbuf_ugf_mhz = $&ugf_adc"
+echo "adcbuf_pm_deg = $&pm_adc"
 .endc
 .end

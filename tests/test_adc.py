@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# test_adc.py    SAR ADC model and the adc bench's code reader
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from dumrdr import adc, adcmodel
+from dumrdr.readers import InputError
+
+BINARY = [1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1]
+
+
+def test_ideal_converter_truncates():
+    model = adc.Converter(adc.bit_weights(BINARY, 0))
+    levels = np.array([0.8, 0.8 + 1.1 * model.lsb, 1.6, 2.4 - 0.5 * model.lsb])
+    assert list(model.convert(levels)) == [0, 1, 512, 1023]
+
+
+def test_ideal_linearity():
+    model = adc.Converter(adc.bit_weights(BINARY, 0))
+    dnl, inl, gain, offset = adc.linearity(adc.transitions(model), model.lsb, model.refn)
+    assert np.max(np.abs(dnl)) < 0.05 and np.max(np.abs(inl)) < 0.05
+    assert abs(gain) < 1e-3 and abs(offset) < 0.05
+
+
+def test_short_msb_shows_in_dnl():
+    weights = np.array(BINARY, float)
+    weights[9] -= 1
+    model = adc.Converter(weights)
+    dnl, *_ = adc.linearity(adc.transitions(model), model.lsb, model.refn)
+    assert np.min(dnl) < -0.9
+
+
+def test_weights_need_eleven_counts():
+    with pytest.raises(adc.ConverterError):
+        adc.bit_weights(BINARY[:-1], 0)
+
+
+def test_array_read_from_netlist():
+    units, unit = adcmodel.array_units()
+    assert units == BINARY and unit[0] * unit[1] >= 1.64
+
+
+def test_garbled_codes(tmp_path):
+    path = tmp_path / "adc.txt"
+    path.write_text("0 1.0 abc\n")
+    with pytest.raises(InputError):
+        adcmodel.bench_codes(path)
+
+
+def test_missing_codes(tmp_path):
+    with pytest.raises(InputError):
+        adcmodel.bench_codes(tmp_path / "absent.txt")
+
+
+def test_too_few_conversions(tmp_path):
+    path = tmp_path / "adc.txt"
+    path.write_text("0 1.0 128\n1 1.1 192\n")
+    with pytest.raises(adcmodel.ModelError):
+        adcmodel.bench_codes(path)
