@@ -765,29 +765,30 @@ from the row's start.
      - 0.1 to 2.4
      - as readout
    * - PHIK closed
-     - 0.1 to 12.5
+     - 0.1 to 13.0
      - as readout
    * - PHIA closed
      - 2.45 to 20.05
      - as readout
    * - PHIX closed
-     - 12.55 to 20.05
+     - 13.05 to 20.05
      - as readout
    * - PHIN closed
      - 0.0 to 7.5 (S2 at 7.5)
      - as readout
    * - VALID
-     - 7.6 to 12.5 (HG) and 12.7 to 17.7 (LG)
+     - 7.6 to 13.0 (HG) and 13.2 to 18.1 (LG)
      - as readout
    * - GAIN
-     - 7.6 to 12.5
+     - 7.6 to 13.0
      - as readout
    * - REFBUS
      - VREF
      - VREF until 2.45, Tk after it (T0 is VREF)
 
-Each window holds OUT for at least 4.8 us, the time in which a shared ADC
-converts 16 columns. No sampling edge shares a clock edge with a row line,
+Each window holds OUT for at least 4.9 us. The HG window is 5.4 us long,
+because its first conversion waits 600 ns for the bus to settle at high
+gain before 15 more conversions of 300 ns (section 11). No sampling edge shares a clock edge with a row line,
 and RST_r leaves VSS a clock before it rises to VDD and returns to VSS a
 clock after it leaves VDD (RST_r is at VLOG for that clock). PHIK closes only
 once PHIX is open, so C2X never ties VCML to OUT. The diagram below shows a
@@ -950,15 +951,182 @@ testmode bench writes this file from its linear pass at every corner, and
 the rows testmode_linear_hg (2.8 to 3.8 V/V) and testmode_linear_lg
 (0.7 to 0.95 V/V) hold the fit.
 
-11. What stays open
+11. Shared ADC and readout path
+-------------------------------
+
+Sixteen columns share one 10-bit SAR ADC. The column multiplexer (colmux)
+puts each column's OUT on one of two buses, BUSE for even and BUSO for odd
+columns, through a transmission gate at 3.3 V, and a second pair of gates
+hands one bus to the input buffer (adcbuf). The buffer is a class-AB
+follower with complementary input pairs over 0.8 V to 2.4 V, and it drives
+the bottom plates of the DAC (adcdac) while they sample. The DAC is a binary
+array of 1,024 cap_cmim units of 1.3 um by 1.3 um (2.8 pF), sampled on its
+bottom plates with the top plate at VCMADC and parked at VCMADC after each
+conversion, so that the buffer sees at most half the range as a step. The
+comparator (adccomp) is a static preamplifier and a latch at 3.3 V whose
+decision is held at VDDD. The SAR register and the column scan are part of
+the digital block (rtl/sar.sv in rtl/sequencer.sv), clocked at 40 MHz, and
+the row logic moves on every fourth clock, so the row timing of sections 5
+and 10 is unchanged. One LSB is (ADCREFP - ADCREFN)/1024 = 1.5625 mV.
+
+11.1 Ports
+~~~~~~~~~~
+
+The readout path (levels/readout.sp) has the ports below. Controls and Q
+are at VDDD, and each block shifts its own controls to 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Port
+     - Function
+   * - OUT0 to OUT15
+     - column outputs
+   * - SEL0 to SEL15
+     - column k onto its bus
+   * - EVEN, ODD
+     - BUSE or BUSO to the buffer
+   * - ON
+     - buffer and comparator powered, from 50 ns before a window
+   * - SAMP, PARK
+     - bottom plates on the buffer, or on VCMADC
+   * - B0 to B9
+     - bottom plate of bit k on ADCREFP (high) or ADCREFN
+   * - CLKC, Q
+     - comparator clock, and its held decision (high when the trial is above the input)
+   * - ADCREFP, ADCREFN, VCMADC
+     - references, 2.4 V, 0.8 V and 1.6 V
+   * - IBADC
+     - 5 uA bias current into the buffer
+
+The digital block adds DOUT[9:0], DVALID, COLIDX[3:0] and GAIN at VDDD.
+DVALID is high for one clock with each code, and GAIN is high for every
+code of an HG window.
+
+11.2 Conversion timing
+~~~~~~~~~~~~~~~~~~~~~~
+
+A conversion is 12 clocks of 25 ns: the sample, ten bits and the hand-over.
+Its MSB edge is E_k = W + LEAD + 0.3 us k for column k, and the selects
+move on falling clock edges, 12.5 ns off every sampling edge. Column k is
+connected 562.5 ns before E_k (at most 12.5 ns after the window opens) and
+released 12.5 ns after it, so the columns of one bus have a dead clock
+between them. The windows are given below in microseconds from the row's
+start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Window
+     - W
+     - LEAD
+     - Samples end (E_0 to E_15)
+   * - lin-log row
+     - 5.0
+     - 0.3
+     - 5.3 to 9.8
+   * - linear row, HG
+     - 7.6
+     - 0.6
+     - 8.2 to 12.7
+   * - linear row, LG
+     - 13.2
+     - 0.3
+     - 13.5 to 18.0
+
+The last code of a lin-log row is handed over at 10.075 us, in the next
+row, from the charge the DAC holds.
+
+11.3 Figures
+~~~~~~~~~~~~
+
+The block figures below come from each block's bench at schematic, by hand
+in the working tree before the landing run, and CI runs the same benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - limit
+   * - bottom plates settled at the end of SAMP (adcfront), mV
+     - 0.263
+     - 0.231
+     - 0.289
+     - 0.6
+   * - buffer's static transfer off its line (adcfront), mV
+     - 0.057
+     - 0.060
+     - 0.184
+     - 0.4
+   * - buffer's loop phase margin (stability), deg
+     - 68.7
+     - 78.9
+     - 65.2
+     - 60
+   * - buffer supply while on, uA
+     - 252
+     - 232
+     - 269
+     -
+   * - bit weight against the bits below (adcdac), LSB
+     - 0.017
+     - 0.0065
+     - 0.018
+     - 0.5
+   * - TOP settled after a bit edge (adcdac), ns
+     - 5.35
+     - 6.12
+     - 5.33
+     - 11.5
+   * - comparator delay at 0.8 mV (adccomp), ns
+     - 1.77
+     - 2.44
+     - 1.47
+     - 10
+   * - comparator input noise (adccomp), uV rms
+     - 449
+     - 432
+     - 459
+     -
+
+The comparator's offset sigma is 4.0 mV over 20 fixed seeds at typ, a
+common offset that the tester removes. The conversion of 16 levels through
+the whole path (the adc bench, rows adc_typ and adc) takes about
+40 CPU-minutes a corner and is not run in CI (design note 36), so no
+transistor figure of adc.inl_lsb is given here.
+
+11.4 Model
+~~~~~~~~~~
+
+The model (dumrdr/adcmodel.py) reads the array from cells/adcdac.sp, draws
+each unit with the kit's cap_cmim coefficient (0.77 % a unit) over 40 fixed
+seeds, takes the buffer's static transfer, the comparator's offset and
+noise and the array's top-plate attenuation from block runs at the corner,
+and finds every code's transition from a fine ramp. In a trial of the
+model with these block runs at typ the worst DNL over the 40 seeds is
+0.84 LSB (median 0.22 LSB), the worst INL 0.48 LSB, and the ENOB 9.44 bits,
+held down by the comparator's 0.29 LSB of noise. The buffer and comparator
+average 572 uW over a lin-log row. The adc bench's post prints these with
+its own codes and the model's codes for the same levels (model_error_lsb).
+``make adc-curves`` draws doc/adc_linearity.png from the bench's typical
+run.
+
+12. What stays open
 -------------------
 
 Every row of the column's lin-log operation and of its dual-gain linear mode
-is built and met in run J. signoff/pending lists the rows and parts of the
-specification that are not built yet: the shared 10-bit ADC with its readout
-path (adc_typ, adc and adcbuf_stability), the 16-column slice, and the
-column strip and the rest of the IP drawn, beside the stall of the fpn
-bench in a few of the 360 runs of make fpn-many. The points below are not
+is built and met in run K. The ADC's blocks are built and their rows met
+(section 11), but the conversion through the whole readout path (adc_typ
+and adc) is left out of CI for its run time. signoff/pending lists these
+rows, the 16-column slice that comes next, the column strip and the rest of
+the IP drawn, and the stall of the fpn bench in a few of the 360 runs of
+make fpn-many. The points below are not
 covered by a row, or are covered with a caveat.
 
 - Read noise is an estimate from .noise of each sampling phase plus the
@@ -977,8 +1145,9 @@ covered by a row, or are covered with a caveat.
   capacitance of the drawn stage on OUT. The column's own runs use the
   extracted stage.
 - The bus settling and the output range of section 6 come from a bench
-  bus behind one transmission gate. The column multiplexer and the ADC's
-  buffer are not built yet.
+  bus behind one transmission gate, and the ADC blocks of section 11 from
+  their own benches. The whole readout path has not converted in a run
+  that finished.
 - The linear mode's read noise is an estimate from .noise as above, and its
   SNR curves come from the model alone. The model leaves out what follows
   the stage (an ADC's quantisation and buffer), against which HG is meant.

@@ -489,3 +489,50 @@ at fast with the new stage, and a PHIA switch of twice the width gave
 margin at fast is 5 %. A wider PHIA switch does not help, so a slice that
 needs more margin must give the first columns of a linear row a third
 conversion slot or lower the bus capacitance.
+
+34. Co-simulation clock and step of the column benches
+-------------------------------------------------------
+
+With CLK at 40 MHz, an XSPICE clock driving the co-simulated block made the
+frame bench 15 % slower than at 10 MHz, because ngspice stops at each of the
+clock's 80 edges a microsecond. The block is now clocked inside the
+co-simulation (rtl/bench/clocked.sv), so the solver only meets the edges of
+outputs that move, and the level has no CLK port. The outputs follow their
+edge by the d_cosim delay, which bounds the largest step. At 50 ns the
+frame bench stopped with a time step too small at a photodiode junction at
+typ (2.58 us and 130.8 us in two runs) and the testmode bench at 66.7 us, and
+at 25 ns both ran through: frame took 528 s at typ against about 780 s at
+10 ns, testmode 616 s. An earlier 50 ns run of the frame bench read the
+ladder within 1.5 mV of the 10 ns run (10 pA) and the smallest step within
+0.02 mV. The replayed transitions carry the same 25 ns (rtl/controls.sv).
+These runs are by hand in build/me of the working tree.
+
+35. Light on an unpowered pixel
+-------------------------------
+
+Every bench powers up from zero, and a photocurrent present from t = 0
+drives its sense node below VSS until M1 conducts: about 0.4 V at 10 pA and
+0.6 V at 100 nA, past the junction model's forward-capacitance knee. The
+frame bench stopped there at 0.70 us with a time step too small, at 100 nA
+and, with 100 ohm of series resistance added to the junction, at 10 pA. The
+light now rises from 2 us to 3 us, once VDD is up (light_on in
+supplies.sp), and the bright sources of the lag benches follow it. The DC
+and noise benches keep a constant photocurrent. Runs by hand in build/me.
+
+36. Run time of the ADC's transistor benches
+--------------------------------------------
+
+The adc bench holds 16 column OTAs, the multiplexer, the buffer, the DAC
+and the comparator, about 1,000 transistors and 1,056 cap_cmim units, at
+about 5.6 ms a Newton iteration. Each 25 ns clock moves some 30 control
+lines, whose drivers, interlocks and level shifters switch one after the
+other, and the solver takes about 360 time points a clock. The first 2.5 us
+(power-up and the first three conversions) took 8.7 minutes at typ, so one
+run is about 40 CPU-minutes a corner against the 5 the bench was given, and
+it stopped at CI's 15-minute limit at every corner. With 0.2 ns bridge
+edges the solver stalled on the VDDD source at the first select; 1 ns
+edges, as a logic gate gives, ran through. The bench opens one window from
+a bench line through the SAR register and scan alone
+(rtl/bench/converter.sv), which saves 5 us of idle row logic. It is kept
+out of CI (benches/adc.toml, make adc) and adc_typ and adc stay pending. The
+DAC's block bench takes 4 to 10 CPU-minutes a corner for the same reason.

@@ -64,7 +64,7 @@ The IP's ports are listed below.
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
 | VCML | reference in | 2.2 V, output reference of the sampling stage in linear mode |
-| CLK | logic in | 10 MHz clock (an XSPICE digital node in levels/dumrdr.sp, see below) |
+| CLK | logic in | 40 MHz clock; the row logic moves on every fourth edge (clocked inside the co-simulation in levels/dumrdr.sp, see below) |
 | RST_N, MODE, LIN, START | logic in | active-low reset, test pass when high at START, linear mode when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
 | OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 30 fF to 1 pF |
 | VALID | logic out | high while OUT holds a sample of a readout or test row (twice in a linear row), falls one clock before OUT is reset |
@@ -72,11 +72,13 @@ The IP's ports are listed below.
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
 
-In the SPICE level (levels/dumrdr.sp) CLK is an XSPICE digital node that
-goes straight into the co-simulated sequencer, so a testbench drives it from a
-digital clock. The co-simulated outputs follow the clock edge that makes them
-by 10 ns, a setting of the co-simulation rather than of the IP, and a deck
-that holds the level must keep its largest time step at 10 ns or less.
+In the SPICE level (levels/dumrdr.sp) the co-simulated digital block runs
+its own 40 MHz clock (rtl/bench/clocked.sv), so the level has no CLK port.
+The co-simulated outputs follow the clock edge that makes them by 25 ns, a
+setting of the co-simulation rather than of the IP, and a deck that holds
+the level must keep its largest time step at 25 ns or less. The shared ADC's
+readout path is levels/readout.sp (datasheet section 11), and its SAR
+register and column scan are in the same digital block (rtl/sar.sv).
 
 A START pulse runs one reset-only pass of the 16 rows and then one readout
 frame. While START stays high, readout frames follow back to back, so every
