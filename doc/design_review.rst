@@ -353,7 +353,12 @@ held by the plan and stands in signoff/pending under the part's key.
      - No column reaches a bus before the clock after S2, and the slice
        bench compares each code with OUT before the multiplexer first
        connects it.
-     - Not built yet (pending ``shared-adc`` and ``slice-16``).
+     - The logic bench's model checks at every window that no select or
+       bus pair moves with a sampling edge or SAMP and that no column is
+       connected before the clock after S2 (0 failures over 266 windows);
+       the planted fault select_overlap is caught. Selects move on falling
+       edges, 12.5 ns off every sampling edge. The slice bench is not built
+       yet (pending ``slice-16``).
    * - DR-21
      - The OTA's hold loop kept 42 deg to 44 deg at 30 fF on OUT and 50 deg
        to 53 deg at 0.15 pF, and restoring 0.5 pF on OUT slowed a bus in HG
@@ -374,7 +379,12 @@ held by the plan and stands in signoff/pending under the part's key.
      - serious
      - A DAC of about 2.7 pF with its bottom plates reset to VCMADC, adcbuf
        and the comparator powered down outside the conversion windows.
-     - Not built yet (pending ``shared-adc``).
+     - adcdac: 1,024 units of 1.69 um2 (0.77 % a unit, 2.8 pF), parked at
+       VCMADC, bit weights within 0.018 LSB. adcfront: the bottom plates
+       settle to 0.26, 0.23, 0.29 mV in one 25 ns sample (typ, slow, fast)
+       with adcbuf at 252, 232, 269 uA while on and 0.02 uA off. Model over
+       40 seeds at typ: worst DNL 0.84 LSB. The adc bench is not run in CI
+       (pending ``adc_typ``, ``adc``, design note 36).
    * - DR-23
      - CI closed its budget only by cutting the 40-sample FPN rows.
      - serious
