@@ -8,7 +8,6 @@ ADC DAC with its comparator: bit weights, settling and power-up
 .param up_end   = 41n
 .param dd_start = 1n
 .param dd_end   = 41n
-.param later    = 0
 .csparam vdd_level  = {vdd}
 .csparam vddd_level = {vddd}
 
@@ -64,7 +63,7 @@ rb8      b8       0        1k
 rb9      b9       0        1k
 
 * EN rises after the whole-array cycle, 88 ns before the first decision
-ven      en_s     0        pwl(0 0 {later+1190n} 0 {later+1192n} {on*vddd})
+ven      en_s     0        pwl(0 0 1190n 0 1192n {on*vddd})
 ren      en_s     en       1k
 
 * One bit alone. PARK from E-49 ns, SAMP from E-24 ns to E+1 ns with AIN at
@@ -73,22 +72,22 @@ ren      en_s     en       1k
 * The comparator is powered down here, because its input capacitance changes
 * over a large step on TOP while the SAR meets it only near VCMADC.
 .subckt weigh PARK SAMP BIT AIN e=0 level=0.8
-ipark    0  PARK  pulse(0 {on*vddd/1k} {later+e-50n} 2n 2n 23n 1)
-isamp    0  SAMP  pulse(0 {on*vddd/1k} {later+e-25n} 2n 2n 23n 1)
-ibit     0  BIT   pulse(0 {on*vddd/1k} {later+e+25n} 2n 2n 23n 1)
-iain     0  AIN   pulse(0 {on*level/10} {later+e-55n} 1n 1n 98n 1)
+ipark    0  PARK  pulse(0 {on*vddd/1k} {e-50n} 2n 2n 23n 1)
+isamp    0  SAMP  pulse(0 {on*vddd/1k} {e-25n} 2n 2n 23n 1)
+ibit     0  BIT   pulse(0 {on*vddd/1k} {e+25n} 2n 2n 23n 1)
+iain     0  AIN   pulse(0 {on*level/10} {e-55n} 1n 1n 98n 1)
 .ends weigh
 
 * The MSB trial with SAMP's fall at E+1 ns, and B9 back to REFN with B8 to
 * REFP at E+41 ns. CLKC rises only at E+28.5 ns and falls with that edge, so
 * TOP settles undisturbed for 26 ns and then for 30 ns.
 .subckt trial PARK SAMP CLKC B9 B8 AIN e=0 level=0.8
-ipark    0  PARK  pulse(0 {on*vddd/1k} {later+e-50n} 2n 2n 23n 1)
-isamp    0  SAMP  pulse(0 {on*vddd/1k} {later+e-25n} 2n 2n 23n 1)
-ib9      0  B9    pulse(0 {on*vddd/1k} {later+e} 2n 2n 38n 1)
-ib8      0  B8    pulse(0 {on*vddd/1k} {later+e+40n} 2n 2n 33n 1)
-iclk     0  CLKC  pulse(0 {on*vddd/1k} {later+e+27.5n} 2n 2n 10.5n 1)
-iain     0  AIN   pulse(0 {on*level/10} {later+e-55n} 1n 1n 98n 1)
+ipark    0  PARK  pulse(0 {on*vddd/1k} {e-50n} 2n 2n 23n 1)
+isamp    0  SAMP  pulse(0 {on*vddd/1k} {e-25n} 2n 2n 23n 1)
+ib9      0  B9    pulse(0 {on*vddd/1k} {e} 2n 2n 38n 1)
+ib8      0  B8    pulse(0 {on*vddd/1k} {e+40n} 2n 2n 33n 1)
+iclk     0  CLKC  pulse(0 {on*vddd/1k} {e+27.5n} 2n 2n 10.5n 1)
+iain     0  AIN   pulse(0 {on*level/10} {e-55n} 1n 1n 98n 1)
 .ends trial
 
 * Each bit k is sampled at 0.8 V + 0.8 V 2^k/1024, so its step takes TOP
@@ -135,10 +134,7 @@ let half = vdd_level/2
 * which the ADC needs at the bit's carry. The terminating unit weighs 1024
 * less the sum of the bits. A failed meas leaves its vector as it was, so
 * each starts from a value that fails.
-* Looser tolerances here halve the time points. At reltol 1e-3 the step
-* fell too small at refp as PARK rose.
-option reltol=5e-4 trtol=10
-tran 0.1n 1480n 0 2n
+tran 0.1n 1480n 0 0.5n
 
 let steps = vector(11)
 let k = 0
@@ -229,18 +225,14 @@ echo "power_uw = $&power_uw"
 * ---------------------------------------------------------------------------
 * Every input low, VDD and the references up before VDDD. The largest
 * current at any of REFP, REFN, VCMADC and AIN bounds the current between
-* them. The ramps stay 10 us long, because the peak scales with their slope
-* (2 us ramps read 3.4 uA instead of 1.3 uA at slow). The cycles start after
-* the run, because a pulse's corners are breakpoints even at zero amplitude.
-option reltol=1e-4 trtol=5
+* them.
 alterparam on = 0
-alterparam later = 1
-alterparam up_start = 0.5u
-alterparam up_end = 10.5u
-alterparam dd_start = 11.5u
-alterparam dd_end = 21.5u
+alterparam up_start = 1u
+alterparam up_end = 11u
+alterparam dd_start = 20u
+alterparam dd_end = 30u
 reset
-tran 10n 22u 0 100n
+tran 10n 32u 0 50n
 let powerup_ref_ua = 0
 foreach pin vmrefp vmrefn vmvcm vmain
   let peak = vecmax(abs(i($pin)))*1e6
