@@ -61,7 +61,7 @@ set xtrtol=5
 
 save v(out) v(valid) v(col) i(vcopy) v(col_copy)
 * largest step 10 ns, no more than the sequencer's output delay
-tran 10n 216u 0 25n uic
+tran 10n 216u 0 10n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

@@ -27,7 +27,7 @@ ccol  col 0  2p
 cout  out 0  1p
 
 * light on row 0 drops from 100 nA to 1 nA as its pseudo-flash starts
-ibright  sn0 0  pwl(0 0 2u 0 3u 99n 170.35u 99n 170.37u 0)
+ibright  sn0 0  pwl(0 99n 170.35u 99n 170.37u 0)
 
 
 * The controls drive the rows through a resistor as in the fpn bench, and

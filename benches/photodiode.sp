@@ -10,19 +10,9 @@
 * only the capacitance and saturation current are kept and the dark current
 * stands on its own source.
 
-* A deck that powers up from zero sets light_on (supplies.sp does), and the
-* light then rises to its level over the last third of that time. Light on
-* an unpowered pixel drives its sense node 0.4 V to 0.6 V below VSS, and the
-* solver stalled on that forward junction as M1 took it over (design note 35).
-.param light_on = 0
-
 .subckt photodiode SN VSS params: iph=1n
 
-.if (light_on > 0)
-iphoto  SN   VSS  pwl(0 0 {light_on*2/3} 0 {light_on} {iph})
-.else
 iphoto  SN   VSS  dc {iph}
-.endif
 bdark   SN   VSS  i=1f*pow(2, (temper-27)/7)
 
 * junction, 5.45 um square, 20 fF at 1.5 V reverse bias

@@ -6,9 +6,6 @@
 * 4 us. The level shifters start in their defined state, and no operating
 * point of the latches is needed.
 
-* light reaches the pixels from 2 us to 3 us, once VDD is up
-.param light_on = 3u
-
 * supplies, split by block for the power figures
 vdd_col  vdd_col  0  pwl(0 0 2u {vdd})
 vdd_drv  vdd_drv  0  pwl(0 0 2u {vdd})

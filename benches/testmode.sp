@@ -22,7 +22,7 @@ set xtrtol=5
 
 save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) v(xdut.rdr3) i(vcopy) v(col_copy)
 * largest step 10 ns, no more than the sequencer's output delay
-tran 10n 119u 0 25n uic
+tran 10n 119u 0 10n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

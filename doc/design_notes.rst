@@ -498,14 +498,14 @@ frame bench 15 % slower than at 10 MHz, because ngspice stops at each of the
 clock's 80 edges a microsecond. The block is now clocked inside the
 co-simulation (rtl/bench/clocked.sv), so the solver only meets the edges of
 outputs that move, and the level has no CLK port. The outputs follow their
-edge by the d_cosim delay, which bounds the largest step. At 50 ns the
-frame bench stopped with a time step too small at a photodiode junction at
-typ (2.58 us and 130.8 us in two runs) and the testmode bench at 66.7 us, and
-at 25 ns both ran through: frame took 528 s at typ against about 780 s at
-10 ns, testmode 616 s. An earlier 50 ns run of the frame bench read the
-ladder within 1.5 mV of the 10 ns run (10 pA) and the smallest step within
-0.02 mV. The replayed transitions carry the same 25 ns (rtl/controls.sv).
-These runs are by hand in build/me of the working tree.
+edge by the d_cosim delay, which bounds the largest step. A delay and step
+of 50 ns would halve the frame bench's time, and 25 ns cut it to 528 s at
+typ against about 780 s, but at 50 ns the frame bench stopped with a time
+step too small at a photodiode junction at typ and the testmode bench at
+66.7 us, and at 25 ns the frame bench stopped at fast (195.4 us) in a CI
+run of 9d1fa9e. The level keeps 10 ns, the step at which every corner had
+run, and the replayed transitions carry the same 10 ns (rtl/controls.sv).
+The runs are by hand in build/me of the working tree.
 
 35. Light on an unpowered pixel
 -------------------------------
@@ -513,11 +513,11 @@ These runs are by hand in build/me of the working tree.
 Every bench powers up from zero, and a photocurrent present from t = 0
 drives its sense node below VSS until M1 conducts: about 0.4 V at 10 pA and
 0.6 V at 100 nA, past the junction model's forward-capacitance knee. The
-frame bench stopped there at 0.70 us with a time step too small, at 100 nA
-and, with 100 ohm of series resistance added to the junction, at 10 pA. The
-light now rises from 2 us to 3 us, once VDD is up (light_on in
-supplies.sp), and the bright sources of the lag benches follow it. The DC
-and noise benches keep a constant photocurrent. Runs by hand in build/me.
+frame bench at a 50 ns step stopped there at 0.70 us. Raising the light
+from 2 us to 3 us, once VDD was up, ran that corner through, but in the CI
+run of 9d1fa9e it moved an fpn stall onto seed 15 at typ (175.4 us, an idle
+row's junction), where all 120 seeds had finished with constant light. The
+light is constant again, and the stall stays pending (fpn-many-stalls).
 
 36. Run time of the ADC's transistor benches
 --------------------------------------------

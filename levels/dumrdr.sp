@@ -24,10 +24,11 @@
 * has accepted. An output that falls more than its delay before the step's
 * end makes d_cosim cut the step back; if the solver then rejects the shorter
 * step, the sequencer is already past it ("time reversal"). The outputs
-* therefore follow their clock edge by 25 ns, and a deck that holds this level
-* must keep its largest time step at 25 ns or less. At 50 ns the frame and
-* testmode benches stalled at a photodiode junction (design note 34).
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_clocked.vvp"] delay=25n
+* therefore follow their clock edge by 10 ns, and a deck that holds this level
+* must keep its largest time step at 10 ns or less. At 25 ns and 50 ns the
+* frame and testmode benches stalled at a photodiode junction (design note
+* 34).
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_clocked.vvp"] delay=10n
 
 ainputs  [RST_N MODE LIN START VSS] [rst_n_d mode_d lin_d start_d comp_d] sequencer_in
 

@@ -45,9 +45,9 @@ module controls;
         return $sformatf("%b %b %b %b %b %b", rst_high[r], rst_low[r], sel[r], drain_off[r], drain_ref[r], drain_gnd[r]);
     endfunction
 
-    // The column level's d_cosim puts each output 25 ns after its edge, so the
+    // The column level's d_cosim puts each output 10 ns after its edge, so the
     // printed times carry the same delay and the replay matches it.
-    localparam realtime OUTPUT_DELAY = 25;
+    localparam realtime OUTPUT_DELAY = 10;
 
     always @(rst_high[4:0], rst_low[4:0], sel[4:0], drain_off[4:0], drain_ref[4:0], drain_gnd[4:0],
              phin, phir, phic, phik, phia, phix, linear, tsel0, tsel1, ten, valid, gain)

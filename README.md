@@ -74,9 +74,9 @@ The IP's ports are listed below.
 
 In the SPICE level (levels/dumrdr.sp) the co-simulated digital block runs
 its own 40 MHz clock (rtl/bench/clocked.sv), so the level has no CLK port.
-The co-simulated outputs follow the clock edge that makes them by 25 ns, a
+The co-simulated outputs follow the clock edge that makes them by 10 ns, a
 setting of the co-simulation rather than of the IP, and a deck that holds
-the level must keep its largest time step at 25 ns or less. The shared ADC's
+the level must keep its largest time step at 10 ns or less. The shared ADC's
 readout path is levels/readout.sp (datasheet section 11), and its SAR
 register and column scan are in the same digital block (rtl/sar.sv).
 
