@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import adc
-from .characterise import FAILURES, FIGURE, CharacteriseError, environment, expect, kit_mismatch, number, simulate
+from .characterise import CharacteriseError, environment, expect, kit_mismatch, number, run_deck, simulate
 from .readers import InputError, read_columns
 from .spice import SpiceError
 
@@ -128,17 +127,7 @@ def block_deck(name, folder, header, netlist):
     if not path.is_file():
         raise ModelError(f"{path}: no such block bench")
     title, _, body = path.read_text().partition("\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}')
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failure = FAILURES.search(log)
-    if done.returncode != 0 or failure:
-        cause = failure[0].strip() if failure else f"exit code {done.returncode}"
-        raise SpiceError(f"ngspice run {name} failed ({cause}); see {folder}/run.log")
-    return {key: float(value) for key, value in FIGURE.findall(log)}
+    return run_deck(name, folder, f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}')
 
 
 def block_runs(work, header, netlist, vddd):

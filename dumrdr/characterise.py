@@ -163,10 +163,15 @@ def compose(name, header, netlist, params=None, extra=""):
 
 
 def simulate(name, folder, header, netlist, params=None, extra=""):
-    """Run one deck in its own folder; return its printed figures."""
+    """Run one model deck in its own folder; return its printed figures."""
+    return run_deck(name, folder, compose(name, header, netlist, params, extra))
+
+
+def run_deck(name, folder, text):
+    """Run a deck's text in its own folder; return its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
-    deck.write_text(compose(name, header, netlist, params, extra))
+    deck.write_text(text)
     started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
