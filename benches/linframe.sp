@@ -51,10 +51,13 @@ cout  out 0  1p
 * High gain counts as unsaturated while its output stays above 0.8 V, the
 * limit of the stage's output range.
 
-* With the default solver the run stopped at typ with a time step too small
-* at 409 us, during the pseudo-flash of row 4, which KLU runs through at
-* every corner.
-.option klu
+* The run stopped with a time step too small at 409 us, as row 4's reset
+* drain rises after its pseudo-flash, first with the default solver and then
+* with KLU after the linear windows moved. The solver named an idle row's
+* junction, steady at 1.93 V. A 1e14 ohm shunt on every node runs it
+* through; it leaks 20 fA at the sense node, as much as the dark current at
+* 57 C.
+.option klu rshunt=1e14
 
 .control
 set noaskquit
