@@ -536,3 +536,18 @@ a bench line through the SAR register and scan alone
 (rtl/bench/converter.sv), which saves 5 us of idle row logic. It is kept
 out of CI (benches/adc.toml, make adc) and adc_typ and adc stay pending. The
 DAC's block bench takes 4 to 10 CPU-minutes a corner for the same reason.
+
+37. Linear frame after the windows moved
+----------------------------------------
+
+With the linear windows moved for the ADC (high gain to tick 130), the
+linframe bench stopped at typ with a time step too small at 409 us, as row
+4's reset drain rose after its pseudo-flash. The solver named the junction
+of idle row 5, whose sense node sat steady at 1.93 V, so the trouble was a
+failed Newton step of the whole column rather than that junction. A node
+shunt of 1e14 ohm (option rshunt) runs all three corners through in 181 s
+at typ, against 268 s with trtol 1, and the three agree within 1 mV at high
+gain. The shunt leaks 20 fA from a sense node at 2 V, as much as the dark
+current at 57 C. The same shunt with a 25 ns co-simulation step stopped the
+frame bench at 2.6 us, during power-up, so it is not a cure for every stall
+of this kind (fpn-many-stalls).
