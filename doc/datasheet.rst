@@ -816,7 +816,9 @@ the RTL before the run), over a linear reset pass and the read pass that
 follows. Rows 0 to 4 are transistor rows with a dark pixel and pixels at
 5, 10, 20 and 40 pA, and each is read at HG and at LG 4 us into its window.
 The figures below come from run K (extracted core) unless another source is
-named.
+named. After the windows moved for the ADC (section 11), linframe was run
+again by hand at the three corners with a node shunt (design note 37), and
+its figures equal run K's within 0.1 mV and 0.0001 V/V.
 
 .. list-table::
    :header-rows: 1
