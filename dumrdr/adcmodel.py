@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -209,6 +210,8 @@ def bench_figures(path, runs, units):
         "gain_error_pct": 100 * (slope / ideal - 1),
         "offset_lsb": intercept + slope * REFN,
         "model_error_lsb": float(np.max(np.abs(predicted - codes))),
+        "model_offset_gap_lsb": float(np.mean(codes - predicted)),
+        "model_shape_error_lsb": float(np.max(np.abs(codes - predicted - np.mean(codes - predicted)))),
         "code_min": int(codes.min()),
         "code_max": int(codes.max()),
     }
@@ -299,6 +302,28 @@ def plot(curve_files, out_folder, run):
 # Main
 # ---------------------------------------------------------------------------
 
+def corner_files(work):
+    """The corner's header and netlist for the model's block decks.
+
+    signoff gives them to a command bench. A deck's post gets neither, so
+    they are taken from the run's own deck, whose lines before the netlist's
+    include are the corner's header.
+    """
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist and Path(header).is_file() and Path(netlist).is_file():
+        return Path(header), Path(netlist)
+    deck = work / "run.sp"
+    if not deck.is_file():
+        raise ModelError(f"{deck}: no such file, and no header from signoff")
+    lines = deck.read_text().splitlines()
+    include = [number for number, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if not include:
+        raise ModelError(f"{deck}: no '.include cells.spice' line ends the corner's header")
+    header = work / "header.spice"
+    header.write_text("\n".join(lines[:include[0]]) + "\n")
+    return header, work / "cells.spice"
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m dumrdr.adcmodel",
                                      description="ADC model from block runs, against the adc bench's codes")
@@ -323,7 +348,7 @@ def main(argv=None):
         if args.seeds < 2:
             raise ModelError("the model needs at least two seeds")
         work = Path(environment("SIGNOFF_DIR"))
-        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+        header, netlist = corner_files(work)
         for path in (header, netlist):
             if not path.is_file():
                 raise ModelError(f"{path}: no such file")
