@@ -5,56 +5,50 @@ adc: shared ADC and its readout path converting 16 column levels
 
 .include ../levels/readout.sp
 
+* KLU factors the 6,600 equations three times faster than the default
+* solver, with codes and sampled levels unchanged to a few uV.
+.option klu
+
 .param adcrefp = 2.4
 .param adcrefn = 0.8
 .param vcmadc  = 1.6
-.param vcm     = 1.0
 .csparam logic_half = {vddd/2}
 
 * ---------------------------------------------------------------------------
 * Columns holding their levels
 * ---------------------------------------------------------------------------
-* Each column is the sampling-stage OTA in its lin-log hold state: C2 from
-* OUT to X and C1 from X to the column side, 1 pF each, so the feedback
-* factor and the output impedance are the stage's. X is reset to VCM through
-* a switch until 0.8 us, and the column side then steps down by the level's
-* distance from VCM, so OUT rises to the level.
+* Each column is the Thevenin equivalent of the sampling-stage OTA in its
+* lin-log hold state (C1 and C2 of 1 pF, 100 fF on OUT), 49.2 k with 0.6 pF
+* to ground as the held OTA gives at typical. The held OTA cost 300
+* transistors and a third of every Newton iteration. The heldcolumn bench
+* runs one held OTA and this source through the same switch, bus, buffer and
+* sampling charge, and their OUT and AIN agree within 0.1 mV at every corner
+* when the sample is taken.
 
-.subckt held OUT VDD VSS params: level=1.5
-xota    vcm x OUT ibota VDD VSS  dsota
-c1      x col 1p
-c2      x OUT 1p
-cwire   OUT VSS 100f
-
-xreset  x hold OUT VSS  sg13_hv_nmos w=1u l=0.45u
-vhold   hold 0 pwl(0 0 0.1u 0 0.5u {vdd} 0.8u {vdd} 0.802u 0)
-vcol    col_s 0 pwl(0 {vcm} 0.9u {vcm} 1.0u {2*vcm - level})
-rcol    col_s col 1k
-
-vvcm    vcm_s 0 pwl(0 0 0.5u {vcm})
-rvcm    vcm_s vcm 100
-ibias   VDD ibota pwl(0 0 0.5u 5u)
-rbias   VDD ibota 100meg
-.ends held
+.subckt heldsource OUT params: level=1.5
+vlevel  source 0 pwl(0 0 0.1u 0 0.4u {level})
+rout    source OUT 49.2k
+cout    OUT 0 0.6p
+.ends heldsource
 
 * sixteen levels spread over 0.85 V to 2.35 V, an odd step so that they
 * fall on no code edge
-xcol0   out0   vdd 0  held  level=0.851
-xcol1   out1   vdd 0  held  level=0.9517
-xcol2   out2   vdd 0  held  level=1.0524
-xcol3   out3   vdd 0  held  level=1.1531
-xcol4   out4   vdd 0  held  level=1.2538
-xcol5   out5   vdd 0  held  level=1.3545
-xcol6   out6   vdd 0  held  level=1.4552
-xcol7   out7   vdd 0  held  level=1.5559
-xcol8   out8   vdd 0  held  level=1.6566
-xcol9   out9   vdd 0  held  level=1.7573
-xcol10  out10  vdd 0  held  level=1.858
-xcol11  out11  vdd 0  held  level=1.9587
-xcol12  out12  vdd 0  held  level=2.0594
-xcol13  out13  vdd 0  held  level=2.1601
-xcol14  out14  vdd 0  held  level=2.2608
-xcol15  out15  vdd 0  held  level=2.3615
+xcol0   out0   heldsource  level=0.851
+xcol1   out1   heldsource  level=0.9517
+xcol2   out2   heldsource  level=1.0524
+xcol3   out3   heldsource  level=1.1531
+xcol4   out4   heldsource  level=1.2538
+xcol5   out5   heldsource  level=1.3545
+xcol6   out6   heldsource  level=1.4552
+xcol7   out7   heldsource  level=1.5559
+xcol8   out8   heldsource  level=1.6566
+xcol9   out9   heldsource  level=1.7573
+xcol10  out10  heldsource  level=1.858
+xcol11  out11  heldsource  level=1.9587
+xcol12  out12  heldsource  level=2.0594
+xcol13  out13  heldsource  level=2.1601
+xcol14  out14  heldsource  level=2.2608
+xcol15  out15  heldsource  level=2.3615
 
 * ---------------------------------------------------------------------------
 * Readout path
@@ -102,9 +96,8 @@ ropen    open_src  open  1k
 * clock, and the bench opens one lin-log window (rtl/bench/converter.sv).
 * Their outputs follow their edge by 2 ns and reach the blocks through bridges
 * of 1 ns edges (with 0.2 ns the solver stalled on VDDD at the first select),
-* so the comparator's decision,
-* started half a clock before the register takes it, has 10.5 ns; the
-* largest time step is held to those 2 ns.
+* so the comparator's decision, started half a clock before the register
+* takes it, has 10.5 ns. The largest time step is held to those 2 ns.
 
 .model logic_in  adc_bridge (in_low={vddd/2} in_high={vddd/2})
 .model logic_out dac_bridge (out_low=0 out_high={vddd} t_rise=1n t_fall=1n)

@@ -217,7 +217,8 @@ def bench_figures(path, runs, units):
     }
     for column, code in zip(index, codes):
         results[f"code{column}"] = int(code)
-    return results
+    table = {"levels": levels.tolist(), "codes": codes.tolist(), "model": np.asarray(predicted).tolist()}
+    return results, table
 
 
 def model_figures(runs, units, unit_um, cmim, vdd, temp_c, seeds=SEEDS):
@@ -268,7 +269,7 @@ def plot(curve_files, out_folder, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(7, 8))
     for path in curve_files:
         path = Path(path)
         if not path.is_file():
@@ -278,6 +279,15 @@ def plot(curve_files, out_folder, run):
             corner, curves = data["corner"], data["curves"]
         except (ValueError, KeyError, TypeError) as error:
             raise ModelError(f"{path}: not a curve file ({error})") from None
+        bench = data.get("bench")
+        if bench:
+            levels = np.array(bench["levels"])
+            for name, style in (("codes", "o-"), ("model", "s--")):
+                values = np.array(bench[name], dtype=float)
+                slope, intercept = np.polyfit(levels, values, 1)
+                label = "transistors" if name == "codes" else "model"
+                axes[2].plot(levels, values - (slope * levels + intercept), style, ms=3, lw=0.8,
+                             label=f"{label}, {corner}")
         for curve in curves:
             if curve["seed"] == 0 or corner != "typ":
                 continue
@@ -287,6 +297,9 @@ def plot(curve_files, out_folder, run):
     axes[0].set_ylabel("DNL (LSB)")
     axes[1].set_ylabel("INL (LSB)")
     axes[1].set_xlabel("code")
+    axes[2].set_title("the adc bench's 16 codes and the model's, each off its best line", fontsize=9)
+    axes[2].set_ylabel("code off its line (LSB)")
+    axes[2].set_xlabel("level at the column (V)")
     for axis in axes:
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="upper right")
@@ -359,11 +372,12 @@ def main(argv=None):
         codes = Path(args.codes)
         bench_codes(codes)
         runs = block_runs(work / "adcmodel", header, netlist, vddd)
-        results = bench_figures(codes, runs, units)
+        results, table = bench_figures(codes, runs, units)
         _, cmim = kit_mismatch()
         model, curves = model_figures(runs, units, unit_um, cmim, vdd, temp_c, args.seeds)
         results.update({f"model_{name}": value for name, value in model.items()})
         curves["corner"] = environment("SIGNOFF_CORNER")
+        curves["bench"] = table
         (work / "curves.json").write_text(json.dumps(curves) + "\n")
     except (ModelError, adc.ConverterError, CharacteriseError, SpiceError, InputError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
