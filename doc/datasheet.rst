@@ -1098,10 +1098,57 @@ in the working tree before the landing run, and CI runs the same benches.
      -
 
 The comparator's offset sigma is 4.0 mV over 20 fixed seeds at typ, a
-common offset that the tester removes. The conversion of 16 levels through
-the whole path (the adc bench, rows adc_typ and adc) takes about
-40 CPU-minutes a corner and is not run in CI (design note 36), so no
-transistor figure of adc.inl_lsb is given here.
+common offset that the tester removes. The DAC's settling and power-up
+figures are now printed by their own decks (adcdacsettle and adcdacup),
+whose figures equal the single deck's within 0.1 ns and 0.01 uA.
+
+The adc bench converts 16 levels from 0.851 V to 2.3615 V through the whole
+path, the columns being Thevenin sources that the heldcolumn bench shows
+equal to a held column OTA (design note 36). The figures below were run by
+hand with ``make adc`` at schematic before the landing run, which runs the
+same bench, and the model's figures come from the bench's post.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - largest code off the best line (adc_typ, adc), LSB, at most 1
+     - 0.49
+     - 0.49
+     - 0.29
+   * - gain error, %
+     - +0.030
+     - +0.030
+     - +0.072
+   * - offset at 0.8 V, LSB
+     - +9.7
+     - +6.7
+     - +13.1
+   * - sampled AIN, held OTA against its source (heldcolumn), uV, at most 156
+     - 25
+     - 61
+     - 83
+   * - model's codes against the transistors', mean removed (adc_model), LSB, at most 1.5
+     - 0.75
+     - 0.88
+     - 0.94
+   * - mean of the transistors' codes less the model's, LSB
+     - 10.3
+     - 7.1
+     - 13.9
+   * - CPU time of one run, minutes
+     - 36.5
+     - 40.2
+     - 40.8
+
+The codes at typ are 42, 107, 171, 236, 300, 365, 429, 494, 558, 623, 687,
+752, 816, 880, 945 and 1009, each 3 lower at slow and 4 higher at fast. The
+offset is common to the ADC's 16 columns and leaves the model, which lacks
+the top-plate switch's charge injection (design note 38).
 
 11.4 Model
 ~~~~~~~~~~
@@ -1110,26 +1157,56 @@ The model (dumrdr/adcmodel.py) reads the array from cells/adcdac.sp, draws
 each unit with the kit's cap_cmim coefficient (0.77 % a unit) over 40 fixed
 seeds, takes the buffer's static transfer, the comparator's offset and
 noise and the array's top-plate attenuation from block runs at the corner,
-and finds every code's transition from a fine ramp. In a trial of the
-model with these block runs at typ the worst DNL over the 40 seeds is
-0.84 LSB (median 0.22 LSB), the worst INL 0.48 LSB, and the ENOB 9.44 bits,
-held down by the comparator's 0.29 LSB of noise. The buffer and comparator
-average 572 uW over a lin-log row. The adc bench's post prints these with
-its own codes and the model's codes for the same levels (model_error_lsb).
-``make adc-curves`` draws doc/adc_linearity.png from the bench's typical
-run.
+and finds every code's transition from a fine ramp. The figures below come
+from the adc bench's post at each corner, run by hand as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - worst DNL over every code, 40 seeds (adc_model_dnl), LSB, at most 1
+     - 0.84
+     - 0.88
+     - 0.88
+   * - worst INL over every code, 40 seeds (adc_model_inl), LSB, at most 1
+     - 0.48
+     - 0.49
+     - 0.48
+   * - ENOB, median of 40 seeds, bits
+     - 9.44
+     - 9.47
+     - 9.43
+   * - comparator noise, LSB rms
+     - 0.29
+     - 0.28
+     - 0.29
+   * - buffer and comparator, mean over a lin-log row, uW
+     - 572
+     - 454
+     - 732
+
+The ENOB is held down by the comparator's noise. The array's drivers and
+references are left to the adc bench. ``make adc-curves`` draws the figure
+below from the bench's runs: DNL and INL of three seeds at typ, and the 16
+codes of the transistors and of the model, each off its best line.
+
+.. image:: adc_linearity.png
 
 12. What stays open
 -------------------
 
 Every row of the column's lin-log operation and of its dual-gain linear mode
-is built and met in run K. The ADC's blocks are built and their rows met
-(section 11), but the conversion through the whole readout path (adc_typ
-and adc) is left out of CI for its run time. signoff/pending lists these
-rows, the 16-column slice that comes next, the column strip and the rest of
-the IP drawn, and the stall of the fpn bench in a few of the 360 runs of
-make fpn-many. The points below are not
-covered by a row, or are covered with a caveat.
+is built and met in run K. The ADC's blocks and the conversion through the
+whole readout path are built and their rows met at schematic (section 11),
+at a CI time above the plan's bar. signoff/pending lists the CI time, the
+16-column slice that comes next, the column strip and the rest of the IP
+drawn, and the stall of the fpn bench in a few of the 360 runs of make
+fpn-many. The points below are not covered by a row, or are covered with a
+caveat.
 
 - Read noise is an estimate from .noise of each sampling phase plus the
   sampled kT/C terms, because ngspice has no periodic noise analysis and its
@@ -1148,8 +1225,10 @@ covered by a row, or are covered with a caveat.
   extracted stage.
 - The bus settling and the output range of section 6 come from a bench
   bus behind one transmission gate, and the ADC blocks of section 11 from
-  their own benches. The whole readout path has not converted in a run
-  that finished.
+  their own benches. The adc bench's columns are sources shown equal to a
+  held OTA, not 16 transistor columns.
+- The ADC's offset of 7 to 14 LSB is left out of its model (design note
+  38).
 - The linear mode's read noise is an estimate from .noise as above, and its
   SNR curves come from the model alone. The model leaves out what follows
   the stage (an ADC's quantisation and buffer), against which HG is meant.

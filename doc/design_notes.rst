@@ -522,20 +522,47 @@ light is constant again, and the stall stays pending (fpn-many-stalls).
 36. Run time of the ADC's transistor benches
 --------------------------------------------
 
-The adc bench holds 16 column OTAs, the multiplexer, the buffer, the DAC
-and the comparator, about 1,000 transistors and 1,056 cap_cmim units, at
-about 5.6 ms a Newton iteration. Each 25 ns clock moves some 30 control
-lines, whose drivers, interlocks and level shifters switch one after the
-other, and the solver takes about 360 time points a clock. The first 2.5 us
-(power-up and the first three conversions) took 8.7 minutes at typ, so one
-run is about 40 CPU-minutes a corner against the 5 the bench was given, and
-it stopped at CI's 15-minute limit at every corner. With 0.2 ns bridge
-edges the solver stalled on the VDDD source at the first select; 1 ns
-edges, as a logic gate gives, ran through. The bench opens one window from
-a bench line through the SAR register and scan alone
-(rtl/bench/converter.sv), which saves 5 us of idle row logic. It is kept
-out of CI (benches/adc.toml, make adc) and adc_typ and adc stay pending. The
-DAC's block bench takes 4 to 10 CPU-minutes a corner for the same reason.
+The adc bench first held 16 column OTAs, the multiplexer, the buffer, the
+DAC and the comparator: 9,049 equations at 8.1 ms a Newton iteration at
+typ, three quarters of it in device evaluation. Each 25 ns clock of a
+conversion takes about 500 time points, with 27 % of the steps rejected.
+About 170 fall within 3 ns of CLKC's rise, while the latch regenerates, and
+about 290 within 2 ns of its fall, where the DAC's interlocks and plates
+switch at steps of 2 to 8 ps. With 0.2 ns bridge edges the solver stalled
+on the VDDD source at the first select; 1 ns edges, as a logic gate gives,
+run through.
+
+The 16 held OTAs are now Thevenin sources of 49.2 kohm and 0.6 pF, the held
+OTA's output impedance at typ, which removes 300 transistors and 2,400
+equations. The heldcolumn bench drives one held OTA and its source through
+the same switch, bus, buffer and sampling charge from the far end of the
+range, and the sampled AIN agrees within 25, 61 and 83 uV at typ, slow and
+fast (row adc_sources, at most 0.1 LSB). KLU factors the matrix three times
+faster and moves the sampled level by 2 uV. Looser step control is not
+equal, because AIN rings while the array's 2.8 pF lands on it: the sampled
+level moved by 0.84 mV with xtrtol 5, 0.49 mV with reltol 3e-4 and 0.24 mV
+with trap, and reltol 1e-3 stopped at power-up. A corner still takes 36 to
+40 CPU-minutes against the 5 that the plan gave the bench, because the cost
+is in the DAC's and comparator's own switching. The bench runs in CI, first
+in the configuration so that its three runs start at once, and CI's time
+bar stays open (ci-time).
+
+The DAC's block bench had the same cost: 296 s of its 314 s at typ went to
+a 1.48 us transient at 14,270 accepted time points. It is split into the
+bit weights (adcdac), the settling trials (adcdacsettle) and the power-up
+(adcdacup), so that the planted fault reruns only the weights, at 222, 559
+and 241 CPU-seconds at typ, slow and fast. A charge tolerance of 1e-11 C
+halved the weights' cost and moved the bit steps by under 0.4 uV, but
+stalled at REFP at slow and on the fault at typ, so the default stays.
+
+The stability bench spends 145 s of its run at typ finding the operating
+point by dynamic gmin stepping (3,404 iterations), 3.9 s in the AC
+analysis. A lone diode-connected nMOS fed by an ideal 5 uA source fails
+from 0 V, and converges in a few iterations from any node set, but the
+adcbuf copies converge directly only from their exact operating point. An
+operating point by transient (optran, 2 us) took 122 s and left two OTA
+copies at another point, moving their crossover by 0.8 %, so the bench is
+unchanged.
 
 37. Linear frame after the windows moved
 ----------------------------------------
@@ -551,3 +578,23 @@ gain. The shunt leaks 20 fA from a sense node at 2 V, as much as the dark
 current at 57 C. The same shunt with a 25 ns co-simulation step stopped the
 frame bench at 2.6 us, during power-up, so it is not a cure for every stall
 of this kind (fpn-many-stalls).
+
+38. Offset of the whole readout path
+------------------------------------
+
+The adc bench's codes sit 9.7, 6.7 and 13.1 LSB above the ideal line at
+typ, slow and fast, a constant offset of 10 to 20 mV with gain within
+0.07 %. The model's codes sit within 0.03 LSB of the line, so the model
+leaves out a constant of the path, most likely the charge that the
+top-plate switch (40 um nMOS and pMOS) injects when it opens, which is the
+same at every code because TOP is then at VCMADC. The offset is common to
+all 16 columns of the ADC and is removed with the black level, so the
+comparison row (adc_model) sets the model's codes against the transistors'
+with their mean difference removed, and prints that difference
+(adc_model_offset, 10.3, 7.1 and 13.9 LSB).
+
+The model's array deck (benches/model/adcarray.sp) started with every
+supply up and its operating point gave NaN at slow, which voided the adc
+bench's post there. It now ramps every source from 0 V, as the DAC's block
+bench does.
+
