@@ -136,6 +136,11 @@ corner outside CI), are listed below with their limits.
 | linear test pass, HG and LG gain from the tester script | 2.8 to 3.8, 0.7 to 0.95 V/V (project) | 3.370, 0.851 | 3.362, 0.846 | 3.375, 0.823 |
 | model's log slope against the transistors' DC slope, 10 pA to 100 nA | at most 3 mV/dec | 0.08 | 0.11 | 0.11 |
 | model's HG/LG ratio against the transistors' | at most 2 % (project) | 0.69 | 0.63 | 0.77 |
+| shared ADC, 16 codes through the whole readout path, largest off the best line (by hand, `make adc`) | at most 1 LSB | 0.49 | 0.49 | 0.29 |
+| shared ADC, offset at 0.8 V and gain error (by hand) | printed | 9.7 LSB, +0.03 % | 6.7 LSB, +0.03 % | 13.1 LSB, +0.07 % |
+| ADC model, worst DNL and INL over every code, 40 seeds | at most 1 LSB (project) | 0.84, 0.48 | 0.88, 0.49 | 0.88, 0.48 |
+| ADC model's codes against the transistors', mean removed | at most 1.5 LSB (project) | 0.75 | 0.88 | 0.94 |
+| ADC buffer loop phase margin driving the DAC | at least 60 deg | 68.7 | 78.9 | 65.2 |
 
 The column model predicts corrected FPN of 1.40, 1.25 and 1.56 mV linear
 and 1.26, 1.17 and 1.38 mV log, within -3.3% to +0.3% of run M (corrected
@@ -199,8 +204,11 @@ its curves, and `make fpn-many` runs the fpn bench over 120 fixed seeds a
 corner and, when every run finishes, writes its datasheet table
 (`doc/results_fpn_many.rst`), and `make linfpn-many` does the same for the
 linear mode's FPN (`doc/results_linfpn_many.rst`). `make timing-plot` draws
-the row timing of both modes from the RTL. `.ci/run`
-installs what it uses, runs the tests and the whole sign-off.
+the row timing of both modes from the RTL. `make adc` runs the shared ADC's
+whole-path bench alone at the three corners (about 40 CPU-minutes each) and
+`make adc-curves` draws its DNL, INL and codes (`doc/adc_linearity.png`).
+`.ci/run` installs what it uses, runs the tests and the whole sign-off, with
+the sign-off configurations side by side.
 
 The scripts below serve the tester and the benches alike. Each fails with a
 clear message on a missing or garbled input.
