@@ -177,7 +177,7 @@ fpn-many: rtl layout
 	  --out $(FPN_MANY_DIR) > $(FPN_MANY_DIR).log 2>&1 || { cat $(FPN_MANY_DIR).log; exit 1; }
 	cat $(FPN_MANY_DIR).log
 	$(PYTHON) -m dumrdr.results $(FPN_MANY_DIR)/spec/values.csv signoff/dumrdr.limits.toml \
-	  --only $(FPN_ROWS) --run $(FPN_RUN) --source "extracted core" --out $(FPN_MANY_TABLE)
+	  --only $(FPN_ROWS) --run "$(FPN_RUN)" --source "extracted core" --out $(FPN_MANY_TABLE)
 
 # The same for the linear mode's FPN at both gains, whose rows are the
 # project's own and hold at typical in CI
@@ -192,7 +192,7 @@ linfpn-many: rtl layout
 	  --out $(LINFPN_MANY_DIR) > $(LINFPN_MANY_DIR).log 2>&1 || { cat $(LINFPN_MANY_DIR).log; exit 1; }
 	cat $(LINFPN_MANY_DIR).log
 	$(PYTHON) -m dumrdr.results $(LINFPN_MANY_DIR)/spec/values.csv $(CONFIG) \
-	  --only $(LINFPN_ROWS) --run $(FPN_RUN) --source "extracted core" --out $(LINFPN_MANY_TABLE)
+	  --only $(LINFPN_ROWS) --run "$(FPN_RUN)" --source "extracted core" --out $(LINFPN_MANY_TABLE)
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

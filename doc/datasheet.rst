@@ -852,6 +852,14 @@ its figures equal run K's within 0.1 mV and 0.0001 V/V.
      - 0.498
      - not run
      - not run
+   * - LG FPN of the same pixel, 120 samples, make linfpn-many (mV)
+     - 0.428
+     - 0.405
+     - 0.456
+   * - HG FPN over 4, 120 samples, make linfpn-many (mV)
+     - 0.447
+     - 0.424
+     - 0.477
    * - Linear test pass, HG gain (V/V, 2.8 to 3.8)
      - 3.370
      - 3.362
@@ -864,6 +872,11 @@ its figures equal run K's within 0.1 mV and 0.0001 V/V.
      - 0.69
      - 0.63
      - 0.77
+
+``make linfpn-many`` ran all 360 runs (seeds 1 to 120 at each corner) by
+hand after the windows moved for the ADC, with no stall, and wrote
+doc/results_linfpn_many.rst. The 40 seeds of CI read 17 % and 11 % above
+the 120 at typ, within two standard errors of a 40-sample sigma.
 
 The 40 pA pixel drives HG below the stage's output range (its HG reading
 clips near 0.26 V), so the ratio is taken over the 5, 10 and 20 pA pixels.
