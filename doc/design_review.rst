@@ -383,8 +383,10 @@ held by the plan and stands in signoff/pending under the part's key.
        VCMADC, bit weights within 0.018 LSB. adcfront: the bottom plates
        settle to 0.26, 0.23, 0.29 mV in one 25 ns sample (typ, slow, fast)
        with adcbuf at 252, 232, 269 uA while on and 0.02 uA off. Model over
-       40 seeds at typ: worst DNL 0.84 LSB. The adc bench is not run in CI
-       (pending ``adc_typ``, ``adc``, design note 36).
+       40 seeds: worst DNL 0.84, 0.88, 0.88 LSB and worst INL 0.48, 0.49,
+       0.48 LSB. adc bench by hand (make adc, schematic): 16 codes within
+       0.49, 0.49, 0.29 LSB of their best line (rows adc_typ and adc), and
+       in CI since, at 36 to 41 CPU-minutes a corner (design note 36).
    * - DR-23
      - CI closed its budget only by cutting the 40-sample FPN rows.
      - serious
