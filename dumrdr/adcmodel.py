@@ -205,13 +205,14 @@ def bench_figures(path, runs, units):
     ideal = 1 / lsb
     model = converter(units, runs)
     predicted = model.convert(levels)
+    difference = codes - predicted
     results = {
         "inl_lsb": error,
         "gain_error_pct": 100 * (slope / ideal - 1),
         "offset_lsb": intercept + slope * REFN,
-        "model_error_lsb": float(np.max(np.abs(predicted - codes))),
-        "model_offset_gap_lsb": float(np.mean(codes - predicted)),
-        "model_shape_error_lsb": float(np.max(np.abs(codes - predicted - np.mean(codes - predicted)))),
+        "model_error_lsb": float(np.max(np.abs(difference))),
+        "model_offset_gap_lsb": float(np.mean(difference)),
+        "model_shape_error_lsb": float(np.max(np.abs(difference - np.mean(difference)))),
         "code_min": int(codes.min()),
         "code_max": int(codes.max()),
     }
@@ -284,7 +285,7 @@ def plot(curve_files, out_folder, run):
             levels = np.array(bench["levels"])
             for name, style in (("codes", "o-"), ("model", "s--")):
                 values = np.array(bench[name], dtype=float)
-                slope, intercept = np.polyfit(levels, values, 1)
+                _, slope, intercept = adc.best_line_error(levels, values)
                 label = "transistors" if name == "codes" else "model"
                 axes[2].plot(levels, values - (slope * levels + intercept), style, ms=3, lw=0.8,
                              label=f"{label}, {corner}")
