@@ -59,3 +59,18 @@ def test_too_few_conversions(tmp_path):
     path.write_text("0 1.0 128\n1 1.1 192\n")
     with pytest.raises(adcmodel.ModelError):
         adcmodel.bench_codes(path)
+
+
+def test_corner_header_from_the_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run.sp").write_text("* run at tt\n.temp 27\n.include cells.spice\nxdut a b top\n")
+    header, netlist = adcmodel.corner_files(tmp_path)
+    assert header.read_text() == "* run at tt\n.temp 27\n"
+    assert netlist == tmp_path / "cells.spice"
+
+
+def test_corner_header_needs_the_netlist_line(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run.sp").write_text("* run at tt\nxdut a b top\n")
+    with pytest.raises(adcmodel.ModelError):
+        adcmodel.corner_files(tmp_path)
