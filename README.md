@@ -174,6 +174,12 @@ its corners and samples in run K is listed below.
 | planted faults | 4 | 3.7 |
 | flow and logic (wall time) | 2 | 2.7 |
 
+Run N, `.ci/run` on a clean clone of 5e8b262 with an empty HOME, ended in
+SIGNOFF PASS for all four configurations, with every row met at every
+corner, the ADC's included, and all six planted faults caught. It took
+78.9 minutes on 8 cores and 508 CPU-minutes, of which the adc bench's three
+runs took 128 (pending `ci-time`).
+
 Rows and parts that are not met or not built stand in `signoff/pending`,
 which CI prints. The review of the plan, of the first cut, of the change to
 the row timing and of the additions is in `doc/design_review.rst`, and each
