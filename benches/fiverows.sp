@@ -73,7 +73,7 @@ xsw4   REFBUS rdr4 off4 ref4 refb4 flash4 flashb4 VDDDRV VSS  rdrsw
 xlstsel0 tsel0i_b tsel0 tsel0b VDDD VDDDRV VSS  lvlshift
 xlstsel1 tsel1i_b tsel1 tsel1b VDDD VDDDRV VSS  lvlshift
 xlsten   teni_b   ten   tenb   VDDD VDDDRV VSS  lvlshift
-xbuf     VREF tsel0 tsel1 ten REFBUS IBDRV VDDDRV VSS  rdrbuf
+xbuf     VREF tsel0 tsel1 ten REFBUS REFBUS IBDRV VDDDRV VSS  rdrbuf
 
 * idle rows
 rtie_rst5   RSTIDLE rst5    1k

@@ -159,26 +159,31 @@ xlghh_f1000  vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=1
 * ---------------------------------------------------------------------------
 * Reset-drain buffer
 * ---------------------------------------------------------------------------
-* The feedback wire runs inside rdrbuf, from its output to the gate of its
-* inverting input, so no source can be put in series with it. Because that
-* feedback is a plain wire into a gate, the loaded loop gain equals
-* REFBUS / (vin - REFBUS) with vin probed at the non-inverting gate. The DC
-* point is the closed loop's own. One copy drives REFBUS with a row line
+* The loop is broken between REFBUS and FB, the inverting gate, by the same
+* double injection. The non-inverting input is VREF with TEN low, or a ladder
+* tap with TEN high, whose resistance lets it move with the loop through the
+* input pair's gate capacitance. One copy of each level drives a row line
 * through a closed rdrsw, the other REFBUS alone.
 
-.subckt drvloop VDD rowline=1
+.subckt drvloop VDD rowline=1 code0=0 code1=0 test=0 acv=0 aci=0
 ibdrv    ibdrv    0        5u
 rbdrv    ibdrv    0        100meg
-vvref    vrefsrc  0        dc 1.4 ac 1
+vvref    vrefsrc  0        1.4
 rvref    vrefsrc  vref     100
 
-* test select held at VREF
-vtsel    tsel     0        0
-rtsel0   tsel     tsel0    1k
-rtsel1   tsel     tsel1    1k
-rten     tsel     ten      1k
+* level select
+vtsel0   tsel0_s  0        {code0*vdd}
+vtsel1   tsel1_s  0        {code1*vdd}
+vten     ten_s    0        {test*vdd}
+rtsel0   tsel0_s  tsel0    1k
+rtsel1   tsel1_s  tsel1    1k
+rten     ten_s    ten      1k
 
-xbuf     vref tsel0 tsel1 ten refbus ibdrv VDD 0 rdrbuf
+xbuf     vref tsel0 tsel1 ten refbus fb ibdrv VDD 0 rdrbuf
+
+* injection
+vinj     fb       refbus   dc 0 ac {acv}
+iinj     0        fb       dc 0 ac {aci}
 
 * REF and OFF high close the REFBUS switch, all low leave REFBUS alone
 vref_on  refsrc   0        {rowline*vdd}
@@ -194,20 +199,30 @@ crdr     rdr      0        4p
 * pixel on the row, reset gate high so M1 loads RDR
 xpix     VDD rdr 0 col sn VDD 0 pixel
 csn      sn       0        20f
+iph      sn       0        1n
 ccol     col      0        2p
 icol     col      0        10u
 rcol     col      0        100meg
 .ends drvloop
 
-xdrvline  vdd drvloop rowline=1
-xdrvalone vdd drvloop rowline=0
+.subckt drvpair VDD rowline=1 code0=0 code1=0 test=0
+xv       VDD drvloop rowline={rowline} code0={code0} code1={code1} test={test} acv=1
+xi       VDD drvloop rowline={rowline} code0={code0} code1={code1} test={test} aci=1
+.ends drvpair
 
+* VREF as in a readout row, T1 and T3 as in a test row
+xdrv_vref_line   vdd drvpair rowline=1 code0=0 code1=0 test=0
+xdrv_vref_alone  vdd drvpair rowline=0 code0=0 code1=0 test=0
+xdrv_t1_line     vdd drvpair rowline=1 code0=1 code1=0 test=1
+xdrv_t1_alone    vdd drvpair rowline=0 code0=1 code1=0 test=1
+xdrv_t3_line     vdd drvpair rowline=1 code0=1 code1=1 test=1
+xdrv_t3_alone    vdd drvpair rowline=0 code0=1 code1=1 test=1
 
 * ---------------------------------------------------------------------------
 * ADC input buffer
 * ---------------------------------------------------------------------------
 * adcbuf closes its feedback with a wire inside the cell, from AIN to the
-* gates of its inverting inputs, so as with rdrbuf the loaded loop gain is
+* gates of its inverting inputs, so the loaded loop gain is taken as
 * AIN / (BUS - AIN), with BUS probed at the cell's pin. Three copies drive
 * the DAC's plates through their sampling switch (SAMP high) and three only
 * the AIN wiring, at both ends and the middle of the input range.
@@ -234,7 +249,11 @@ xadcu16  vdd dvdd adcloop level=1.6 dac=0
 xadcu24  vdd dvdd adcloop level=2.4 dac=0
 
 .control
-save v(xdrvline.refbus) v(xdrvline.xbuf.vin) v(xdrvalone.refbus) v(xdrvalone.xbuf.vin)
+foreach level vref t1 t3
+  foreach load line alone
+    save v(xdrv_{$level}_{$load}.xv.refbus) v(xdrv_{$level}_{$load}.xv.fb) i(v.xdrv_{$level}_{$load}.xi.vinj)
+  end
+end
 foreach copy l08 l16 l24 u08 u16 u24
   save v(xadc{$copy}.ain) v(xadc{$copy}.bus)
 end
@@ -340,26 +359,55 @@ echo "ota_ugf_max_mhz = $&ugf_max"
 * ---------------------------------------------------------------------------
 * Reset-drain buffer loop gain
 * ---------------------------------------------------------------------------
+* Middlebrook, as for the OTA
 
-foreach copy line alone
-  let loop_{$copy} = v(xdrv{$copy}.refbus)/(v(xdrv{$copy}.xbuf.vin) - v(xdrv{$copy}.refbus))
-  let mag_{$copy} = db(loop_{$copy})
-  let phase_{$copy} = 180/pi*cph(loop_{$copy})
-  meas ac driver_ugf_{$copy}_hz when mag_{$copy}=0 fall=1
-  meas ac driver_phase_{$copy}_deg find phase_{$copy} when mag_{$copy}=0 fall=1
-  let pm_{$copy} = 180 + driver_phase_{$copy}_deg
+let pm_driver = 360
+let pm_driver_vref = 360
+let pm_driver_test = 360
+let ugf_driver = 0
+foreach level vref t1 t3
+  foreach load line alone
+    let tv = -v(xdrv_{$level}_{$load}.xv.refbus)/v(xdrv_{$level}_{$load}.xv.fb)
+    let iret = i(v.xdrv_{$level}_{$load}.xi.vinj)
+    let ti = iret/(1-iret)
+    let loop = (tv*ti-1)/(tv+ti+2)
+    let mag = db(loop)
+    let phase = 180/pi*cph(loop)
+    let driver_ugf_{$level}_{$load}_hz = 0
+    let driver_phase_{$level}_{$load}_deg = -360
+    meas ac driver_ugf_{$level}_{$load}_hz when mag=0 fall=1
+    meas ac driver_phase_{$level}_{$load}_deg find phase when mag=0 fall=1
+    let pm = 180 + driver_phase_{$level}_{$load}_deg
+    let ugf = driver_ugf_{$level}_{$load}_hz/1e6
+    echo "driver_pm_{$level}_{$load}_deg = $&pm"
+    echo "driver_ugf_{$level}_{$load}_mhz = $&ugf"
+    if pm < pm_driver
+      let pm_driver = pm
+    end
+    if ugf > ugf_driver
+      let ugf_driver = ugf
+    end
+  end
 end
-let pm_driver = pm_line
-if pm_alone < pm_driver
-  let pm_driver = pm_alone
+foreach load line alone
+  let pm = 180 + driver_phase_vref_{$load}_deg
+  if pm < pm_driver_vref
+    let pm_driver_vref = pm
+  end
 end
-let ugf_line = driver_ugf_line_hz/1e6
-let ugf_alone = driver_ugf_alone_hz/1e6
-echo "driver_pm_line_deg = $&pm_line"
-echo "driver_pm_alone_deg = $&pm_alone"
-echo "driver_ugf_line_mhz = $&ugf_line"
-echo "driver_ugf_alone_mhz = $&ugf_alone"
+foreach level t1 t3
+  foreach load line alone
+    let pm = 180 + driver_phase_{$level}_{$load}_deg
+    if pm < pm_driver_test
+      let pm_driver_test = pm
+    end
+  end
+end
+echo "driver_pm_vref_deg = $&pm_driver_vref"
+echo "driver_pm_test_deg = $&pm_driver_test"
+echo "driver_ugf_max_mhz = $&ugf_driver"
 echo "driver_pm_deg = $&pm_driver"
+
 * ---------------------------------------------------------------------------
 * ADC input buffer loop gain
 * ---------------------------------------------------------------------------

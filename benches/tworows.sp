@@ -74,7 +74,7 @@ xsw1   REFBUS rdr1 off1 ref1 refb1 flash1 flashb1 VDDDRV VSS  rdrsw
 xlstsel0 tsel0i_b tsel0 tsel0b VDDD VDDDRV VSS  lvlshift
 xlstsel1 tsel1i_b tsel1 tsel1b VDDD VDDDRV VSS  lvlshift
 xlsten   teni_b   ten   tenb   VDDD VDDDRV VSS  lvlshift
-xbuf     VREF tsel0 tsel1 ten REFBUS IBDRV VDDDRV VSS  rdrbuf
+xbuf     VREF tsel0 tsel1 ten REFBUS REFBUS IBDRV VDDDRV VSS  rdrbuf
 
 * idle rows
 rtie_rst2   RSTIDLE rst2   1k

@@ -2,7 +2,10 @@
 * rdrbuf.sp    reset-drain reference mux and unity-gain buffer
 * ---------------------------------------------------------------------------
 
-.subckt rdrbuf VREF TSEL0 TSEL1 TEN REFBUS IBDRV VDD VSS
+* FB is the inverting gate, a sense pin that the level ties to REFBUS. The
+* stability bench breaks the loop there.
+
+.subckt rdrbuf VREF TSEL0 TSEL1 TEN REFBUS FB IBDRV VDD VSS
 
 * ---------------------------------------------------------------------------
 * Test-level ladder
@@ -81,9 +84,9 @@ xmload REFBUS IBDRV  VDD  VDD sg13_hv_pmos w=64u l=1u  ng=16   $ sixteen units, 
 * ---------------------------------------------------------------------------
 * Amplifier
 * ---------------------------------------------------------------------------
-* The diode side takes the feedback, so REFBUS follows vin.
+* The diode side takes the feedback from FB, so REFBUS follows vin.
 
-xminn  d1     REFBUS tail tail sg13_hv_pmos w=80u l=5u   ng=8  $ 400 um2, its offset reaches every pixel's S2
+xminn  d1     FB     tail tail sg13_hv_pmos w=80u l=5u   ng=8  $ 400 um2, its offset reaches every pixel's S2
 xminp  o1     vin    tail tail sg13_hv_pmos w=80u l=5u   ng=8  $ matches xminn
 xmmd   d1     d1     VSS  VSS  sg13_hv_nmos w=14u l=14u        $ 200 um2, larger would bring its pole near the crossover
 xmmo   o1     d1     VSS  VSS  sg13_hv_nmos w=14u l=14u        $ matches xmmd

@@ -22,7 +22,7 @@
 xlstsel0 TSEL0I tsel0 tsel0b VDDD VDD VSS lvlshift
 xlstsel1 TSEL1I tsel1 tsel1b VDDD VDD VSS lvlshift
 xlsten   TENI   ten   tenb   VDDD VDD VSS lvlshift
-xbuf     VREF tsel0 tsel1 ten REFBUS IBDRV VDD VSS rdrbuf
+xbuf     VREF tsel0 tsel1 ten REFBUS REFBUS IBDRV VDD VSS rdrbuf
 
 * ---------------------------------------------------------------------------
 * Row drivers

@@ -55,7 +55,7 @@ xbflash    flashi     flashia    vddd 0 sg13g2_buf_1
 
 xdrv     rsti lowi seli offi refi flashi rst sel off ref refb flash flashb vlog vddd vdd 0 rowdrv
 xsw      refbus rdr off ref refb flash flashb vddsw 0 rdrsw
-xbuf     vref tsel0 tsel1 ten refbus ibdrv vddbuf 0 rdrbuf
+xbuf     vref tsel0 tsel1 ten refbus refbus ibdrv vddbuf 0 rdrbuf
 rtsel0   tsel0    0        1k
 rtsel1   tsel1    0        1k
 rten     ten      0        1k

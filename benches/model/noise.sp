@@ -85,7 +85,7 @@ rvref   vref_s  vref    100
 ibdrv   ibdrv   0       5u
 rbdrv   ibdrv   0       100meg
 vtsel   tsel    0       0
-xbuf    vref tsel tsel tsel refbus ibdrv vdd 0 rdrbuf
+xbuf    vref tsel tsel tsel refbus refbus ibdrv vdd 0 rdrbuf
 vlow    low     0       0
 xsw     refbus rdr_r vdd vdd low low vdd vdd 0 rdrsw
 crdr    rdr_r   0       4p
