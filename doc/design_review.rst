@@ -434,6 +434,12 @@ held by the plan and stands in signoff/pending under the part's key.
        28).
      - Run M (120 samples) against the model, corrected linear and
        uncorrected: -3.4% to +0.1% and -6.0% to -3.8% (datasheet section 7).
+   * - DR-28
+     - With a ladder tap selected the buffer kept 44 to 50 deg, unseen with
+       TEN low.
+     - serious
+     - 4 pF on its input, and the loop broken at FB with VREF, T1 and T3.
+     - stability at typ: 69.6 deg (design note 39).
 
 5. Linear FPN budget
 --------------------
