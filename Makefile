@@ -103,6 +103,18 @@ sim: rtl
 signoff: rtl
 	signoff run $(CONFIG)
 
+# The datasheet's row table from a whole run of signoff/dumrdr.toml, which
+# leaves its figures in build/signoff/dumrdr. RESULTS_RUN names the run.
+RESULTS_DIR   ?= build/signoff/dumrdr
+RESULTS_TABLE := doc/results_dumrdr.rst
+
+.PHONY: results
+
+results:
+	$(PYTHON) -m dumrdr.results $(RESULTS_DIR)/spec/values.csv signoff/dumrdr.limits.toml $(CONFIG) \
+	  --run "$(RESULTS_RUN)" --source "extracted core" --out $(RESULTS_TABLE) \
+	  --note read_noise "at OUT, with OUT loaded by 1 pF"
+
 # ---------------------------------------------------------------------------
 # Sequencer testbench and reset test
 # ---------------------------------------------------------------------------

@@ -120,7 +120,8 @@ The ports of the IP are listed below.
      - 2.2 V, output reference of the sampling stage in linear mode
    * - CLK
      - logic in
-     - 10 MHz clock
+     - 40 MHz clock; the row logic moves on every fourth edge (a 100 ns
+       step)
    * - RST_N
      - logic in
      - asynchronous reset, active low
@@ -136,7 +137,8 @@ The ports of the IP are listed below.
    * - OUT
      - analog out
      - VCM + G (S1 minus S2), valid while VALID is high, loaded by 30 fF
-       to 1 pF
+       to 1 pF; read noise is met with 1 pF and fails the specification's
+       500 uV with 30 fF
    * - VALID
      - logic out
      - high while OUT holds a sample of a readout or test row, twice a
@@ -194,18 +196,19 @@ power-up) are run there as well, as section 6 states.
 5. Row timing
 -------------
 
-The sequencer runs one row in 100 clocks of 100 ns. A START pulse, seen high
-at a rising clock edge while the sequencer is idle, opens a pass two clocks
-later. With MODE low the pass is a reset pass of the 16 rows, followed at
-once by a readout frame. While START stays high, readout frames follow back
-to back, so every pixel integrates for one frame (152.9 us). With MODE high
-the pass is a test pass of rows 0, 1 and 2, after which the sequencer is idle
-again. MODE must be steady from a clock before START is first seen high until
-the pass has begun.
+The sequencer runs one row in 100 steps of 100 ns. START passes a two-flop
+synchroniser on CLK, and a pass opens one step after a step at which the
+synchronised START is high while the sequencer is idle. With MODE low the
+pass is a reset pass of the 16 rows, followed at once by a readout frame.
+While START stays high, readout frames follow back to back, so every pixel
+integrates for one frame (152.9 us). With MODE high the pass is a test pass
+of rows 0, 1 and 2, after which the sequencer is idle again. MODE must be
+steady from a step before START is first seen high until the pass has
+begun.
 
 The lines of one row are given below in microseconds from the row's start,
-the rising edge at which PHIR closes. Every output but PHIA and TSEL moves on
-a rising edge, and those two move on the falling edge half a clock later.
+the step at which PHIR closes. Every output but PHIA and TSEL moves at the
+start of a step, and those two move half a step (50 ns) later.
 
 .. list-table::
    :header-rows: 1
@@ -264,12 +267,12 @@ a rising edge, and those two move on the falling edge half a clock later.
      - VREF
      - Tk from 0.05 to 2.45, VREF after it
 
-Each sample is taken one clock before the row lines move, and the drain
-switches of a row change with a dead clock between them, so they break
-before they make. Row r is selected from 5.1 us of row r - 1, a clock after
+Each sample is taken one step before the row lines move, and the drain
+switches of a row change with a dead step between them, so they break
+before they make. Row r is selected from 5.1 us of row r - 1, a step after
 that row has taken its reference sample, so its follower settles for 7.3 us
 before S1. The last row of a reset pass is selected as a readout row would
-be. VALID falls one clock before OUT is reset. In a test row RST is at VDD and
+be. VALID falls one step before OUT is reset. In a test row RST is at VDD and
 RDR on REFBUS from the start, so M1 in triode forces the sense node to Tk
 for S1 and to VREF for S2, and the output is VCM + G (Tk minus VREF) plus
 the column's offset.
@@ -650,10 +653,10 @@ The tester runs these steps for every column:
    currents of section 3, and the clock running. The array may be dark or lit,
    because the test rows do not read the light.
 2. Hold RST_N low for at least one clock, then release it.
-3. Set MODE high, then raise START for at least two clock periods and lower
-   it again within the first test row (10 us), because a START still high at
-   the end of the test pass opens another. MODE must stay high until VALID
-   first rises.
+3. Set MODE high, then raise START for at least two steps (eight CLK
+   periods) and lower it again within the first test row (10 us), because a
+   START still high at the end of the test pass opens another. MODE must
+   stay high until VALID first rises.
 4. Sample OUT once in each of the three VALID windows that follow (for
    example 4 us after VALID rises), in the order T1, T2, T3.
 5. Set MODE low. The next START runs the normal reset pass and readout
@@ -729,7 +732,7 @@ and the stage is as before.
 
 LIN is read like MODE when START opens a pass from idle, and holds for the
 pass and the frames that follow it while START stays high. A linear row lasts
-200 clocks (20 us), so a linear frame integrates for 315.3 us. The lines of
+200 steps (20 us), so a linear frame integrates for 315.3 us. The lines of
 a linear readout row and a linear test row are given below in microseconds
 from the row's start.
 
@@ -788,10 +791,10 @@ from the row's start.
 
 Each window holds OUT for at least 4.9 us. The HG window is 5.4 us long,
 because its first conversion waits 600 ns for the bus to settle at high
-gain before 15 more conversions of 300 ns (section 11). No sampling edge shares a clock edge with a row line,
-and RST_r leaves VSS a clock before it rises to VDD and returns to VSS a
-clock after it leaves VDD (RST_r is at VLOG for that clock). PHIK closes only
-once PHIX is open, so C2X never ties VCML to OUT. The diagram below shows a
+gain before 15 more conversions of 300 ns (section 11). No sampling edge
+shares a step with a row line, and RST_r leaves VSS a step before it rises
+to VDD and returns to VSS a step after it leaves VDD (RST_r is at VLOG for
+that step). PHIK closes only once PHIX is open, so C2X never ties VCML to OUT. The diagram below shows a
 linear readout row and the first linear test row as the sequencer RTL drives
 them in Icarus (``make timing-plot``).
 

@@ -440,6 +440,11 @@ held by the plan and stands in signoff/pending under the part's key.
      - serious
      - 4 pF on its input, and the loop broken at FB with VREF, T1 and T3.
      - stability at typ: 69.6 deg (design note 39).
+   * - DR-29
+     - The datasheet gave CLK as 10 MHz and no node or load for read noise.
+     - minor
+     - Timing in 100 ns steps of a 40 MHz CLK, read noise at OUT with 1 pF.
+     - Datasheet sections 3, 5, 6, 9 and 10.
 
 5. Linear FPN budget
 --------------------

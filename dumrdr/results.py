@@ -87,7 +87,7 @@ def limit_text(row):
     return "printed"
 
 
-def table(rows, values, run, source):
+def table(rows, values, run, source, notes=None):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 15 9 9 9 9 15", "",
              "   * - Row", "     - Limit", "     - typ", "     - slow", "     - fast", "     - Margin",
              "     - Source"]
@@ -106,7 +106,8 @@ def table(rows, values, run, source):
             cells.append(f"{value:.4g}")
         slack = margin(row, worst(row, worst_values))
         slack_text = "printed" if slack is None or row.get("stretch") else f"{slack:.3g}"
-        lines += [f"   * - {row['about'][0].upper()}{row['about'][1:]} ({name})",
+        about = row["about"] + (f", {notes[name]}" if notes and name in notes else "")
+        lines += [f"   * - {about[0].upper()}{about[1:]} ({name})",
                   f"     - {limit_text(row)}" + (", stretch" if row.get("stretch") else "")]
         lines += [f"     - {cell}" for cell in cells]
         lines += [f"     - {slack_text}", f"     - {source}, run {run}"]
@@ -121,6 +122,8 @@ def main(argv=None):
     parser.add_argument("--source", required=True, help="model, schematic or extracted, as the run was")
     parser.add_argument("--out", required=True, help="reStructuredText file to write")
     parser.add_argument("--only", nargs="+", metavar="ROW", help="these rows alone, in the files' order")
+    parser.add_argument("--note", nargs=2, action="append", default=[], metavar=("ROW", "TEXT"),
+                        help="words added to a row's description, such as the node and load of its figure")
     args = parser.parse_args(argv)
 
     try:
@@ -130,7 +133,13 @@ def main(argv=None):
             if unknown:
                 raise InputError(f"the configurations hold no row {', '.join(unknown)}")
             rows = [row for row in rows if row["name"] in args.only]
-        text = table(rows, read_values(args.values), args.run, args.source)
+        notes = dict(args.note)
+        unknown = sorted(set(notes) - {row["name"] for row in rows})
+        if unknown:
+            raise InputError(f"a note names no row of the table: {', '.join(unknown)}")
+        if not all(text.strip() for text in notes.values()):
+            raise InputError("a note is empty")
+        text = table(rows, read_values(args.values), args.run, args.source, notes)
     except InputError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

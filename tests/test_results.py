@@ -51,3 +51,20 @@ def test_only_an_unknown_row_fails(cases, tmp_path, capsys):
     assert results.main([str(cases / "results_values.csv"), str(cases / "results_rows.toml"), "--only", "nosuchrow",
                          "--run", "Z", "--source", "schematic", "--out", str(tmp_path / "t.rst")]) == 1
     assert "nosuchrow" in capsys.readouterr().err
+
+
+def test_note_joins_the_description(cases, tmp_path):
+    out = tmp_path / "table.rst"
+    assert results.main([str(cases / "results_values.csv"), str(cases / "results_rows.toml"),
+                         "--note", "settle", "with 2 pF on the line",
+                         "--run", "Z", "--source", "schematic", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "Settling of the column, with 2 pF on the line (settle)" in text
+    assert "Gain of the test mode (gain)" in text
+
+
+@pytest.mark.parametrize("note", [["nosuchrow", "at OUT"], ["settle", " "]])
+def test_bad_note_fails(cases, tmp_path, capsys, note):
+    assert results.main([str(cases / "results_values.csv"), str(cases / "results_rows.toml"), "--note", *note,
+                         "--run", "Z", "--source", "schematic", "--out", str(tmp_path / "t.rst")]) == 1
+    assert "results:" in capsys.readouterr().err

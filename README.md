@@ -64,10 +64,10 @@ The IP's ports are listed below.
 | VREF | reference in | 1.4 V, reference level of the reset drain |
 | VCM | reference in | 1.0 V, output reference of the sampling stage |
 | VCML | reference in | 2.2 V, output reference of the sampling stage in linear mode |
-| CLK | logic in | 40 MHz clock; the row logic moves on every fourth edge (clocked inside the co-simulation in levels/dumrdr.sp, see below) |
+| CLK | logic in | 40 MHz clock; the row logic moves on every fourth edge (a 100 ns step) |
 | RST_N, MODE, LIN, START | logic in | active-low reset, test pass when high at START, linear mode when high at START, frame start; analog pins at VDDD levels, read at VDDD/2 |
-| OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 30 fF to 1 pF |
-| VALID | logic out | high while OUT holds a sample of a readout or test row (twice in a linear row), falls one clock before OUT is reset |
+| OUT | analog out | VCM + G (S1 minus S2), valid while VALID is high (5.1 us to 10.0 us of each row), loaded by 30 fF to 1 pF; read noise is met with 1 pF and fails the specification's 500 uV with 30 fF |
+| VALID | logic out | high while OUT holds a sample of a readout or test row (twice in a linear row), falls one step before OUT is reset |
 | GAIN | logic out | high while OUT holds the high-gain reading of a linear row |
 | COL, REFBUS | analog, probe | column line and reset-drain bus |
 | SN0 to SN15 | analog | sense nodes, where the photodiodes attach |
@@ -82,7 +82,7 @@ register and column scan are in the same digital block (rtl/sar.sv).
 
 A START pulse runs one reset-only pass of the 16 rows and then one readout
 frame. While START stays high, readout frames follow back to back, so every
-pixel integrates for one frame (152.9 us). Each row is selected one clock
+pixel integrates for one frame (152.9 us). Each row is selected one step
 after the row before it has taken its reference sample, so its follower
 settles for 7.3 us before S1. OUT rises with the sense node, so it falls as
 light grows. With MODE high, START opens a test pass instead: rows 0, 1
@@ -91,7 +91,7 @@ place of light, and the tester fits each column's gain and offset to the
 three outputs (`doc/datasheet.rst`, section 9).
 
 With LIN high, START opens the dual-gain linear mode instead. RST sits at
-VSS while a row integrates, so the knee is off, and a row lasts 200 clocks
+VSS while a row integrates, so the knee is off, and a row lasts 200 steps
 (20 us), so a frame integrates for 315.3 us. S2 reads the new reset level
 after the pseudo-flash and soft reset, so S1 minus S2 is the integrated
 signal. The sampling stage's C2 is split into C2H and C2X, and each row is
