@@ -73,7 +73,8 @@ The leaf cells are listed below.
      - folded-cascode OTA with a pMOS input pair
    * - rdrbuf
      - VREF and T1 to T3 multiplexer, rppd ladder, two-stage Miller buffer
-       in unity gain
+       in unity gain with 4 pF on its input, its inverting gate brought out
+       as FB and tied to REFBUS
    * - rdrsw
      - break-before-make switches VDD, GND and REFBUS onto RDR_r
    * - rowdrv

@@ -210,7 +210,8 @@ its curves, and `make fpn-many` runs the fpn bench over 120 fixed seeds a
 corner and, when every run finishes, writes its datasheet table
 (`doc/results_fpn_many.rst`), and `make linfpn-many` does the same for the
 linear mode's FPN (`doc/results_linfpn_many.rst`). `make timing-plot` draws
-the row timing of both modes from the RTL. `make adc` runs the shared ADC's
+the row timing of both modes from the RTL, and `make results RESULTS_RUN=name`
+writes the datasheet's row table from a whole `make signoff`. `make adc` runs the shared ADC's
 whole-path bench alone at the three corners (about 40 CPU-minutes each) and
 `make adc-curves` draws its DNL, INL and codes (`doc/adc_linearity.png`).
 `.ci/run` installs what it uses, runs the tests and the whole sign-off, with
@@ -225,7 +226,7 @@ clear message on a missing or garbled input.
 | `python3 -m dumrdr.tester OUTPUTS --vdd 3.3` | one line of three test-mode outputs a column, in V | each column's gain, offset and pass or fail |
 | `python3 -m dumrdr.tester --linear POINTS` | four lines of S1, S2, HG and LG output of the linear test pass, in V | `linear_gain_hg`, `linear_gain_lg`, their offsets and ratio |
 | `python3 -m dumrdr.model PARAMS` | a parameter file that the `model` bench writes | the model's figures (see `--help`) |
-| `python3 -m dumrdr.results VALUES ROWS... --run R --source S --out F` | a run's `spec/values.csv` and the files holding its rows | the datasheet's table of rows |
+| `python3 -m dumrdr.results VALUES ROWS... --run R --source S --out F [--note ROW TEXT]` | a run's `spec/values.csv` and the files holding its rows | the datasheet's table of rows, a note joined to a row's description |
 | `python3 -m dumrdr.fpn TABLE --raw COLUMN --corrected COLUMN` | CSV, one pixel a row | sigma before and after correction |
 | `python3 -m dumrdr.settling WAVE --edges 2u 7u --step 1.5` | time and level columns | settling time of each step, `time_us` the worst |
 
