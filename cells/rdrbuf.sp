@@ -72,11 +72,6 @@ xmg2p  vin    sel2b  tap2 VDD sg13_hv_pmos w=1u l=0.4u  $ drives a gate only
 xmg3n  vin    sel3   tap3 VSS sg13_hv_nmos w=1u l=0.45u $ drives a gate only
 xmg3p  vin    sel3b  tap3 VDD sg13_hv_pmos w=1u l=0.4u  $ drives a gate only
 
-* A ladder tap (about 55 kohm) can't hold vin against the input pair's gate
-* charge, which follows the tail and the loop, and at 2 MHz this cost 20 deg
-* of margin. The capacitor holds vin there and settles a new tap in 0.25 us.
-xcin   vin    VSS    cap_cmim w=52u l=52u                   $ 4 pF, margin on a tap as on VREF
-
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
@@ -99,6 +94,6 @@ xmout  REFBUS o1     VSS  VSS  sg13_hv_nmos w=64u l=1u  ng=16  $ 80 uA, short fo
 
 * Miller compensation
 xrz    o1     cz     VSS rppd w=1u l=10u                    $ about 2.6 kohm, zero moved into the left half plane
-xcc    cz     REFBUS cap_cmim w=50u l=50u                   $ 3.7 pF, 2 MHz crossover with 66 deg at fast
+xcc    cz     REFBUS cap_cmim w=50u l=50u                   $ 3.7 pF, 2 MHz crossover with 66 deg on VREF at fast
 
 .ends rdrbuf
