@@ -73,8 +73,8 @@ The leaf cells are listed below.
      - folded-cascode OTA with a pMOS input pair
    * - rdrbuf
      - VREF and T1 to T3 multiplexer, rppd ladder, two-stage Miller buffer
-       in unity gain with 4 pF on its input, its inverting gate brought out
-       as FB and tied to REFBUS
+       in unity gain, its inverting gate brought out as FB and tied to
+       REFBUS
    * - rdrsw
      - break-before-make switches VDD, GND and REFBUS onto RDR_r
    * - rowdrv
@@ -299,6 +299,15 @@ section 7 with the transistors at the same corner, and the logic and flow
 rows are taken once (typ) for the RTL and the routed sequencer.
 
 .. include:: results_dumrdr.rst
+
+The buffer's rows of run K (driver_stability, driver_stability_cold) were
+taken with VREF selected. With a ladder tap selected, as in a test row, the
+loop broken at FB keeps 50.2 deg at typ and 47.7 deg at typ and -40 C
+(stability at typ on 729146b, extracted pixel), and 44.3 deg at ff, 3.6 V
+and -40 C by hand, against 69.6 deg on VREF at typ. Both rows stand in
+signoff/pending (design note 39). The test-mode gain still meets its row
+(0.848 V/V at typ on 729146b), because S1 is taken 2.35 us after the level
+changes.
 
 The sampling stage's output drives the next stage directly. Its OTA keeps
 at least 60 deg of phase margin in reset, amplify and hold with any OUT load

@@ -607,24 +607,27 @@ ladder, about 55 kohm, through a transmission gate. The tail follows the
 feedback gate, and the gate capacitance of the 400 um2 input device carries
 that motion onto the tap, which can't hold it near the 2 MHz crossover. Part
 of the returned signal so reappears at the non-inverting input with a lag.
-With T1 or T3 selected and a row on REFBUS the margin was 50.2 deg at typ
-and 44.3 deg at ff, 3.6 V and -40 C, against 69.5 and 66.5 deg on VREF, and
-a code step from T1 to T2 overshot by 17.5 % at typ and 23 % at ff, 3.6 V
-and -40 C. The stability bench had held TEN low and taken the loop gain as
-REFBUS / (vin - REFBUS), which is the loop gain only while vin sits on a
-stiff source. rdrbuf now brings its inverting gate out as FB, and the bench
-breaks the loop between REFBUS and FB, with VREF, T1 and T3, with and
-without a row.
+With T1 or T3 selected and a row on REFBUS the margin is 50.2 deg at typ
+and 47.7 deg at typ and -40 C (stability on 729146b, extracted pixel), and
+44.3 deg at ff, 3.6 V and -40 C by hand, against 69.6 deg on VREF at typ.
+A code step from T1 to T2 overshoots by 17.5 % at typ and 23 % at ff,
+3.6 V and -40 C. The stability bench had held TEN low and taken the loop
+gain as REFBUS / (vin - REFBUS), which is the loop gain only while vin sits
+on a stiff source. rdrbuf now brings its inverting gate out as FB, and the
+bench breaks the loop between REFBUS and FB, with VREF, T1 and T3, with and
+without a row. The rows stand in signoff/pending.
 
-A 4 pF cap_cmim from the non-inverting input to VSS holds it at the
-crossover. At ff, 3.6 V and -40 C a tap then keeps 67.2 deg, against
-63.3 deg with 2 pF and 66.0 deg with 3 pF, and 4 pF is the smallest value
-with which a tap is no worse than VREF at typ, slow, fast, typ at -40 C and
-ff at 3.0 V and 3.6 V and -40 C. A ladder of a quarter of the length gave
-63.4 and 59.4 deg at typ and at ff, 3.6 V and -40 C, and would draw four
-times the ladder's 15 uA. With the capacitor a code step settles without
-overshoot, within 0.03 mV of its level 2.35 us after the step at slow,
-which is when S1 is taken after Tk reaches REFBUS. These figures come from
-hand runs of the bench's driver copies alone with the schematic pixel, in
-decks that are not committed. The stability bench at typ with the
-extracted pixel gives 69.6 deg on VREF and 70.3 deg on a tap.
+A first mend, a 4 pF cap_cmim from the non-inverting input to VSS, held
+the input at the crossover. By hand a tap then kept 67.2 deg at ff, 3.6 V
+and -40 C, against 63.3 deg with 2 pF and 66.0 deg with 3 pF, a code step
+settled without overshoot, and testmode at typ was unchanged (0.848 V/V).
+Run O (65b51aa) met both rows at every corner with it, 70.3, 73.3 and
+66.8 deg on a tap at typ, slow and fast. But 4 of its 120 fpn runs stopped
+with a time step too small at a photodiode junction (typ seeds 1 and 34,
+fast seeds 29 and 32), and the same decks without the capacitor ran
+through, so it was taken out. The same capacitor with its plate on VDD, or
+behind 2 kohm of rppd, ran those seeds through by hand, but neither has run
+the whole fpn bench. A ladder of a quarter of the length gave 63.4 and
+59.4 deg at typ and at ff, 3.6 V and -40 C, and would draw four times the
+ladder's 15 uA. The margins by hand come from the bench's driver copies
+alone with the schematic pixel, in decks that are not committed.

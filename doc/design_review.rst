@@ -435,11 +435,11 @@ held by the plan and stands in signoff/pending under the part's key.
      - Run M (120 samples) against the model, corrected linear and
        uncorrected: -3.4% to +0.1% and -6.0% to -3.8% (datasheet section 7).
    * - DR-28
-     - With a ladder tap selected the buffer kept 44 to 50 deg, unseen with
+     - With a ladder tap selected the buffer keeps 44 to 50 deg, unseen with
        TEN low.
      - serious
-     - 4 pF on its input, and the loop broken at FB with VREF, T1 and T3.
-     - stability at typ: 69.6 deg (design note 39).
+     - The loop is broken at FB with VREF, T1 and T3. Not mended yet.
+     - stability at typ: 50.2 deg (pending, design note 39).
    * - DR-29
      - The datasheet gave CLK as 10 MHz and no node or load for read noise.
      - minor
@@ -713,5 +713,15 @@ models.
        at all three corners (model bench by hand on a patched copy).
        51.9 minutes on 8 cores (358 CPU-minutes). The figures of every
        other row are run K's.
+   * - O
+     - ``.ci/run`` on a clean clone of 65b51aa with an empty HOME, on a
+       slower machine, with a 4 pF capacitor on the reset-drain buffer's
+       input that is since taken out
+     - colload, dssample and pixel SIGNOFF PASS; dumrdr SIGNOFF FAIL: the
+       frame runs passed their 30-minute time-out, 4 of 120 fpn runs
+       stalled (design note 39), and the lag figure of 0.001 mV was read as
+       a unit slip. Every other row met, driver_stability at 69.6, 72.3 and
+       66.5 deg, and 6 of 6 faults caught. 142.4 minutes on 8 cores (947
+       CPU-minutes).
 
 The figures of the README and the datasheet are those of runs K and M.

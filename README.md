@@ -180,6 +180,14 @@ corner, the ADC's included, and all six planted faults caught. It took
 78.9 minutes on 8 cores and 508 CPU-minutes, of which the adc bench's three
 runs took 128 (pending `ci-time`).
 
+Run O, `.ci/run` on a clean clone of 65b51aa on a slower machine, took
+142.4 minutes and 947 CPU-minutes (the adc bench 78 minutes a corner) and
+ended in SIGNOFF FAIL for dumrdr: its frame runs passed their 30-minute
+time-out, since raised to 60, and 4 of 120 fpn runs stalled with a 4 pF
+capacitor on the reset-drain buffer's input, since taken out. The buffer
+misses its 60 deg with a ladder tap selected (50.2 deg at typ), which the
+stability bench now shows (`doc/design_notes.rst`, note 39).
+
 Rows and parts that are not met or not built stand in `signoff/pending`,
 which CI prints. The review of the plan, of the first cut, of the change to
 the row timing and of the additions is in `doc/design_review.rst`, and each
