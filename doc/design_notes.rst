@@ -624,10 +624,13 @@ settled without overshoot, and testmode at typ was unchanged (0.848 V/V).
 Run O (65b51aa) met both rows at every corner with it, 70.3, 73.3 and
 66.8 deg on a tap at typ, slow and fast. But 4 of its 120 fpn runs stopped
 with a time step too small at a photodiode junction (typ seeds 1 and 34,
-fast seeds 29 and 32), and the same decks without the capacitor ran
-through, so it was taken out. The same capacitor with its plate on VDD, or
-behind 2 kohm of rppd, ran those seeds through by hand, but neither has run
-the whole fpn bench. A ladder of a quarter of the length gave 63.4 and
+fast seeds 29 and 32), and it was taken out. The same decks without the
+capacitor ran through, but a cap_cmim carries its own mismatch draw and so
+moves the draw of every later device, which is a new sample set on its
+own. The same capacitor with its plate on VDD keeps the draw, and it ran
+three of the stalled seeds through by hand and all 40 fpn runs at fast
+(fpn_lin 1.449 mV, fpn_log 1.532 mV, signoff sim on a copy of b6c3607).
+It has not run the other corners, linfpn, frame or testmode. A ladder of a quarter of the length gave 63.4 and
 59.4 deg at typ and at ff, 3.6 V and -40 C, and would draw four times the
 ladder's 15 uA. The margins by hand come from the bench's driver copies
 alone with the schematic pixel, in decks that are not committed.
