@@ -361,11 +361,9 @@ echo "ota_ugf_max_mhz = $&ugf_max"
 * ---------------------------------------------------------------------------
 * Middlebrook, as for the OTA
 
-let pm_driver = 360
-let pm_driver_vref = 360
-let pm_driver_test = 360
 let ugf_driver = 0
 foreach level vref t1 t3
+  let pm_level = 360
   foreach load line alone
     let tv = -v(xdrv_{$level}_{$load}.xv.refbus)/v(xdrv_{$level}_{$load}.xv.fb)
     let iret = i(v.xdrv_{$level}_{$load}.xi.vinj)
@@ -381,27 +379,24 @@ foreach level vref t1 t3
     let ugf = driver_ugf_{$level}_{$load}_hz/1e6
     echo "driver_pm_{$level}_{$load}_deg = $&pm"
     echo "driver_ugf_{$level}_{$load}_mhz = $&ugf"
-    if pm < pm_driver
-      let pm_driver = pm
+    if pm < pm_level
+      let pm_level = pm
     end
     if ugf > ugf_driver
       let ugf_driver = ugf
     end
   end
+  let pm_driver_{$level} = pm_level
 end
-foreach load line alone
-  let pm = 180 + driver_phase_vref_{$load}_deg
-  if pm < pm_driver_vref
-    let pm_driver_vref = pm
-  end
+
+* worst of VREF and of the test levels
+let pm_driver_test = pm_driver_t1
+if pm_driver_t3 < pm_driver_test
+  let pm_driver_test = pm_driver_t3
 end
-foreach level t1 t3
-  foreach load line alone
-    let pm = 180 + driver_phase_{$level}_{$load}_deg
-    if pm < pm_driver_test
-      let pm_driver_test = pm
-    end
-  end
+let pm_driver = pm_driver_vref
+if pm_driver_test < pm_driver
+  let pm_driver = pm_driver_test
 end
 echo "driver_pm_vref_deg = $&pm_driver_vref"
 echo "driver_pm_test_deg = $&pm_driver_test"
