@@ -72,6 +72,12 @@ xmg2p  vin    sel2b  tap2 VDD sg13_hv_pmos w=1u l=0.4u  $ drives a gate only
 xmg3n  vin    sel3   tap3 VSS sg13_hv_nmos w=1u l=0.45u $ drives a gate only
 xmg3p  vin    sel3b  tap3 VDD sg13_hv_pmos w=1u l=0.4u  $ drives a gate only
 
+* A ladder tap (about 55 kohm) can't hold vin against the input pair's gate
+* charge, which follows the tail near the 2 MHz crossover. The capacitor holds
+* vin there. Its plate is on VDD because, returned to VSS, it stopped fpn
+* runs at a photodiode junction (design note 39).
+xcin   vin    VDD    cap_cmim w=52u l=52u                   $ 4 pF, margin on a tap as on VREF
+
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
