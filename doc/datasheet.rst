@@ -72,9 +72,9 @@ The leaf cells are listed below.
    * - dsota
      - folded-cascode OTA with a pMOS input pair
    * - rdrbuf
-     - VREF and T1 to T3 multiplexer, rppd ladder, two-stage Miller buffer
-       in unity gain, its inverting gate brought out as FB and tied to
-       REFBUS
+     - VREF and T1 to T3 multiplexer, rppd ladder, 4 pF from the buffer's
+       non-inverting input to VDD, two-stage Miller buffer in unity gain,
+       its inverting gate brought out as FB and tied to REFBUS
    * - rdrsw
      - break-before-make switches VDD, GND and REFBUS onto RDR_r
    * - rowdrv
@@ -301,13 +301,14 @@ rows are taken once (typ) for the RTL and the routed sequencer.
 .. include:: results_dumrdr.rst
 
 The buffer's rows of run K (driver_stability, driver_stability_cold) were
-taken with VREF selected. With a ladder tap selected, as in a test row, the
-loop broken at FB keeps 50.2 deg at typ and 47.7 deg at typ and -40 C
-(stability at typ on 729146b, extracted pixel), and 44.3 deg at ff, 3.6 V
-and -40 C by hand, against 69.6 deg on VREF at typ. Both rows stand in
-signoff/pending (design note 39). The test-mode gain still meets its row
-(0.848 V/V at typ on 729146b), because S1 is taken 2.35 us after the level
-changes.
+taken with VREF selected, before its input capacitor. The loop is now broken
+at FB with VREF, T1 and T3 selected, with and without a row on REFBUS. With
+the capacitor the worst case is VREF with a row, 69.6 deg at typ and
+69.7 deg at typ and -40 C, and a tap keeps 70.3 and 70.4 deg (stability at
+typ on f45fa06, extracted pixel, schematic buffer). Run O had the same
+capacitor returned to VSS, which gives the same small-signal loop, and
+met both rows at slow and fast: 73.3 and 66.8 deg on a tap, 72.3 and
+66.5 deg on VREF (design note 39).
 
 The sampling stage's output drives the next stage directly. Its OTA keeps
 at least 60 deg of phase margin in reset, amplify and hold with any OUT load

@@ -184,9 +184,9 @@ Run O, `.ci/run` on a clean clone of 65b51aa on a slower machine, took
 142.4 minutes and 947 CPU-minutes (the adc bench 78 minutes a corner) and
 ended in SIGNOFF FAIL for dumrdr: its frame runs passed their 30-minute
 time-out, since raised to 60, and 4 of 120 fpn runs stalled with a 4 pF
-capacitor on the reset-drain buffer's input, since taken out. The buffer
-misses its 60 deg with a ladder tap selected (50.2 deg at typ), which the
-stability bench now shows (`doc/design_notes.rst`, note 39).
+capacitor from the reset-drain buffer's input to VSS. The capacitor now
+returns to VDD, which keeps the buffer at 69.6 deg at typ with VREF or a
+ladder tap selected (`doc/design_notes.rst`, note 39).
 
 Rows and parts that are not met or not built stand in `signoff/pending`,
 which CI prints. The review of the plan, of the first cut, of the change to
