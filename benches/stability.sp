@@ -83,6 +83,14 @@ lhold  shifted X 1g
 * supply
 vdd    vdd    0 {vdd}
 
+* one amplifier at a time
+* The three amplifiers' loops are built one at a time (block, set by
+* alterparam and reset below). Every operating point here needs gmin
+* stepping. With all three in one netlist it ran for as many iterations as
+* the ADC buffer's copies need (3558), each over the 96 OTA copies, which
+* alone converge in 1119.
+.param block = 1
+
 * both injections of one state and load
 .subckt otapair VDD phin=1 phir=0 phic=0 phik=0 phia=1 phix=1 lin=0 cload=1p vout=1.0
 xv     VDD otaloop phin={phin} phir={phir} phic={phic} phik={phik} phia={phia} phix={phix} lin={lin}
@@ -94,6 +102,8 @@ xi     VDD otaloop phin={phin} phir={phir} phic={phic} phik={phik} phia={phia} p
 * OUT loads: 30 fF is OUT's own wiring with the multiplexer off, 0.15 pF a
 * selected bus, 0.5 pF and 1 pF the next stage. All four are plain bench
 * capacitors, since 30 fF is below the MIM area rule.
+
+.if (block == 1)
 
 * reset: unity feedback through PHIR
 xres_f30     vdd otapair phin=1 phir=1 phic=1 phik=1 phia=0 phix=0 cload=30f  vout=1.0
@@ -156,6 +166,8 @@ xlghh_f150   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=1
 xlghh_f500   vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=500f vout=2.2
 xlghh_f1000  vdd otapair phin=0 phir=0 phic=0 phik=0 phia=1 phix=1 lin=1 cload=1p   vout=2.2
 
+.endif
+
 * ---------------------------------------------------------------------------
 * Reset-drain buffer
 * ---------------------------------------------------------------------------
@@ -210,6 +222,8 @@ xv       VDD drvloop rowline={rowline} code0={code0} code1={code1} test={test} a
 xi       VDD drvloop rowline={rowline} code0={code0} code1={code1} test={test} aci=1
 .ends drvpair
 
+.if (block == 2)
+
 * VREF as in a readout row, T1 and T3 as in a test row
 xdrv_vref_line   vdd drvpair rowline=1 code0=0 code1=0 test=0
 xdrv_vref_alone  vdd drvpair rowline=0 code0=0 code1=0 test=0
@@ -217,6 +231,8 @@ xdrv_t1_line     vdd drvpair rowline=1 code0=1 code1=0 test=1
 xdrv_t1_alone    vdd drvpair rowline=0 code0=1 code1=0 test=1
 xdrv_t3_line     vdd drvpair rowline=1 code0=1 code1=1 test=1
 xdrv_t3_alone    vdd drvpair rowline=0 code0=1 code1=1 test=1
+
+.endif
 
 * ---------------------------------------------------------------------------
 * ADC input buffer
@@ -240,6 +256,8 @@ rswitch  ain      plate    {100 + (1 - dac)*1e12}
 xplates  plate    0        cap_cmim w=43.2u l=43.2u
 .ends adcloop
 
+.if (block == 3)
+
 vdvdd    dvdd     0        {vddd}
 xadcl08  vdd dvdd adcloop level=0.8 dac=1
 xadcl16  vdd dvdd adcloop level=1.6 dac=1
@@ -248,21 +266,14 @@ xadcu08  vdd dvdd adcloop level=0.8 dac=0
 xadcu16  vdd dvdd adcloop level=1.6 dac=0
 xadcu24  vdd dvdd adcloop level=2.4 dac=0
 
+.endif
+
 .control
-foreach level vref t1 t3
-  foreach load line alone
-    save v(xdrv_{$level}_{$load}.xv.refbus) v(xdrv_{$level}_{$load}.xv.fb) i(v.xdrv_{$level}_{$load}.xi.vinj)
-  end
-end
-foreach copy l08 l16 l24 u08 u16 u24
-  save v(xadc{$copy}.ain) v(xadc{$copy}.bus)
-end
 foreach state res ampl amph hol hoh lres hgal hgah hghl hghh lghl lghh
   foreach load f30 f150 f500 f1000
     save v(x{$state}_{$load}.xv.oa) v(x{$state}_{$load}.xv.out) i(v.x{$state}_{$load}.xi.vinj)
   end
 end
-
 ac dec 40 1k 1g
 
 * ---------------------------------------------------------------------------
@@ -361,6 +372,16 @@ echo "ota_ugf_max_mhz = $&ugf_max"
 * ---------------------------------------------------------------------------
 * Middlebrook, as for the OTA
 
+alterparam block = 2
+reset
+delete all
+foreach level vref t1 t3
+  foreach load line alone
+    save v(xdrv_{$level}_{$load}.xv.refbus) v(xdrv_{$level}_{$load}.xv.fb) i(v.xdrv_{$level}_{$load}.xi.vinj)
+  end
+end
+ac dec 40 1k 1g
+
 let ugf_driver = 0
 foreach level vref t1 t3
   let pm_level = 360
@@ -407,6 +428,15 @@ echo "driver_pm_deg = $&pm_driver"
 * ADC input buffer loop gain
 * ---------------------------------------------------------------------------
 * adcbuf_ugf_mhz is the lowest crossover with the DAC's plates on AIN.
+
+alterparam block = 3
+reset
+delete all
+foreach copy l08 l16 l24 u08 u16 u24
+  save v(xadc{$copy}.ain) v(xadc{$copy}.bus)
+end
+ac dec 40 1k 1g
+
 let pm_adc_loaded = 360
 let pm_adc_unloaded = 360
 let ugf_adc = 1e12
