@@ -20,7 +20,8 @@ all: rtl
 RTL := rtl/sequencer.sv rtl/sar.sv
 
 rtl: build/rtl/sequencer_clocked.vvp build/rtl/sar_clocked.vvp \
-     build/rtl/controls_single.sp build/rtl/controls_held.sp build/rtl/controls_linear.sp
+     build/rtl/controls_single.sp build/rtl/controls_held.sp build/rtl/controls_linear.sp \
+     build/rtl/controls_test.sp
 
 build/rtl/sequencer_clocked.vvp: $(RTL) rtl/bench/clocked.sv
 	mkdir -p $(@D)
@@ -40,6 +41,11 @@ build/rtl/controls_held.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
 # A linear reset pass and the read pass after it, rows 0 to 4
 build/rtl/controls_linear.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
 	$(PYTHON) -m dumrdr.controls --out $@ --rows 5 --lin --start-ns 5000 --stop-ns 6000 --end-ns 430000 $(RTL) rtl/controls.sv
+
+# A lin-log test pass, then LIN and a linear test pass, rows 0 to 3
+build/rtl/controls_test.sp: $(RTL) rtl/controls.sv dumrdr/controls.py
+	$(PYTHON) -m dumrdr.controls --out $@ --rows 4 --mode --start-ns 5000 --stop-ns 6000 \
+	    --lin-ns 36000 --restart-ns 38000 --restop-ns 39000 --end-ns 119000 $(RTL) rtl/controls.sv
 
 # ---------------------------------------------------------------------------
 # Sizing tables

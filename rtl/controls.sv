@@ -12,7 +12,7 @@ module controls;
     logic        bus_even, bus_odd, adc_on, samp, park, compclk, dvalid;
     logic [9:0]  bits, dout;
     logic [3:0]  colidx;
-    real         start_ns, stop_ns, end_ns;
+    real         start_ns, stop_ns, end_ns, lin_ns, restart_ns, restop_ns;
     int          test_mode, linear_mode;
 
     sequencer sequencer (
@@ -32,12 +32,25 @@ module controls;
         if (!$value$plusargs("end_ns=%f", end_ns))     end_ns      = 200000;
         if (!$value$plusargs("mode=%d", test_mode))    test_mode   = 0;
         if (!$value$plusargs("lin=%d", linear_mode))   linear_mode = 0;
+        if (!$value$plusargs("lin_ns=%f", lin_ns))     lin_ns      = 0;
+        if (!$value$plusargs("restart_ns=%f", restart_ns)) restart_ns = 0;
+        if (!$value$plusargs("restop_ns=%f", restop_ns))   restop_ns  = 0;
         mode = test_mode != 0;
         lin  = linear_mode != 0;
-        #4000 rst_n = 1'b1;
-        #(start_ns - 4000) start = 1'b1;
-        #(stop_ns - start_ns) start = 1'b0;
-        #(end_ns - stop_ns) $finish;
+        fork
+            begin
+                #4000 rst_n = 1'b1;
+                #(start_ns - 4000) start = 1'b1;
+                #(stop_ns - start_ns) start = 1'b0;
+                #(end_ns - stop_ns) $finish;
+            end
+            // optional second pass, LIN raised between the two
+            if (lin_ns > 0) #(lin_ns) lin = 1'b1;
+            if (restart_ns > 0) begin
+                #(restart_ns) start = 1'b1;
+                #(restop_ns - restart_ns) start = 1'b0;
+            end
+        join
     end
 
     // Rows 0 to 4, each as rst_high rst_low sel drain_off drain_ref drain_gnd
