@@ -17,11 +17,10 @@ testmode: test-mode gain from the sequencer's three test rows
 
 .control
 set noaskquit
-* ngspice lowers trtol to 1 when a deck holds XSPICE devices
-set xtrtol=5
 
 save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) v(xdut.rdr3) i(vcopy) v(col_copy)
-* largest step 10 ns, no more than the sequencer's output delay
+* With a 100 ns largest step the run stopped with a time step too small at
+* 78.6 us, on pixel 0's photodiode junction, so the step stays at 10 ns.
 tran 10n 119u 0 10n uic
 
 let icopy = -i(vcopy)

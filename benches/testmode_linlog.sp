@@ -15,11 +15,9 @@ testmode: test-mode gain from the sequencer's three lin-log test rows
 
 .control
 set noaskquit
-* ngspice lowers trtol to 1 when a deck holds XSPICE devices
-set xtrtol=5
 
 save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) i(vcopy) v(col_copy)
-* largest step 10 ns, no more than the sequencer's output delay
+* largest step 10 ns, as in testmode.sp
 tran 10n 35u 0 10n uic
 
 let icopy = -i(vcopy)
