@@ -19,9 +19,10 @@ testmode: test-mode gain from the sequencer's three test rows
 set noaskquit
 
 save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) v(xdut.rdr3) i(vcopy) v(col_copy)
-* With a 100 ns largest step the run stopped with a time step too small at
-* 78.6 us, on pixel 0's photodiode junction, so the step stays at 10 ns.
-tran 10n 119u 0 10n uic
+* Largest step 50 ns. At 100 ns, with all 16 drivers, the run stopped with a
+* time step too small at 78.6 us on pixel 0's photodiode junction. At 10 ns it
+* took 13.1 minutes at typ instead of 7.9, with the gains within 0.0001 V/V.
+tran 10n 119u 0 50n uic
 
 let icopy = -i(vcopy)
 meas tran i_ref find icopy at=19u

@@ -17,7 +17,6 @@ testmode: test-mode gain from the sequencer's three lin-log test rows
 set noaskquit
 
 save v(out) v(valid) v(col) v(xdut.rdr0) v(xdut.rdr1) v(xdut.rdr2) i(vcopy) v(col_copy)
-* largest step 10 ns, as in testmode.sp
 tran 10n 35u 0 10n uic
 
 let icopy = -i(vcopy)
