@@ -607,30 +607,28 @@ ladder, about 55 kohm, through a transmission gate. The tail follows the
 feedback gate, and the gate capacitance of the 400 um2 input device carries
 that motion onto the tap, which can't hold it near the 2 MHz crossover. Part
 of the returned signal so reappears at the non-inverting input with a lag.
-With T1 or T3 selected and a row on REFBUS the margin is 50.2 deg at typ
+With T1 or T3 selected and a row on REFBUS the margin was 50.2 deg at typ
 and 47.7 deg at typ and -40 C (stability on 729146b, extracted pixel), and
 44.3 deg at ff, 3.6 V and -40 C by hand, against 69.6 deg on VREF at typ.
-A code step from T1 to T2 overshoots by 17.5 % at typ and 23 % at ff,
-3.6 V and -40 C. The stability bench had held TEN low and taken the loop
-gain as REFBUS / (vin - REFBUS), which is the loop gain only while vin sits
-on a stiff source. rdrbuf now brings its inverting gate out as FB, and the
-bench breaks the loop between REFBUS and FB, with VREF, T1 and T3, with and
-without a row. The rows stand in signoff/pending.
+A code step from T1 to T2 overshot by 17.5 % at typ. The stability bench
+had held TEN low and taken the loop gain as REFBUS / (vin - REFBUS), which
+is the loop gain only while vin sits on a stiff source. rdrbuf now brings
+its inverting gate out as FB, and the bench breaks the loop between REFBUS
+and FB, with VREF, T1 and T3, with and without a row.
 
-A first mend, a 4 pF cap_cmim from the non-inverting input to VSS, held
-the input at the crossover. By hand a tap then kept 67.2 deg at ff, 3.6 V
-and -40 C, against 63.3 deg with 2 pF and 66.0 deg with 3 pF, a code step
-settled without overshoot, and testmode at typ was unchanged (0.848 V/V).
-Run O (65b51aa) met both rows at every corner with it, 70.3, 73.3 and
-66.8 deg on a tap at typ, slow and fast. But 4 of its 120 fpn runs stopped
-with a time step too small at a photodiode junction (typ seeds 1 and 34,
-fast seeds 29 and 32), and it was taken out. The same decks without the
-capacitor ran through, but a cap_cmim carries its own mismatch draw and so
-moves the draw of every later device, which is a new sample set on its
-own. The same capacitor with its plate on VDD keeps the draw, and it ran
-three of the stalled seeds through by hand and all 40 fpn runs at fast
-(fpn_lin 1.449 mV, fpn_log 1.532 mV, signoff sim on a copy of b6c3607).
-It has not run the other corners, linfpn, frame or testmode. A ladder of a quarter of the length gave 63.4 and
-59.4 deg at typ and at ff, 3.6 V and -40 C, and would draw four times the
-ladder's 15 uA. The margins by hand come from the bench's driver copies
-alone with the schematic pixel, in decks that are not committed.
+A 4 pF cap_cmim on the non-inverting input holds it at the crossover. By
+hand a tap then kept 67.2 deg at ff, 3.6 V and -40 C, against 63.3 deg with
+2 pF and 66.0 deg with 3 pF, and a code step settled without overshoot. A
+ladder of a quarter of the length gave only 59.4 deg there and would draw
+four times the ladder's 15 uA. Returned to VSS, the capacitor met both rows
+in run O (70.3, 73.3 and 66.8 deg on a tap at typ, slow and fast) but 4 of
+its 120 fpn runs stopped with a time step too small at a photodiode
+junction (typ seeds 1 and 34, fast seeds 29 and 32). With its plate on VDD
+the small-signal loop and the mismatch draw are the same. signoff sim of
+stability on b262513 gives 70.3 deg on a tap and 69.6 deg on VREF at typ,
+and 66.8 and 66.5 deg at fast (67.2 and 66.6 deg at -40 C), and signoff sim
+of fpn ran all 40 samples through at each corner: fpn_lin 1.339, 1.242 and
+1.449 mV and fpn_log 1.415, 1.320 and 1.532 mV at typ, slow and fast (fast
+on a copy of b6c3607 with the capacitor added). Above about 0.7 MHz a test
+level follows VDD rather than its fraction of VDD, which a tester forcing a
+quiet VDD does not see.

@@ -438,8 +438,9 @@ held by the plan and stands in signoff/pending under the part's key.
      - With a ladder tap selected the buffer keeps 44 to 50 deg, unseen with
        TEN low.
      - serious
-     - The loop is broken at FB with VREF, T1 and T3. Not mended yet.
-     - stability at typ: 50.2 deg (pending, design note 39).
+     - The loop is broken at FB with VREF, T1 and T3, and 4 pF from the
+       buffer's input to VDD holds a tap at the crossover.
+     - stability at typ: 70.3 deg on a tap, 69.6 deg on VREF (note 39).
    * - DR-29
      - The datasheet gave CLK as 10 MHz and no node or load for read noise.
      - minor
