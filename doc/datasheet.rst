@@ -303,12 +303,12 @@ rows are taken once (typ) for the RTL and the routed sequencer.
 The buffer's rows of run K (driver_stability, driver_stability_cold) were
 taken with VREF selected, before its input capacitor. The loop is now broken
 at FB with VREF, T1 and T3 selected, with and without a row on REFBUS. With
-the capacitor the worst case is VREF with a row, 69.6 deg at typ and
-69.7 deg at typ and -40 C, and a tap keeps 70.3 and 70.4 deg (stability at
-typ on f45fa06, extracted pixel, schematic buffer). Run O had the same
-capacitor returned to VSS, which gives the same small-signal loop, and
-met both rows at slow and fast: 73.3 and 66.8 deg on a tap, 72.3 and
-66.5 deg on VREF (design note 39).
+the capacitor the worst case is VREF with a row: 69.6 deg at typ, 66.5 deg
+at fast, 69.7 deg at typ and -40 C and 66.6 deg at fast and -40 C, where a
+tap keeps 70.3, 66.8, 70.4 and 67.2 deg (stability on b262513, extracted
+pixel, schematic buffer). Run O had the same capacitor returned to VSS,
+which gives the same small-signal loop, and kept 73.3 deg on a tap and
+72.3 deg on VREF at slow (design note 39).
 
 The sampling stage's output drives the next stage directly. Its OTA keeps
 at least 60 deg of phase margin in reset, amplify and hold with any OUT load
