@@ -1259,10 +1259,10 @@ caveat.
 - The linear mode's read noise is an estimate from .noise as above, and its
   SNR curves come from the model alone. The model leaves out what follows
   the stage (an ADC's quantisation and buffer), against which HG is meant.
-- The linframe and linfpn benches replay the sequencer's transitions instead
-  of co-simulating it, and tie the idle rows at their lin-log idle levels
-  (design note 30). The frame bench and the testmode bench's linear pass
-  co-simulate the sequencer.
+- The linframe, linfpn and testmode benches replay the sequencer's
+  transitions instead of co-simulating it, and tie the idle rows at their
+  idle levels (design notes 30 and 40). The frame bench co-simulates the
+  sequencer.
 - The extracted stage's HG/LG ratio is 0.8 % below the capacitor ratio,
   from the C1 plate's coupling to C2's plates (design note 31).
 
