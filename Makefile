@@ -246,7 +246,7 @@ model-curves:
 	$(PYTHON) -m dumrdr.model $(MODEL_PARAMS) --transistors $(MODEL_DC) --plots doc \
 	  $(if $(FPN_VALUES),--fpn $(FPN_VALUES) --fpn-run "$(FPN_RUN)") > $(MODEL_DIR)/predictions.txt
 
-# The adc bench at the three corners, by hand (36 to 41 CPU-minutes each), and
+# The adc bench at the three corners, by hand (four runs side by side each), and
 # the model's DNL and INL curves from its typical run
 ADC_DIR := build/adc
 ADC_RUN ?= unnamed

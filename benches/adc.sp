@@ -2,6 +2,14 @@ adc: shared ADC and its readout path converting 16 column levels
 * ---------------------------------------------------------------------------
 * adc.sp    16 held column levels through the readout path
 * ---------------------------------------------------------------------------
+* The bench runs as four runs side by side (dumrdr/adcbench.py), each
+* converting a share of the levels. A run puts its share on the columns that
+* the scan converts first (parameter first) and stops after their codes
+* (parameter conversions). A run that does not start at level 0 converts
+* the level before its share first, so that the bus, the buffer and the
+* array meet its first level as they do in one run of all 16, and that
+* code is dropped (design note 40). With first = 0 and conversions = 16 it
+* is the whole conversion in one run.
 
 .include ../levels/readout.sp
 
@@ -31,24 +39,29 @@ rout    source OUT 49.2k
 cout    OUT 0 0.6p
 .ends heldsource
 
-* sixteen levels spread over 0.85 V to 2.35 V, an odd step so that they
-* fall on no code edge
-xcol0   out0   heldsource  level=0.851
-xcol1   out1   heldsource  level=0.9517
-xcol2   out2   heldsource  level=1.0524
-xcol3   out3   heldsource  level=1.1531
-xcol4   out4   heldsource  level=1.2538
-xcol5   out5   heldsource  level=1.3545
-xcol6   out6   heldsource  level=1.4552
-xcol7   out7   heldsource  level=1.5559
-xcol8   out8   heldsource  level=1.6566
-xcol9   out9   heldsource  level=1.7573
-xcol10  out10  heldsource  level=1.858
-xcol11  out11  heldsource  level=1.9587
-xcol12  out12  heldsource  level=2.0594
-xcol13  out13  heldsource  level=2.1601
-xcol14  out14  heldsource  level=2.2608
-xcol15  out15  heldsource  level=2.3615
+* Sixteen levels spread over 0.85 V to 2.35 V, an odd step so that they
+* fall on no code edge: level k is 0.851 V + k 0.1007 V. Column c holds
+* level c + first, modulo 16, and the scan converts column 0 first, so a run
+* with first = 4 converts levels 4, 5, 6 and so on.
+.param first = 0
+.func held_level(column) {0.851 + 0.1007*(column + first - 16*floor((column + first)/16))}
+
+xcol0   out0   heldsource  level={held_level(0)}
+xcol1   out1   heldsource  level={held_level(1)}
+xcol2   out2   heldsource  level={held_level(2)}
+xcol3   out3   heldsource  level={held_level(3)}
+xcol4   out4   heldsource  level={held_level(4)}
+xcol5   out5   heldsource  level={held_level(5)}
+xcol6   out6   heldsource  level={held_level(6)}
+xcol7   out7   heldsource  level={held_level(7)}
+xcol8   out8   heldsource  level={held_level(8)}
+xcol9   out9   heldsource  level={held_level(9)}
+xcol10  out10  heldsource  level={held_level(10)}
+xcol11  out11  heldsource  level={held_level(11)}
+xcol12  out12  heldsource  level={held_level(12)}
+xcol13  out13  heldsource  level={held_level(13)}
+xcol14  out14  heldsource  level={held_level(14)}
+xcol15  out15  heldsource  level={held_level(15)}
 
 * ---------------------------------------------------------------------------
 * Readout path
@@ -164,7 +177,13 @@ acode [dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d dout7_d dout8_d d
 * ---------------------------------------------------------------------------
 * Each level is taken from OUT just before its select first rises, so a
 * disturbance by the path counts as error. Each code is read 12.5 ns into
-* its DVALID clock.
+* its DVALID clock. The first DVALID rises at 2.115 us and each next one
+* 300 ns later, and the run stops 25 ns after the last one that it reads.
+* adc.txt has a line for each code: the level's number k, the level taken
+* from its column, and the code.
+
+.csparam conversions = 16
+.csparam level_first = {first}
 
 .control
 set noaskquit
@@ -174,11 +193,12 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(o
 + v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(colidx0) v(colidx1) v(colidx2) v(colidx3)
 + i(vdd) v(on)
-tran 0.1n 6.7u 0 2n uic
+let stop = 2.14u + 0.3u*(conversions - 1)
+tran 0.1n $&stop 0 2n uic
 
 let half = logic_half
 let k = 0
-while k < 16
+while k < conversions
   let edge = k + 1
   meas tran code_at when v(dvalid)=$&half rise=$&edge
   let read_at = code_at + 12.5n
@@ -242,10 +262,14 @@ while k < 16
   meas tran select_at when v(sel$&index)=$&half rise=1
   let before = select_at - 1n
   meas tran level find v(out$&index) at=$&before
+  let number = index + level_first
+  if number > 15
+    let number = number - 16
+  end
   if k = 0
-    echo "$&index $&level $&code" > adc.txt
+    echo "$&number $&level $&code" > adc.txt
   else
-    echo "$&index $&level $&code" >> adc.txt
+    echo "$&number $&level $&code" >> adc.txt
   end
   let k = k + 1
 end

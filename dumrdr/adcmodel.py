@@ -338,6 +338,33 @@ def corner_files(work):
     return header, work / "cells.spice"
 
 
+def block_runs_at_corner(work, header, netlist):
+    """The model's block runs at the corner that signoff names, in work/adcmodel."""
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ModelError(f"{path}: no such file")
+    vddd = number(environment("SIGNOFF_VDDD"), "SIGNOFF_VDDD")
+    return block_runs(work / "adcmodel", header, netlist, vddd)
+
+
+def compare(codes, work, runs, seeds=SEEDS):
+    """Figures of the adc bench's codes and the model's; writes work/curves.json."""
+    vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    temp_c = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    units, unit_um = array_units()
+    results, table = bench_figures(codes, runs, units)
+    _, cmim = kit_mismatch()
+    model, curves = model_figures(runs, units, unit_um, cmim, vdd, temp_c, seeds)
+    results.update({f"model_{name}": value for name, value in model.items()})
+    curves["corner"] = environment("SIGNOFF_CORNER")
+    curves["bench"] = table
+    (work / "curves.json").write_text(json.dumps(curves) + "\n")
+    return results
+
+
+ERRORS = (ModelError, adc.ConverterError, CharacteriseError, SpiceError, InputError, OSError)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m dumrdr.adcmodel",
                                      description="ADC model from block runs, against the adc bench's codes")
@@ -363,24 +390,10 @@ def main(argv=None):
             raise ModelError("the model needs at least two seeds")
         work = Path(environment("SIGNOFF_DIR"))
         header, netlist = corner_files(work)
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ModelError(f"{path}: no such file")
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        vddd = number(environment("SIGNOFF_VDDD"), "SIGNOFF_VDDD")
-        temp_c = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
-        units, unit_um = array_units()
         codes = Path(args.codes)
         bench_codes(codes)
-        runs = block_runs(work / "adcmodel", header, netlist, vddd)
-        results, table = bench_figures(codes, runs, units)
-        _, cmim = kit_mismatch()
-        model, curves = model_figures(runs, units, unit_um, cmim, vdd, temp_c, args.seeds)
-        results.update({f"model_{name}": value for name, value in model.items()})
-        curves["corner"] = environment("SIGNOFF_CORNER")
-        curves["bench"] = table
-        (work / "curves.json").write_text(json.dumps(curves) + "\n")
-    except (ModelError, adc.ConverterError, CharacteriseError, SpiceError, InputError, OSError) as error:
+        results = compare(codes, work, block_runs_at_corner(work, header, netlist), args.seeds)
+    except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

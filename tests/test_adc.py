@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dumrdr import adc, adcmodel
+from dumrdr import adc, adcbench, adcmodel
 from dumrdr.readers import InputError
 
 BINARY = [1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1]
@@ -74,3 +74,32 @@ def test_corner_header_needs_the_netlist_line(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("* run at tt\nxdut a b top\n")
     with pytest.raises(adcmodel.ModelError):
         adcmodel.corner_files(tmp_path)
+
+
+def test_split_deck_sets_its_quarter(tmp_path):
+    text = adcbench.compose(tmp_path / "header.spice", tmp_path / "cells.spice", 8, 4)
+    lines = text.splitlines()
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert lines[2] == f'.include "{tmp_path / "cells.spice"}"'
+    assert ".param first = 8" in lines and ".csparam conversions = 4" in lines
+    assert f'.include "{adcbench.READOUT}"' in lines
+    assert 'sim_args=["./sar_clocked.vvp"]' in text and "$ROOT" not in text
+
+
+def test_split_deck_needs_one_parameter_line():
+    with pytest.raises(adcbench.RunError):
+        adcbench.set_line(".param first = 0\n.param first = 4", ".param first", 8, "deck")
+    with pytest.raises(adcbench.RunError):
+        adcbench.set_line(".param other = 0", ".param first", 8, "deck")
+    assert adcbench.set_line(".param firsts = 1\n.param first = 0", ".param first", 8, "deck") == ".param firsts = 1\n.param first = 8"
+
+
+def test_split_shares_cover_every_level_once():
+    for runs in (1, 2, 3, 4, 8):
+        found = adcbench.shares(runs)
+        assert len(found) == runs and found[0][0] == 0
+        levels = [first + k for first, count in found for k in range(count)]
+        assert levels == list(range(adcbench.LEVELS))
+        conversions = [count + adcbench.WARMUP * (first > 0) for first, count in found]
+        assert max(conversions) - min(conversions) <= 1
+    assert adcbench.shares(4) == [(0, 5), (5, 4), (9, 4), (13, 3)]
