@@ -2,6 +2,10 @@ ADC DAC with its comparator: bit weights
 * ---------------------------------------------------------------------------
 * adcdac.sp    DAC bit weights
 * ---------------------------------------------------------------------------
+* The bench runs as runs side by side (dumrdr/dacbench.py), each weighing a
+* share of the 11 cycles below (parameters first and cycles) and printing
+* each TOP step and the supplies' energy. The command joins the steps into
+* the weights. With first = 0 and cycles = 11 it is every cycle in one run.
 
 .csparam vdd_level  = {vdd}
 .csparam vddd_level = {vddd}
@@ -73,17 +77,23 @@ iain     0  AIN   pulse(0 {level/10} {e-55n} 1n 1n 98n 1)
 * Each bit k is sampled at 0.8 V + 0.8 V 2^k/1024, so its step takes TOP
 * from half its weight below VCMADC to half above. The whole array is sampled
 * at 1.2 V and stepped from REFN to VCMADC, 0.8 V, TOP again symmetric.
-xw0      park samp b0   ain weigh e=150n  level={0.8+0.8*1/1024}
-xw1      park samp b1   ain weigh e=250n  level={0.8+0.8*2/1024}
-xw2      park samp b2   ain weigh e=350n  level={0.8+0.8*4/1024}
-xw3      park samp b3   ain weigh e=450n  level={0.8+0.8*8/1024}
-xw4      park samp b4   ain weigh e=550n  level={0.8+0.8*16/1024}
-xw5      park samp b5   ain weigh e=650n  level={0.8+0.8*32/1024}
-xw6      park samp b6   ain weigh e=750n  level={0.8+0.8*64/1024}
-xw7      park samp b7   ain weigh e=850n  level={0.8+0.8*128/1024}
-xw8      park samp b8   ain weigh e=950n  level={0.8+0.8*256/1024}
-xw9      park samp b9   ain weigh e=1050n level={0.8+0.8*512/1024}
-xwall    park samp park ain weigh e=1150n level=1.2
+* Cycle k (10 for the whole array) runs with E at 150 ns + (k - first) 100 ns
+* if it is one of the run's cycles, and at 1 s, after the run, if not.
+.param first  = 0
+.param cycles = 11
+.func edge(k) {k < first ? 1 : k >= first + cycles ? 1 : 150n + 100n*(k - first)}
+
+xw0      park samp b0   ain weigh e={edge(0)}  level={0.8+0.8*1/1024}
+xw1      park samp b1   ain weigh e={edge(1)}  level={0.8+0.8*2/1024}
+xw2      park samp b2   ain weigh e={edge(2)}  level={0.8+0.8*4/1024}
+xw3      park samp b3   ain weigh e={edge(3)}  level={0.8+0.8*8/1024}
+xw4      park samp b4   ain weigh e={edge(4)}  level={0.8+0.8*16/1024}
+xw5      park samp b5   ain weigh e={edge(5)}  level={0.8+0.8*32/1024}
+xw6      park samp b6   ain weigh e={edge(6)}  level={0.8+0.8*64/1024}
+xw7      park samp b7   ain weigh e={edge(7)}  level={0.8+0.8*128/1024}
+xw8      park samp b8   ain weigh e={edge(8)}  level={0.8+0.8*256/1024}
+xw9      park samp b9   ain weigh e={edge(9)}  level={0.8+0.8*512/1024}
+xwall    park samp park ain weigh e={edge(10)} level=1.2
 
 * ---------------------------------------------------------------------------
 * DAC and comparator
@@ -97,66 +107,44 @@ cq       q        0        10f
 * failed even at 0 V. The bleeder moves TOP by under 0.01 LSB in a 25 ns bit.
 rbleed   top      vcm_pin  1g noisy=0
 
+.csparam cycle_first = {first}
+.csparam cycle_count = {cycles}
+
 .control
 save v(top)
 save i(vavdd) i(vdvdd)
+set numdgt=12
 
 * ---------------------------------------------------------------------------
-* Weights
+* Steps
 * ---------------------------------------------------------------------------
-* w(k) is bit k's step in LSB of the whole array (its step over 512). A bit
-* must weigh what the bits below it and the terminating unit weigh together,
-* which the ADC needs at the bit's carry. The terminating unit weighs 1024
-* less the sum of the bits. A failed meas leaves its vector as it was, so
-* each starts from a value that fails.
+* step_k is TOP's step in cycle k, from 12 ns after E to 25 ns later. The
+* command takes w(k), bit k's weight in LSB of the whole array, as its step
+* over step_10/512. A bit must weigh what the bits below it and the
+* terminating unit weigh together, which the ADC needs at the bit's carry,
+* and the terminating unit weighs 1024 less the sum of the bits.
 * The default charge tolerance and the 0.5 ns largest step are kept. At a
 * charge tolerance of 1e-11 C the run took half as long, but the step
-* collapsed at REFP on a clock edge at ss and with one unit missing.
-tran 0.1n 1200n 0 0.5n
+* collapsed at REFP on a clock edge at ss and with one unit missing. KLU
+* stopped with a time step too small at VCMADC's ammeter at 147 ns.
+let stop = 100n*(cycle_count + 1)
+tran 0.1n $&stop 0 0.5n
 
-let steps = vector(11)
 let k = 0
-while k < 11
+while k < cycle_count
+  let cycle = cycle_first + k
   let t_pre = 150e-9 + k*100e-9 + 12e-9
   let t_post = t_pre + 25e-9
-  let top_pre = 0
-  let top_post = 1
   meas tran top_pre find v(top) at=$&t_pre
   meas tran top_post find v(top) at=$&t_post
-  let steps[k] = top_post - top_pre
+  let step_$&cycle = top_post - top_pre
+  print step_$&cycle
   let k = k + 1
 end
-let lsb = steps[10]/512
-let weights = steps[0,9]/lsb
-let unit_term = 1024 - mean(weights)*10
-let below = unit_term
-let weight_error_lsb = 0
-let gain_error_lsb = 0
-let k = 0
-while k < 10
-  let carry = abs(weights[k] - below)
-  let whole = abs(weights[k] - 2^k)
-  let weight = weights[k]
-  echo "weight_b$&k = $&weight"
-  if carry > weight_error_lsb
-    let weight_error_lsb = carry
-  end
-  if whole > gain_error_lsb
-    let gain_error_lsb = whole
-  end
-  let below = below + weights[k]
-  let k = k + 1
-end
-let lsb_uv = lsb*1e6
-echo "lsb_top_uv = $&lsb_uv"
-echo "weight_terminating = $&unit_term"
-echo "weight_error_lsb = $&weight_error_lsb"
-echo "weight_whole_error_lsb = $&gain_error_lsb"
 
-* supply power over the weight cycles
+* supplies' energy over the run's cycles, each from 50 ns before its E
 let power = -(i(vavdd)*vdd_level + i(vdvdd)*vddd_level)
-meas tran power_avg avg power from=100n to=1200n
-let power_uw = power_avg*1e6
-echo "power_uw = $&power_uw"
+meas tran energy integ power from=100n to=$&stop
+print energy
 .endc
 .end
