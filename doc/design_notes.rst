@@ -632,3 +632,52 @@ of fpn ran all 40 samples through at each corner: fpn_lin 1.339, 1.242 and
 on a copy of b6c3607 with the capacitor added). Above about 0.7 MHz a test
 level follows VDD rather than its fraction of VDD, which a tester forcing a
 quiet VDD does not see.
+
+
+40. Run time of CI's longest benches
+------------------------------------
+
+A clean run of CI took 142.4 minutes and 947 CPU-minutes on the machine of
+run O, past CI's 120 minutes, with the adc bench's three runs of 78 to
+82 minutes as its longest path. Four benches were cut.
+
+One run of the adc bench spent about 96,000 time points on its 6.7 us,
+4,300 before the first code and 5,800 for each conversion. Each conversion
+samples its column afresh, so dumrdr/adcbench.py now runs benches/adc.sp
+four times side by side, each with its share of the levels on the columns
+that the scan converts first. Four runs of four levels each from power-up
+read level 12 at fast one code low (819 against 820, adc.inl_lsb 0.601
+against 0.288 LSB), because its bus, the buffer's input and the array had
+not carried level 11 the conversion before. A run that does not start at
+level 0 therefore first converts the level before its share and drops
+that code. The runs convert 5, 5, 5 and 4 levels, a quarter more time
+points in all than one run, and at typ and fast the 16 codes and sampled
+levels equal run O's, in about 23 minutes of wall time a corner. The DAC's
+weight bench is split the same way over its 11 cycles (dumrdr/dacbench.py).
+At typ its worst weight error reads 0.021 LSB against 0.016 LSB in one run,
+and the planted missing unit 0.996 LSB, in 4.9 minutes.
+
+The stability bench's operating point took 360 s of its 440 s. Every loop
+needs gmin stepping, and one netlist takes as many iterations as its
+slowest part: the ADC buffer's six copies need 3,558, so all 96 OTA copies
+were carried through them, where alone they need 1,119. The three
+amplifiers now run one after the other (alterparam and reset), every
+printed figure is unchanged, and a run at typ takes 2.5 minutes instead of
+6.4.
+
+The testmode bench co-simulated the sequencer at a 10 ns largest step, and
+the drivers of rows 4 to 15, which a test pass never moves, held 492 of its
+1,150 devices. The sequencer's two test passes are now replayed from its
+RTL (build/rtl/controls_test.sp), those rows' drivers are replaced by their
+idle outputs, and the largest step is 50 ns (100 ns stopped at a
+photodiode junction). A run at typ takes 7.9 minutes instead of 20.6, and
+the gains move by at most 0.0001 V/V at typ, slow and fast.
+
+The fpn and linfpn benches spend most of their time at control edges and
+at their 100 ns largest step. Only the soft resets need a short step,
+since the sense node's weak-inversion creep there sets the level that is
+read later. A 1 us step elsewhere, with a source that holds the step under
+200 ns across each soft reset, cut the Newton iterations by a third and
+moved each sample by under 0.2 mV (linfpn under 0.7 mV), but typ seed 8
+stopped as a select lifted COL in both benches until the charge tolerance
+was 0.1 fC, which gave most of the gain back. Both benches are unchanged.
