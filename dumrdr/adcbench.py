@@ -87,6 +87,7 @@ def arguments(argv):
                                      description="the adc bench as runs side by side, and the ADC model's comparison")
     parser.add_argument("--runs", type=int, default=RUNS, help="runs side by side, each converting a share of the 16 levels")
     parser.add_argument("--seeds", type=int, default=adcmodel.SEEDS, help="fixed seeds of the array's mismatch")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once, the runs unless given")
     return parser.parse_args(argv)
 
 
@@ -96,6 +97,8 @@ def main(argv=None):
     try:
         if not 1 <= args.runs <= LEVELS:
             raise RunError(f"{args.runs} runs can't share {LEVELS} levels")
+        if args.jobs is not None and args.jobs < 1:
+            raise RunError("--jobs needs at least 1")
         work = Path(environment("SIGNOFF_DIR"))
         header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
         for path in (header, netlist, DECK, READOUT, LOGIC):
@@ -103,7 +106,7 @@ def main(argv=None):
                 raise RunError(f"{path}: no such file" + " (make rtl)" * (path == LOGIC))
         # The model's block runs take the first place that a run leaves.
         jobs = [(share, (work, header, netlist, first, levels)) for first, levels in shares(args.runs)]
-        *done, blocks = side_by_side(jobs + [(adcmodel.block_runs_at_corner, (work, header, netlist))], args.runs)
+        *done, blocks = side_by_side(jobs + [(adcmodel.block_runs_at_corner, (work, header, netlist))], args.jobs or args.runs)
         codes = work / "adc.txt"
         codes.write_text("\n".join(line for lines, _ in done for line in lines) + "\n")
         adcmodel.bench_codes(codes)

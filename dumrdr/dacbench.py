@@ -79,6 +79,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m dumrdr.dacbench",
                                      description="the DAC's bit weights from runs side by side")
     parser.add_argument("--runs", type=int, default=RUNS, help="runs side by side, each weighing a share of the 11 cycles")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once, the runs unless given")
     return parser.parse_args(argv)
 
 
@@ -88,13 +89,15 @@ def main(argv=None):
     try:
         if not 1 <= args.runs <= CYCLES:
             raise RunError(f"{args.runs} runs can't share {CYCLES} cycles")
+        if args.jobs is not None and args.jobs < 1:
+            raise RunError("--jobs needs at least 1")
         work = Path(environment("SIGNOFF_DIR"))
         header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
         for path in (header, netlist, DECK):
             if not path.is_file():
                 raise RunError(f"{path}: no such file")
-        done = side_by_side([(share, (work, header, netlist, first, cycles)) for first, cycles in shares(args.runs)],
-                            args.runs)
+        jobs = [(share, (work, header, netlist, first, cycles)) for first, cycles in shares(args.runs)]
+        done = side_by_side(jobs, args.jobs or args.runs)
         steps = {cycle: step for found, _ in done for cycle, step in found.items()}
         results = weights(steps)
         results["power_uw"] = 1e6 * sum(energy for _, energy in done) / WINDOW

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dumrdr import adc, adcbench, adcmodel
+from dumrdr import adc, adcbench, adcmodel, dacbench
 from dumrdr.readers import InputError
 
 BINARY = [1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1]
@@ -103,3 +103,32 @@ def test_split_shares_cover_every_level_once():
         conversions = [count + adcbench.WARMUP * (first > 0) for first, count in found]
         assert max(conversions) - min(conversions) <= 1
     assert adcbench.shares(4) == [(0, 5), (5, 4), (9, 4), (13, 3)]
+
+
+# TOP before and after each step of the adcdac bench at typ in run O, when
+# the deck still computed the weights itself (weight_error_lsb = 0.0162561)
+RUN_O_TOP = [(1.582787, 1.584326), (1.582016, 1.585093), (1.580478, 1.586631), (1.577408, 1.589713),
+             (1.57126, 1.595868), (1.558961, 1.608176), (1.534366, 1.632794), (1.485178, 1.682031),
+             (1.386821, 1.780526), (1.190146, 1.977541), (1.190147, 1.977543)]
+
+
+def test_dac_weights_as_the_deck_printed_them():
+    figures = dacbench.weights({cycle: post - pre for cycle, (pre, post) in enumerate(RUN_O_TOP)})
+    printed = {"weight_b0": 1.00073, "weight_b9": 511.999, "lsb_top_uv": 1537.88, "weight_terminating": 0.98447,
+               "weight_error_lsb": 0.0162561, "weight_whole_error_lsb": 0.00455171}
+    for name, value in printed.items():
+        assert f"{figures[name]:.6g}" == f"{value:.6g}"
+
+
+def test_dac_shares_cover_every_cycle_once():
+    for runs in (1, 2, 4, 11):
+        found = dacbench.shares(runs)
+        assert [first + k for first, count in found for k in range(count)] == list(range(dacbench.CYCLES))
+    assert dacbench.shares(4) == [(0, 3), (3, 3), (6, 3), (9, 2)]
+
+
+def test_dac_deck_sets_its_share(tmp_path):
+    text = dacbench.compose(tmp_path / "header.spice", tmp_path / "cells.spice", 6, 3)
+    lines = text.splitlines()
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert ".param first = 6" in lines and ".param cycles = 3" in lines
