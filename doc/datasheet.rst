@@ -1133,7 +1133,11 @@ The adc bench converts 16 levels from 0.851 V to 2.3615 V through the whole
 path, the columns being Thevenin sources that the heldcolumn bench shows
 equal to a held column OTA (design note 36). The figures below were run by
 hand with ``make adc`` at schematic before the landing run, which runs the
-same bench, and the model's figures come from the bench's post.
+same bench, and the model's figures come from the bench's post. The CPU
+time is that of one run of all 16 levels. The bench now runs as four runs
+side by side, each on a share of the levels (design note 40), whose codes
+and sampled levels equal run O's at typ, slow and fast, in 23 to 25 minutes
+of wall time and 84 to 93 CPU-minutes a corner beside other runs.
 
 .. list-table::
    :header-rows: 1

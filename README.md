@@ -220,7 +220,7 @@ corner and, when every run finishes, writes its datasheet table
 linear mode's FPN (`doc/results_linfpn_many.rst`). `make timing-plot` draws
 the row timing of both modes from the RTL, and `make results RESULTS_RUN=name`
 writes the datasheet's row table from a whole `make signoff`. `make adc` runs the shared ADC's
-whole-path bench alone at the three corners (about 40 CPU-minutes each) and
+whole-path bench alone at the three corners (four runs side by side each) and
 `make adc-curves` draws its DNL, INL and codes (`doc/adc_linearity.png`).
 `.ci/run` installs what it uses, runs the tests and the whole sign-off, with
 the sign-off configurations side by side.
