@@ -446,6 +446,13 @@ held by the plan and stands in signoff/pending under the part's key.
      - minor
      - Timing in 100 ns steps of a 40 MHz CLK, read noise at OUT with 1 pF.
      - Datasheet sections 3, 5, 6, 9 and 10.
+   * - DR-30
+     - The plan gave the adc bench 5 CPU-minutes a corner; one run took 80
+       minutes and CI 142.
+     - serious
+     - adc and adcdac run as four runs side by side, stability one
+       amplifier at a time, testmode replayed.
+     - Run P and design note 40; ci-time stays pending.
 
 5. Linear FPN budget
 --------------------
