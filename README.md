@@ -155,38 +155,39 @@ slow after the mend above), S1 moved onto the row-line edge and PHIX made
 with PHIA in linear rows (both the logic bench), a missing via in the pixel
 layout and a missing capacitor unit in the sampling stage (LVS).
 
-Run K took 51.9 minutes on 8 cores and 358 CPU-minutes, against 22.7 and
-152 in run I before the linear mode, and misses the 40 minutes and 290
-CPU-minutes set for it (pending `ci-time`). The CPU time of each bench over
-its corners and samples in run K is listed below.
-
-| bench | runs | CPU-minutes |
-|---|---|---|
-| fpn | 120 | 105.3 |
-| linfpn (new) | 40 | 74.8 |
-| frame (sequencer co-simulated) | 3 | 49.8 |
-| testmode, with the linear pass (co-simulated) | 3 | 49.5 |
-| testmode_linlog in dssample.toml | 3 | 15.1 |
-| lag and lagdim | 6 | 19.7 |
-| stability, otasettle, powerup, power, settle | 19 | 18.1 |
-| linframe (new) | 3 | 8.9 |
-| model, noise, transfer, coupling | 15 | 4.7 |
-| planted faults | 4 | 3.7 |
-| flow and logic (wall time) | 2 | 2.7 |
-
 Run N, `.ci/run` on a clean clone of 5e8b262 with an empty HOME, ended in
 SIGNOFF PASS for all four configurations, with every row met at every
 corner, the ADC's included, and all six planted faults caught. It took
-78.9 minutes on 8 cores and 508 CPU-minutes, of which the adc bench's three
-runs took 128 (pending `ci-time`).
+78.9 minutes on 8 cores and 508 CPU-minutes. Run O, on a clean clone of
+65b51aa on a machine about 1.7 times slower, took 142.4 minutes and 947
+CPU-minutes, past CI's 120 minutes, with the adc bench's three runs of 78
+to 82 minutes as its longest path (design note 40).
 
-Run O, `.ci/run` on a clean clone of 65b51aa on a slower machine, took
-142.4 minutes and 947 CPU-minutes (the adc bench 78 minutes a corner) and
-ended in SIGNOFF FAIL for dumrdr: its frame runs passed their 30-minute
-time-out, since raised to 60, and 4 of 120 fpn runs stalled with a 4 pF
-capacitor from the reset-drain buffer's input to VSS. The capacitor now
-returns to VDD, which keeps the buffer at 69.6 deg at typ with VREF or a
-ladder tap selected (`doc/design_notes.rst`, note 39).
+Run P, `.ci/run` on a clean clone of 7dede96 with an empty HOME on the
+machine of run O, had run every row's bench by 111 minutes and was in its
+planted faults at 113 minutes when this was written. Its stability, frame,
+linframe and fpn logs, which were read, meet their rows, and all 120 fpn
+runs went through. Other simulations shared its 8 cores for its
+first 38 minutes. The adc and adcdac benches now run as four runs
+side by side, the stability bench simulates its amplifiers one after the
+other, and the testmode bench replays the sequencer. CI still misses the 40
+minutes and 320 CPU-minutes set for it (pending `ci-time`). The longest
+run of each bench in run P, wall time under CI's load, is listed below.
+
+| bench | runs | longest run, minutes |
+|---|---|---|
+| frame | 3 | 64.4 |
+| adc | 3 | 57.1 |
+| linframe | 3 | 15.3 |
+| testmode (dssample.toml) | 3 | 10.7 |
+| flow | 1 | 8.8 |
+| testmode | 3 | 8.6 |
+| lagdim | 3 | 7.8 |
+| adcdac | 3 | 7.7 |
+| lag | 3 | 6.5 |
+| adcdacsettle | 3 | 6.4 |
+| fpn | 120 | 4.7 |
+| the other 17 benches | 96 | under 4 |
 
 Rows and parts that are not met or not built stand in `signoff/pending`,
 which CI prints. The review of the plan, of the first cut, of the change to
