@@ -2,8 +2,8 @@
 * rdrsw.sp    reset-drain switch, VDD, GND or REFBUS
 * ---------------------------------------------------------------------------
 * The gates come straight from the row's level shifters. The sequencer opens
-* one switch a clock before it closes the next, so the switches need no
-* interlock of their own in normal operation. Each switch is a series stack
+* one switch a step (100 ns) before it closes the next, so the switches need
+* no interlock of their own in normal operation. Each switch is a series stack
 * gated by the other enables as well, so that a flip-flop state before reset
 * (REF and FLASH both high, or OFF low with either) never closes two of them.
 * OFF, REF and FLASH all low (the power-up state) leave RDR on VDD. The VDD

@@ -26,7 +26,7 @@ xlsflash FLASHI FLASH FLASHB VDDD VDD VSS lvlshift
 * and LOWI are low, through a NAND of the two complements. A shifter's
 * complement moves first on a rising input and last on a falling one, so VLOG
 * is off before VDD or VSS makes and on only after either has broken. The
-* sequencer never raises RSTI and LOWI together and leaves a dead clock
+* sequencer never raises RSTI and LOWI together and leaves a dead step
 * between them. At power-up both shifters come up low, so RST sits at VLOG.
 
 xmgvp  gvdd  rsthi VDD  VDD sg13_hv_pmos w=1u   l=0.4u  $ gate driver, few ns on the switch gate

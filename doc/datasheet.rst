@@ -362,17 +362,20 @@ errors and an LVS match in the same run, are listed below.
 
 .. include:: results_core.rst
 
-The sequencer's own checks are listed below. The testbench compares all 88
-outputs with a reference model written from the row-timing table, 5 ns
-after every rising and falling clock edge, over a reset pass, readout
-frames with START held and released, single and back-to-back test passes
-and resets in mid-pass (44,400 compared instants). The flow routes the
-sequencer in 174 um by 174 um (522 cells, 106 flip-flops) and times it
-with only one corner loaded at a time, with a 5% derate. Its violation count
-is the detailed router's DRC count, the antenna check and the kit's
-KLayout rule deck on the routed GDS with the density rules left out,
-because metal and fill density belong to the chip's fill (the block alone
-misses 15 of them).
+The sequencer's own checks are listed below from run P, ``.ci/run`` on a
+clean clone of 7dede96, after the SAR and the column scan joined the digital
+block and its clock rose to 40 MHz (run K's logic and flow rows above are of
+the sequencer alone). The testbench compares all 155 outputs of the digital
+block (rows, SAR and column scan) with a reference model written from the
+row-timing table, 5 ns after every rising and falling CLK edge, over reset
+passes, readout frames with START held and released, single and back-to-back
+test passes, linear passes and resets in mid-pass (401,604 compared instants
+and 4,289 codes). The flow routes the block in 243 um by 243 um (1,244
+cells, 194 flip-flops) and times it at 40 MHz with only one corner loaded at
+a time, with a 5% derate. Its violation count is the detailed router's DRC
+count, the antenna check and the kit's KLayout rule deck on the routed GDS
+with the density rules left out, because metal and fill density belong to
+the chip's fill.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +391,7 @@ misses 15 of them).
      - 0
      - RTL
    * - Worst setup slack
-     - 19.12 ns (slow)
+     - 0.70 ns (slow)
      - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
    * - Worst hold slack
      - 0.13 ns (fast)
@@ -1141,7 +1144,7 @@ of wall time and 84 to 93 CPU-minutes a corner beside other runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20 20
 
    * - Figure
      - typ
@@ -1193,7 +1196,7 @@ from the adc bench's post at each corner, run by hand as above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20 20
 
    * - Figure
      - typ

@@ -36,8 +36,8 @@ LOG_ANCHOR    = 1e-9
 LIN_PIXEL     = 10e-12                  # the fpn bench's two pixels
 LOG_PIXEL     = 1e-9
 
-# Linear mode. A frame is 16 rows of 200 clocks of 100 ns, RST leaves VDD at
-# tick 71 and S1 falls at tick 24 of the next frame: 3153 clocks.
+# Linear mode. A frame is 16 rows of 200 steps of 100 ns, RST leaves VDD at
+# tick 71 and S1 falls at tick 24 of the next frame: 3153 steps.
 VCML               = 2.2
 LINEAR_INTEGRATION = 315.3e-6
 LINEAR_STEP        = 0.2                # S2 - S1 on COL in the stage run, HG near 1.4 V

@@ -27,7 +27,7 @@ rbdrv    ibdrv    0        100meg
 * The drain enables follow the sequencer, with a 100 ns dead time between
 * them: REFBUS 3.6 us to 6.0 us, FLASH 6.1 us to 6.5 us, VDD again from 6.6 us.
 * RST sits at VSS before its reset as in a linear frame, and returns to VSS a
-* dead clock after it.
+* dead step (100 ns) after it.
 
 vseli    seliraw  0 pwl 0 0 1u     0 1.003u   {vddd} 10.8u {vddd} 10.803u 0
 vrsti    rstiraw  0 pwl 0 0 3.5u   0 3.503u   {vddd} 10.5u {vddd} 10.503u 0

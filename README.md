@@ -144,16 +144,18 @@ corner outside CI), are listed below with their limits.
 
 The column model predicts corrected FPN of 1.40, 1.25 and 1.56 mV linear
 and 1.26, 1.17 and 1.38 mV log, within -3.3% to +0.3% of run M (corrected
-linear) and -6.0% to -3.8% (uncorrected). The sequencer's testbench finds 0
-failures against its row-timing model of both modes and the reset test 0
-unknown outputs. The routed sequencer has a worst setup slack of 19.10 ns
-and a worst hold slack of 0.13 ns over the slow and fast corners with a 5%
-derate, and 0 violations. Six planted faults are in place: a narrow Miller
+linear) and -6.0% to -3.8% (uncorrected). In run P (below) the digital block's
+testbench finds 0 failures against its row-timing model of both modes and
+the reset test 0 unknown outputs. The routed block, with the SAR and the
+column scan, has a worst setup slack of 0.70 ns at 40 MHz and a worst hold
+slack of 0.13 ns over the slow and fast corners with a 5% derate, and 0
+violations. Eight planted faults are in place: a narrow Miller
 capacitor (driver_stability), a slip in the OTA's mirror (the model's
-test-mode gain, model_gain, caught in run K at typ and fast and by hand at
-slow after the mend above), S1 moved onto the row-line edge and PHIX made
-with PHIA in linear rows (both the logic bench), a missing via in the pixel
-layout and a missing capacitor unit in the sampling stage (LVS).
+test-mode gain, model_gain), S1 moved onto the row-line edge, PHIX made
+with PHIA in linear rows and a column select that falls a clock late (all
+three the logic bench), a missing unit in the ADC's DAC (adcdac_weights), a
+missing via in the pixel layout and a missing capacitor unit in the
+sampling stage (LVS).
 
 Run N, `.ci/run` on a clean clone of 5e8b262 with an empty HOME, ended in
 SIGNOFF PASS for all four configurations, with every row met at every
@@ -164,15 +166,15 @@ CPU-minutes, past CI's 120 minutes, with the adc bench's three runs of 78
 to 82 minutes as its longest path (design note 40).
 
 Run P, `.ci/run` on a clean clone of 7dede96 with an empty HOME on the
-machine of run O, had run every row's bench by 111 minutes and was in its
-planted faults at 113 minutes when this was written. Its stability, frame,
-linframe and fpn logs, which were read, meet their rows, and all 120 fpn
-runs went through. Other simulations shared its 8 cores for its
-first 38 minutes. The adc and adcdac benches now run as four runs
-side by side, the stability bench simulates its amplifiers one after the
-other, and the testmode bench replays the sequencer. CI still misses the 40
-minutes and 320 CPU-minutes set for it (pending `ci-time`). The longest
-run of each bench in run P, wall time under CI's load, is listed below.
+machine of run O, ended in SIGNOFF PASS for all four configurations, with
+every row met at every corner and all eight planted faults caught, in
+119.8 minutes and 856 CPU-minutes. Other simulations shared its 8 cores
+for its first 38 minutes. CI on 031212c, the same design, passed in 116.5
+minutes. The adc and adcdac benches run as four runs side by side, the
+stability bench simulates its amplifiers one after the other, and the
+testmode bench replays the sequencer. CI still misses the 40 minutes and
+320 CPU-minutes set for it (pending `ci-time`). The longest run of each
+bench in run P, wall time under CI's load, is listed below.
 
 | bench | runs | longest run, minutes |
 |---|---|---|
